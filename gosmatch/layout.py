@@ -1,0 +1,262 @@
+"""Placement and wiring in klayout.db"""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+DBU = 0.001
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "li1.label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1.label": (68, 5),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2.label": (69, 5),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+}
+LABEL_LAYERS = {"li1": "li1.label", "met1": "met1.label", "met2": "met2.label"}
+
+# logic rules used by the helpers below (nm)
+CONTACT = 170        # licon and mcon side
+VIA = 150            # via side
+VIA_ENCLOSURE = 55   # met1 and met2 around a via, every side
+VIA_END = 85         # met1 and met2 around a via, on two opposite sides
+TAP_ENCLOSURE = 120  # tap around licon
+IMPLANT_ENCLOSURE = 125
+WELL_ENCLOSURE = 180
+
+
+class LayoutError(RuntimeError):
+    """A layout that cannot be assembled."""
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def centred(x, y, width, height):
+    return db.Box(x - width // 2, y - height // 2, x + width - width // 2, y + height - height // 2)
+
+
+@dataclass
+class Terminals:
+    """Where a device's source/drain columns and gate pads lie, in its own coordinates."""
+
+    diff: db.Box
+    sd_li1: list
+    sd_met1: list
+    gate_pads: dict = field(default_factory=dict)
+    poly: list = field(default_factory=list)
+
+    def transformed(self, trans):
+        def move(b):
+            return b.transformed(trans)
+
+        sd_li1 = sorted((move(b) for b in self.sd_li1), key=lambda b: b.left)
+        sd_met1 = sorted((move(b) for b in self.sd_met1), key=lambda b: b.left)
+        pads = {}
+        for side, pad in self.gate_pads.items():
+            pads[side] = move(pad)
+        return Terminals(move(self.diff), sd_li1, sd_met1, pads, [move(b) for b in self.poly])
+
+
+def read_device(path):
+    """Read one device GDS and find its terminals; a missing or unreadable file is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"device GDS {path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"device GDS {path} is unreadable: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LayoutError(f"device GDS {path} holds {len(tops)} top cells, not one")
+    top = tops[0]
+
+    def shapes(name):
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            return []
+        return [s.bbox() for s in top.shapes(index).each() if not s.is_text()]
+
+    diffs = shapes("diff")
+    if not diffs:
+        raise LayoutError(f"device GDS {path} has no diffusion in cell {top.name}")
+    diff = db.Box()
+    for d in diffs:
+        diff += d
+    li1 = shapes("li1")
+    sd_li1 = sorted((b for b in li1 if b.overlaps(diff)), key=lambda b: b.left)
+    sd_met1 = sorted((b for b in shapes("met1") if b.overlaps(diff)), key=lambda b: b.left)
+    pads = {}
+    for b in li1:
+        if b.overlaps(diff):
+            continue
+        side = "top" if b.center().y > diff.center().y else "bottom"
+        pads.setdefault(side, b)
+    if len(sd_li1) < 2:
+        raise LayoutError(f"device GDS {path} has {len(sd_li1)} source/drain columns, not two or more")
+    return layout, top, Terminals(diff, sd_li1, sd_met1, pads, shapes("poly"))
+
+
+@dataclass
+class Placed:
+    """A device instance with its terminals in cell coordinates."""
+
+    name: str
+    terminals: Terminals
+
+    @property
+    def left(self):
+        return self.terminals.sd_li1[0]
+
+    @property
+    def right(self):
+        return self.terminals.sd_li1[-1]
+
+    @property
+    def left_met1(self):
+        return self.terminals.sd_met1[0]
+
+    @property
+    def right_met1(self):
+        return self.terminals.sd_met1[-1]
+
+    @property
+    def diff(self):
+        return self.terminals.diff
+
+    def pad(self, side):
+        try:
+            return self.terminals.gate_pads[side]
+        except KeyError:
+            raise LayoutError(f"{self.name} has no gate pad at the {side}") from None
+
+
+class CellLayout:
+    """One cell under construction: device instances, wires, cuts and labels."""
+
+    def __init__(self, name):
+        self.name = name
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+        self.layers = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+        self.devices = {}
+        self.labels = []
+
+    def _device_cell(self, path):
+        key = str(Path(path).resolve())
+        if key not in self.devices:
+            source, source_top, terminals = read_device(path)
+            cell = self.layout.create_cell(source_top.name)
+            cell.copy_tree(source_top)
+            self.devices[key] = (cell, terminals)
+        return self.devices[key]
+
+    def place(self, name, path, x, diff_top=None, diff_bottom=None, mirror=False):
+        """Place a device with its diffusion centred on x and one diffusion edge at the given y."""
+        cell, terminals = self._device_cell(path)
+        flip = db.Trans.M90 if mirror else db.Trans.R0
+        local = terminals.transformed(db.Trans(flip, 0, 0))
+        dx = x - local.diff.center().x
+        if diff_top is not None:
+            dy = diff_top - local.diff.top
+        elif diff_bottom is not None:
+            dy = diff_bottom - local.diff.bottom
+        else:
+            raise LayoutError(f"{name}: give diff_top or diff_bottom")
+        trans = db.Trans(flip, dx, dy)
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        return Placed(name, terminals.transformed(trans))
+
+    def rect(self, layer, shape):
+        self.top.shapes(self.layers[layer]).insert(shape)
+        return shape
+
+    def mcon(self, x, y, met1=(260, 260)):
+        """Drop an mcon with a met1 pad; the li1 below is the caller's."""
+        self.rect("mcon", centred(x, y, CONTACT, CONTACT))
+        if met1:
+            self.rect("met1", centred(x, y, *met1))
+
+    def via(self, x, y, horizontal=True):
+        """Drop a via with met1 and met2 pads, long in x or in y."""
+        long, short = VIA + 2 * VIA_END, VIA + 2 * VIA_ENCLOSURE
+        size = (long, short) if horizontal else (short, long)
+        self.rect("via", centred(x, y, VIA, VIA))
+        self.rect("met1", centred(x, y, *size))
+        self.rect("met2", centred(x, y, *size))
+
+    def tap(self, x, y, kind, size=410):
+        """Draw a square substrate (ptap) or well (ntap) tap with its contact, li1 and mcon."""
+        implant = {"ptap": "psdm", "ntap": "nsdm"}[kind]
+        self.rect("tap", centred(x, y, size, size))
+        self.rect(implant, centred(x, y, size + 2 * IMPLANT_ENCLOSURE, size + 2 * IMPLANT_ENCLOSURE))
+        self.rect("licon", centred(x, y, CONTACT, CONTACT))
+        self.rect("li1", centred(x, y, size, size))
+        self.rect("mcon", centred(x, y, CONTACT, CONTACT))
+        if kind == "ntap":
+            self.rect("nwell", centred(x, y, size + 2 * WELL_ENCLOSURE, size + 2 * WELL_ENCLOSURE))
+
+    def label(self, text, layer, shape):
+        """Label a port on a metal shape that is already drawn."""
+        if layer not in LABEL_LAYERS:
+            raise LayoutError(f"port {text} must be labelled on metal, not {layer}")
+        centre = shape.center()
+        region = db.Region(self.top.begin_shapes_rec(self.layers[layer]))
+        if not region.interacting(db.Region(centred(centre.x, centre.y, 2, 2))):
+            raise LayoutError(f"label {text} at {centre} lies on no {layer} shape")
+        self.top.shapes(self.layers[LABEL_LAYERS[layer]]).insert(db.Text(text, db.Trans(centre)))
+        self.labels.append(text)
+
+    def merge(self):
+        """Merge each drawn layer of the top cell into polygons."""
+        for index in self.layers.values():
+            shapes = self.top.shapes(index)
+            if shapes.is_empty() or index in (self.layers[v] for v in LABEL_LAYERS.values()):
+                continue
+            region = db.Region(shapes)
+            region.merge()
+            shapes.clear()
+            shapes.insert(region)
+
+    def bbox_um(self):
+        b = self.top.dbbox()
+        return b.width(), b.height()
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.merge()
+        self.layout.write(str(path))
+        return path
+
+
+def gds_labels(path, cell=None):
+    """Return the port labels of a GDS top cell, in file order."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell) if cell else layout.top_cell()
+    if top is None:
+        raise LayoutError(f"{path} has no cell {cell}")
+    texts = []
+    for name in LABEL_LAYERS.values():
+        index = layout.find_layer(*LAYERS[name])
+        if index is None:
+            continue
+        texts += [s.text_string for s in top.shapes(index).each() if s.is_text()]
+    return texts

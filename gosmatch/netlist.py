@@ -1,0 +1,136 @@
+"""Cell description, SPICE and xschem symbol writer"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from .devices import Device
+
+
+class NetlistError(ValueError):
+    """A cell description that cannot be written."""
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    device: Device
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str  # in, out, inout
+
+
+class Circuit:
+    """A cell as its devices and the nets between them."""
+
+    def __init__(self, name, ports):
+        self.name = name
+        self.ports = [p if isinstance(p, Port) else Port(p, "inout") for p in ports]
+        names = [p.name for p in self.ports]
+        if len(set(names)) != len(names):
+            raise NetlistError(f"{name}: a port is listed twice in {names}")
+        self.transistors = []
+
+    @property
+    def port_names(self):
+        return [p.name for p in self.ports]
+
+    def add(self, name, device, drain, gate, source, body):
+        if any(t.name == name for t in self.transistors):
+            raise NetlistError(f"{self.name}: device {name} is added twice")
+        transistor = Transistor(name, device, drain, gate, source, body)
+        self.transistors.append(transistor)
+        return transistor
+
+    def nets(self):
+        found = []
+        for t in self.transistors:
+            for net in (t.drain, t.gate, t.source, t.body):
+                if net not in found:
+                    found.append(net)
+        return found
+
+    def check(self):
+        """Refuse a port that no device touches."""
+        nets = set(self.nets())
+        loose = [p for p in self.port_names if p not in nets]
+        if loose:
+            raise NetlistError(f"{self.name}: ports {loose} connect to no device")
+
+    def spice(self):
+        """The subcircuit, one instance per finger and never an m= multiplier."""
+        self.check()
+        lines = [f"* {self.name}, written by gosmatch from its cell description",
+                 f".subckt {self.name} {' '.join(self.port_names)}"]
+        for t in self.transistors:
+            d = t.device
+            for finger in range(d.nf):
+                suffix = f"_{finger}" if d.nf > 1 else ""
+                lines.append(f"X{t.name}{suffix} {t.drain} {t.gate} {t.source} {t.body} "
+                             f"{d.spice_model} W={d.w:.3f} L={d.l:.3f}")
+        lines += [f".ends {self.name}", ""]
+        return "\n".join(lines)
+
+    def write_spice(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(self.spice())
+        return path
+
+    def symbol(self):
+        """An xschem 3.4 symbol: inputs on the left, outputs and supplies on the right.
+
+        The symbol is a primitive, so xschem calls the subcircuit written by
+        spice() and never expands an empty one of its own.
+        """
+        left = [p for p in self.ports if p.direction == "in"]
+        right = [p for p in self.ports if p.direction != "in"]
+        rows = max(len(left), len(right), 1)
+        pitch = 20
+        half_width = 100
+        top = -pitch * (rows + 1) // 2
+        bottom = top + pitch * (rows + 1)
+        lines = [
+            "v {xschem version=3.4.5 file_version=1.2}",
+            "G {type=subcircuit",
+            "spice_primitive=true",
+            'format="@name @pinlist @symname"',
+            'template="name=x1"',
+            "}",
+            "V {}",
+            "S {}",
+            "E {}",
+            f"B 4 {-half_width} {top} {half_width} {bottom} {{}}",
+            f"T {{@symname}} {-half_width + 5} {bottom + 5} 0 0 0.25 0.25 {{}}",
+            f"T {{@name}} {-half_width + 5} {top - 20} 0 0 0.25 0.25 {{}}",
+        ]
+        # order the pins as the subcircuit's ports, which xschem keeps in @pinlist
+        places = {}
+        for ports, sign in ((left, -1), (right, 1)):
+            for row, port in enumerate(ports):
+                y = top + pitch * (row + 1)
+                places[port.name] = (sign, y)
+        for port in self.ports:
+            sign, y = places[port.name]
+            x_end = sign * (half_width + 20)
+            x_box = sign * half_width
+            lines.append(f"L 4 {x_box} {y} {x_end} {y} {{}}")
+            lines.append(f"B 5 {x_end - 2.5} {y - 2.5} {x_end + 2.5} {y + 2.5} "
+                         f"{{name={port.name} dir={port.direction}}}")
+            text_x = x_box + (5 if sign < 0 else -5)
+            justify = 0 if sign < 0 else 1
+            lines.append(f"T {{{port.name}}} {text_x} {y - 6} 0 {justify} 0.2 0.2 {{}}")
+        lines.append("")
+        return "\n".join(lines)
+
+    def write_symbol(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(self.symbol())
+        return path

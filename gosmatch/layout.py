@@ -247,7 +247,7 @@ class CellLayout:
 
 
 def gds_labels(path, cell=None):
-    """Return the port labels of a GDS top cell, in file order."""
+    """Return the port labels of a GDS cell, grouped by label layer."""
     layout = db.Layout()
     layout.read(str(path))
     top = layout.cell(cell) if cell else layout.top_cell()

@@ -1,12 +1,13 @@
 """Shared fixtures"""
 
 import shutil
+from pathlib import Path
 
 import pytest
 
 from gosmatch.build import build
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases"
 
 
 def have_magic():

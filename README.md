@@ -19,7 +19,7 @@ Each cell is described once, as devices and the nets between them. From that des
 | RA | nfet_01v8 | 1.00 | 0.15 | RWL | RBL and RN |
 | RD | nfet_01v8 | 1.00 | 0.15 | QB | RN and VSS |
 
-Both cells are 5.40 x 5.04 um, drawn with the same latch layout, so they differ only in the read path. Each cell contains its own substrate and well taps.
+Both cells are drawn with the same latch layout, so they differ only in the read path. Each is 5.40 x 4.98 um, and `signoff run signoff/tcam.toml` reports 26.892 um2 for each (the lvs figure of the CI run at this landing). Each cell contains its own substrate and well taps.
 
 ## Use
 

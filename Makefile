@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CELLS ?=
 
-.PHONY: all cells lock pending-start test signoff clean
+.PHONY: all cells lock test signoff clean
 
 all: cells
 
@@ -19,11 +19,6 @@ signoff: cells
 # copy the locked specification into place; CI never runs this
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
-
-# start the open-items list from the locked copy, once
-pending-start:
-	test ! -e signoff/pending
-	cp ../shared/lock/signoff/pending signoff/pending
 
 clean:
 	rm -rf build

@@ -78,10 +78,7 @@ class Circuit:
         return "\n".join(lines)
 
     def write_spice(self, path):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(self.spice())
-        return path
+        return _write(path, self.spice())
 
     def symbol(self):
         """An xschem 3.4 symbol: inputs on the left, outputs and supplies on the right.
@@ -130,7 +127,11 @@ class Circuit:
         return "\n".join(lines)
 
     def write_symbol(self, path):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(self.symbol())
-        return path
+        return _write(path, self.symbol())
+
+
+def _write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

@@ -2,7 +2,9 @@
 
 import re
 import shutil
+import os
 import subprocess
+import sys
 
 import pytest
 
@@ -100,3 +102,18 @@ def test_xschem_netlists_through_symbol(built, tmp_path):
     lines = [line.split() for line in deck.splitlines() if line.lower().startswith("x1 ")]
     assert lines and lines[0][-1] == "gm_bitcell8t" and len(lines[0]) == 9
     assert ".subckt gm_bitcell8t" not in deck
+
+
+def test_command_line_reports_bad_cell(tmp_path, capsys):
+    from gosmatch.__main__ import main
+    assert main(["build", "--root", str(tmp_path), "gm_nocell"]) == 1
+    assert "unknown cell gm_nocell" in capsys.readouterr().err
+
+
+def test_command_line_without_pdk_root_fails_clearly(tmp_path):
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    result = subprocess.run([sys.executable, "-m", "gosmatch", "build", "--root", str(tmp_path)],
+                            capture_output=True, text=True, env=env, timeout=120)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "PDK_ROOT is not set" in result.stderr

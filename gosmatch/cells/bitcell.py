@@ -27,18 +27,12 @@ RWL_TRACK = (-2725, -2465)
 LINE = 140             # met1 bit-line width
 
 
-def _device(role, gate):
+GATES = {"PU": "bottom", "PD": "top", "PG": "bottom", "RA": "bottom", "RD": "none"}
+
+
+def device(role):
     model, w, l = SIZES[role]
-    return Device(model, w, l, gate=gate)
-
-
-DEVICES = {
-    "PU": _device("PU", "bottom"),
-    "PD": _device("PD", "top"),
-    "PG": _device("PG", "bottom"),
-    "RA": _device("RA", "bottom"),
-    "RD": _device("RD", "none"),
-}
+    return Device(model, w, l, gate=GATES[role])
 
 
 def describe(read_port):
@@ -49,7 +43,7 @@ def describe(read_port):
         ports += [Port("RWL", "in"), Port("RBL", "out")]
     ports += [Port("VDD", "inout"), Port("VSS", "inout")]
     circuit = Circuit(name, ports)
-    d = DEVICES
+    d = {role: device(role) for role in SIZES}
     circuit.add("PU1", d["PU"], "Q", "QB", "VDD", "VDD")
     circuit.add("PU2", d["PU"], "QB", "Q", "VDD", "VDD")
     circuit.add("PD1", d["PD"], "Q", "QB", "VSS", "VSS")
@@ -64,14 +58,14 @@ def describe(read_port):
 
 def devices(read_port):
     roles = ["PU", "PD", "PG"] + (["RA", "RD"] if read_port else [])
-    return [DEVICES[r] for r in roles]
+    return [device(r) for r in roles]
 
 
 def draw(read_port, paths):
     """Place and wire the cell; paths maps each Device to its GDS."""
     c0, c1, c2, c3 = COLUMNS
     cell = CellLayout("gm_bitcell8t" if read_port else "gm_bitcell6t")
-    gds = {role: paths[device] for role, device in DEVICES.items() if device in paths}
+    gds = {role: paths[device(role)] for role in SIZES if device(role) in paths}
 
     # place the latch: access devices outside, inverters in the middle
     pg1 = cell.place("PG1", gds["PG"], c0, diff_top=N_TOP)

@@ -8,10 +8,12 @@ case computed from the plan's own figures. The plan carries every fix of the
 first review without easing any limit of the specification. The second
 review's cases were each checked against the plan by reasoning, held, and
 became rules that bind their parts when those are built. Two budget claims of
-the first review were simulated on the schematic-level latch, the write trip
-point (383 mV at its worst corner, fs, 125 C, 1.62 V) and the hold SNM
-(582 mV at its worst corner, sf, -40 C, 1.62 V). Nothing else was simulated
-for either review.
+the first review were simulated on the schematic-level latch with ngspice 45 and
+the kit's combined model library, as recorded in the plan's measured facts of
+the kit: the write trip point (383 mV at its worst corner, fs, 125 C, 1.62 V)
+and the hold SNM (582 mV at its worst corner, sf, -40 C, 1.62 V). Nothing else
+was simulated for either review, and this project has not repeated those two
+runs yet.
 
 Use the tables below to find the test or run that covers a finding. Most
 findings concern parts that are not built yet, and the row names the part

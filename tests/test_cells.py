@@ -1,8 +1,8 @@
 """Storage cells"""
 
+import os
 import re
 import shutil
-import os
 import subprocess
 import sys
 

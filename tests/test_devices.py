@@ -13,10 +13,17 @@ def test_smallest_device_is_accepted(model):
     assert device.spice_model.startswith("sky130_fd_pr__")
 
 
+@pytest.mark.parametrize("kwargs", [{"w": 28.0}, {"l": 28.0}, {"nf": 32}])
+def test_largest_device_is_accepted(kwargs):
+    Device(**({"model": "nfet_01v8", "w": 0.84, "l": 0.15} | kwargs))
+
+
 @pytest.mark.parametrize("kwargs, parameter", [
     ({"w": 0.41}, "w = 0.41"),
     ({"l": 0.14}, "l = 0.14"),
     ({"w": 28.005}, "w = 28.005"),
+    ({"l": 28.005}, "l = 28.005"),
+    ({"nf": 33}, "nf = 33"),
     ({"w": 0.843}, "grid"),
     ({"nf": 0}, "nf = 0"),
     ({"nf": 1.5}, "nf = 1.5"),

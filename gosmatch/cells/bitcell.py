@@ -65,7 +65,7 @@ def draw(read_port, paths):
     """Place and wire the cell; paths maps each Device to its GDS."""
     c0, c1, c2, c3 = COLUMNS
     cell = CellLayout("gm_bitcell8t" if read_port else "gm_bitcell6t")
-    gds = {role: paths[device(role)] for role in SIZES if device(role) in paths}
+    gds = {role: paths[variant] for role in SIZES if (variant := device(role)) in paths}
 
     # place the latch: access devices outside, inverters in the middle
     pg1 = cell.place("PG1", gds["PG"], c0, diff_top=N_TOP)

@@ -2,19 +2,37 @@
 
 PYTHON ?= python3
 CELLS ?=
+BENCHES := snm write read_snm
 
-.PHONY: all cells lock test signoff clean
+.PHONY: all cells benches lock test signoff study clean
 
-all: cells
+all: cells benches
 
 cells:
 	$(PYTHON) -m gosmatch build $(CELLS)
 
+# netlist the xschem testbenches into plain ngspice decks
+benches: cells
+	@mkdir -p build/benches "$$HOME/.xschem"
+	@for bench in $(BENCHES); do \
+	    echo "xschem: xschem/tb_$$bench.sch -> build/benches/$$bench.spice"; \
+	    rm -f build/benches/$$bench.spice; \
+	    xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
+	        -o build/benches -N $$bench.spice xschem/tb_$$bench.sch > build/benches/$$bench.log 2>&1; \
+	    test -s build/benches/$$bench.spice || { cat build/benches/$$bench.log; echo "xschem wrote no netlist for $$bench" >&2; exit 1; }; \
+	done
+
 test:
 	$(PYTHON) -m pytest -v tests
 
-signoff: cells
+signoff: all
 	signoff run signoff/tcam.toml
+
+# read SNM study on the extracted cells; needs the study extra (matplotlib)
+study: all
+	signoff sim signoff/tcam.toml read_snm
+	$(PYTHON) -m gosmatch.study build/signoff/tcam.sim.read_snm/spec/read_snm doc/studies \
+	    --run "$$(date -u +%F), $$(signoff --version 2>&1 | head -1), $$(ngspice -v 2>&1 | grep -o 'ngspice-[0-9]*' | head -1)"
 
 # copy the locked specification into place; CI never runs this
 lock:

@@ -89,8 +89,8 @@ def test_unknown_cell_is_refused(tmp_path):
         build(["gm_nocell"], root=tmp_path)
 
 
-@pytest.mark.skipif(shutil.which("xschem") is None, reason="needs xschem")
 def test_xschem_netlists_through_symbol(built, tmp_path):
+    assert shutil.which("xschem"), "xschem is not on PATH, so the symbol cannot be netlisted"
     root, _ = built
     shutil.copy(root / "xschem" / "gm_bitcell8t.sym", tmp_path)
     shutil.copy(CASES / "bitcell8t_instance.sch", tmp_path / "top.sch")

@@ -62,8 +62,8 @@ def test_cell_names_differ_per_variant():
     assert len(names) == 6
 
 
-@pytest.mark.skipif(not have_magic(), reason="needs Magic")
 def test_cached_device_is_reused_and_changed_one_is_not(tmp_path):
+    assert have_magic(), "Magic is not on PATH, so no device can be drawn"
     device = Device("nfet_01v8", 0.84, 0.15)
     cache = DeviceCache(tmp_path)
     first = cache.ensure([device])[device]

@@ -1,0 +1,168 @@
+"""Butterfly and write-trip measurements"""
+
+import argparse
+import bisect
+import math
+import sys
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """The columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty data file")
+    header, rows = lines[0], lines[1:]
+    if len(header) != columns:
+        raise MeasureError(f"{path}: expected {columns} columns in the header, found {len(header)}")
+    table = [[] for _ in range(columns)]
+    for number, row in enumerate(rows, start=2):
+        if len(row) != columns:
+            raise MeasureError(f"{path}: line {number} has {len(row)} values, expected {columns}")
+        try:
+            values = [float(word) for word in row]
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not numeric: {' '.join(row)}") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}: line {number} holds a value that is not finite")
+        for column, value in zip(table, values):
+            column.append(value)
+    if len(rows) < 3:
+        raise MeasureError(f"{path}: only {len(rows)} data rows")
+    return table
+
+
+def _rotated(points, name):
+    """(w, s) with w = Q - QB rising, for a curve given as (Q, QB) points."""
+    pairs = [(q - qb, q + qb) for q, qb in points]
+    if pairs[0][0] > pairs[-1][0]:
+        pairs.reverse()
+    for before, after in zip(pairs, pairs[1:]):
+        if after[0] <= before[0]:
+            raise MeasureError(f"the {name} curve is not a falling transfer curve (Q - QB turns back near Q = "
+                               f"{(after[0] + after[1]) / 2:.4f} V)")
+    return [w for w, _ in pairs], [s for _, s in pairs]
+
+
+def _interpolate(xs, ys, x):
+    index = bisect.bisect_left(xs, x)
+    if index < len(xs) and xs[index] == x:
+        return ys[index]
+    low, high = index - 1, index
+    return ys[low] + (ys[high] - ys[low]) * (x - xs[low]) / (xs[high] - xs[low])
+
+
+def butterfly(forced_q, forced_qb):
+    """Largest-square sides of the two lobes, in volts, as (Q high, Q low).
+
+    forced_q holds (Q, QB) points with Q driven, forced_qb the same with QB driven.
+    Each side is half the largest gap between the curves along Q + QB at one value of
+    Q - QB. A negative side means that the lobe is closed and the cell is not bistable.
+    """
+    w_q, s_q = _rotated(forced_q, "QB against Q")
+    w_qb, s_qb = _rotated(forced_qb, "Q against QB")
+    low, high = max(w_q[0], w_qb[0]), min(w_q[-1], w_qb[-1])
+    if low >= high:
+        raise MeasureError("the two transfer curves do not overlap")
+
+    # sample the gap at every point of either curve
+    grid = sorted({w for w in w_q + w_qb if low <= w <= high} | {low, high})
+    gaps = [_interpolate(w_qb, s_qb, w) - _interpolate(w_q, s_q, w) for w in grid]
+    return max(gaps) / 2, max(-gap for gap in gaps) / 2
+
+
+def snm(forced_q, forced_qb):
+    return min(butterfly(forced_q, forced_qb))
+
+
+def write_trip(sweep, high, low):
+    """Swept bit-line voltage at which the node that starts high first falls to the other node."""
+    if any(after >= before for before, after in zip(sweep, sweep[1:])):
+        raise MeasureError("the bit line must be swept down, one falling step after another")
+    if high[0] <= low[0]:
+        raise MeasureError(f"the latch does not start in the written-from state (at {sweep[0]:.4f} V the high "
+                           f"node is {high[0]:.4f} V and the low node {low[0]:.4f} V)")
+    for index in range(1, len(sweep)):
+        before, after = high[index - 1] - low[index - 1], high[index] - low[index]
+        if after <= 0:
+            return sweep[index - 1] + (sweep[index] - sweep[index - 1]) * before / (before - after)
+    raise MeasureError(f"the latch never flipped down to a bit line of {sweep[-1]:.4f} V")
+
+
+def _curve(folder, name, forced):
+    path = Path(folder) / f"{name}_{forced}.txt"
+    _, q, qb = read_table(path, 3)
+    return list(zip(q, qb))
+
+
+def _print(figures, data=None):
+    """Print each figure as 'name = value', and write the values on one line to data if given."""
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    if data:
+        Path(data).write_text(" ".join(figures.values()) + "\n")
+
+
+def report_snm(folder, names, against=None, data=None):
+    """Print NAME_snm_mv and its lobes for each butterfly, and its change from another."""
+    found, figures = {}, {}
+    for name in names:
+        lobe_high, lobe_low = butterfly(_curve(folder, name, "q"), _curve(folder, name, "qb"))
+        found[name] = min(lobe_high, lobe_low)
+        figures[f"{name}_lobe_q_high_mv"] = f"{lobe_high * 1e3:.2f}"
+        figures[f"{name}_lobe_q_low_mv"] = f"{lobe_low * 1e3:.2f}"
+        figures[f"{name}_snm_mv"] = f"{found[name] * 1e3:.2f}"
+    if against:
+        if against not in found:
+            raise MeasureError(f"--against {against} names no butterfly of this run")
+        if found[against] <= 0:
+            raise MeasureError(f"the {against} butterfly has no open lobe, so no change can be given against it")
+        for name in names:
+            if name != against:
+                figures[f"{name}_change_pct"] = f"{(found[name] - found[against]) / found[against] * 100:.3f}"
+    _print(figures, data)
+    return found
+
+
+def report_write(folder, data=None):
+    """Print the trip point of each write direction and the smaller as the write margin."""
+    sweep, q_a, qb_a, q_b, qb_b = read_table(Path(folder) / "write.txt", 5)
+    trip_bl = write_trip(sweep, q_a, qb_a)
+    trip_blb = write_trip(sweep, qb_b, q_b)
+    _print({"write_bl_trip_mv": f"{trip_bl * 1e3:.2f}", "write_blb_trip_mv": f"{trip_blb * 1e3:.2f}",
+            "write_margin_mv": f"{min(trip_bl, trip_blb) * 1e3:.2f}"}, data)
+    return trip_bl, trip_blb
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gosmatch.measure", description="Measure butterfly and write-trip data of a bench run.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    butterflies = commands.add_parser("snm", help="static noise margin of each named butterfly (NAME_q.txt and NAME_qb.txt)")
+    butterflies.add_argument("folder")
+    butterflies.add_argument("names", nargs="+")
+    butterflies.add_argument("--against", help="also print each other butterfly's change from this one, in percent")
+    writes = commands.add_parser("write", help="write trip points from write.txt")
+    writes.add_argument("folder")
+    for command in (butterflies, writes):
+        command.add_argument("--data", help="also write the figures' values, in printed order, on one line of this file")
+    options = parser.parse_args(argv)
+    try:
+        if options.command == "snm":
+            report_snm(options.folder, options.names, options.against, options.data)
+        else:
+            report_write(options.folder, options.data)
+    except MeasureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

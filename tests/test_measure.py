@@ -1,0 +1,206 @@
+"""Butterfly and write-trip measurements"""
+
+import pytest
+
+from gosmatch.measure import MeasureError, butterfly, main, read_table, snm, write_trip
+
+from conftest import CASES
+
+VDD = 1.8
+STEP = 1e-4
+
+
+def sweep_up(stop=VDD, step=STEP):
+    count = round(stop / step)
+    return [index * step for index in range(count + 1)]
+
+
+def step_butterfly(trip_q, trip_qb):
+    """Two ideal inverters: QB falls when Q passes trip_q, Q falls when QB passes trip_qb."""
+    forced_q = [(q, VDD if q <= trip_q else 0.0) for q in sweep_up()]
+    forced_qb = [(VDD if qb <= trip_qb else 0.0, qb) for qb in sweep_up()]
+    return forced_q, forced_qb
+
+
+def write_table(path, names, columns):
+    lines = [" ".join(["v-sweep", *names])]
+    lines += [" ".join(f"{value:.7e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Hand values: with ideal inverters the Q-high lobe is the rectangle Q > trip_q, QB < trip_qb,
+# so its largest square has the side min(VDD - trip_q, trip_qb); the Q-low lobe likewise
+# has min(trip_q, VDD - trip_qb).
+
+def test_step_butterfly_matches_hand_value():
+    print("butterfly of ideal inverters tripping at 0.8 V and 0.7 V")
+    high, low = butterfly(*step_butterfly(0.8, 0.7))
+    assert high == pytest.approx(0.7, abs=2e-4)
+    assert low == pytest.approx(0.8, abs=2e-4)
+
+
+def test_smaller_lobe_is_reported_when_q_high_lobe_is_smaller():
+    high, low = butterfly(*step_butterfly(0.8, 0.7))
+    assert high < low
+    assert snm(*step_butterfly(0.8, 0.7)) == pytest.approx(0.7, abs=2e-4)
+
+
+def test_smaller_lobe_is_reported_when_q_low_lobe_is_smaller():
+    high, low = butterfly(*step_butterfly(1.0, 1.1))
+    assert high == pytest.approx(0.8, abs=2e-4)
+    assert low == pytest.approx(0.7, abs=2e-4)
+    assert snm(*step_butterfly(1.0, 1.1)) == pytest.approx(0.7, abs=2e-4)
+
+
+@pytest.mark.parametrize("trip_qb, below", [(0.299, True), (0.301, False)])
+def test_butterfly_just_past_the_hold_limit(trip_qb, below):
+    value = snm(*step_butterfly(0.9, trip_qb))
+    print(f"trip at {trip_qb} V gives {value * 1e3:.2f} mV")
+    assert value == pytest.approx(trip_qb, abs=2e-4)
+    assert (value < 0.300) is below
+
+
+def test_smooth_symmetric_butterfly_has_equal_lobes():
+    def inverter(x):
+        return VDD / (1 + pow(2.718281828, 40 * (x - VDD / 2)))
+    forced_q = [(q, inverter(q)) for q in sweep_up(step=1e-3)]
+    forced_qb = [(inverter(qb), qb) for qb in sweep_up(step=1e-3)]
+    high, low = butterfly(forced_q, forced_qb)
+    assert high == pytest.approx(low, rel=1e-3)
+    assert 0.5 < high < VDD / 2
+
+
+def test_closed_lobe_is_negative():
+    forced_q = [(q, VDD if q <= 0.9 else 0.0) for q in sweep_up()]
+    forced_qb = [(VDD - 0.5 * qb, qb) for qb in sweep_up()]
+    high, low = butterfly(forced_q, forced_qb)
+    print(f"monostable cell: lobes {high:.4f} V and {low:.4f} V")
+    assert low <= 0 < high
+    assert snm(forced_q, forced_qb) <= 0
+
+
+def test_curve_that_turns_back_is_refused():
+    forced_q, forced_qb = step_butterfly(0.8, 0.7)
+    forced_q[500] = (forced_q[400][0], VDD)
+    with pytest.raises(MeasureError, match="not a falling transfer curve"):
+        butterfly(forced_q, forced_qb)
+
+
+def write_sweep(trip, start=VDD, stop=-0.3, step=STEP):
+    count = round((start - stop) / step)
+    swept = [start - index * step for index in range(count + 1)]
+    high = [VDD if volts > trip else 0.0 for volts in swept]
+    low = [VDD - value for value in high]
+    return swept, high, low
+
+
+def test_write_trip_matches_hand_value():
+    print("ideal latch that flips at a bit line of 0.437 V")
+    assert write_trip(*write_sweep(0.437)) == pytest.approx(0.437, abs=1e-4)
+
+
+@pytest.mark.parametrize("trip, below", [(0.149, True), (0.151, False)])
+def test_write_trip_just_past_the_margin_limit(trip, below):
+    value = write_trip(*write_sweep(trip))
+    assert value == pytest.approx(trip, abs=1e-4)
+    assert (value < 0.150) is below
+
+
+def test_write_trip_that_never_flips_is_an_error():
+    with pytest.raises(MeasureError, match="never flipped"):
+        write_trip(*write_sweep(-0.5))
+
+
+def test_write_trip_from_the_wrong_state_is_an_error():
+    swept, high, low = write_sweep(0.4)
+    with pytest.raises(MeasureError, match="does not start"):
+        write_trip(swept, low, high)
+
+
+def test_write_trip_swept_upwards_is_an_error():
+    swept, high, low = write_sweep(0.4)
+    with pytest.raises(MeasureError, match="swept down"):
+        write_trip(swept[::-1], high[::-1], low[::-1])
+
+
+@pytest.mark.parametrize("trip_bl, trip_blb", [(0.40, 0.50), (0.50, 0.40)])
+def test_write_margin_is_the_smaller_direction(tmp_path, capsys, trip_bl, trip_blb):
+    swept, q_a, qb_a = write_sweep(trip_bl)
+    _, qb_b, q_b = write_sweep(trip_blb)
+    write_table(tmp_path / "write.txt", ["v(xa.q)", "v(xa.qb)", "v(xb.q)", "v(xb.qb)"], [swept, q_a, qb_a, q_b, qb_b])
+    assert main(["write", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["write_bl_trip_mv"]) == pytest.approx(trip_bl * 1e3, abs=0.1)
+    assert float(printed["write_blb_trip_mv"]) == pytest.approx(trip_blb * 1e3, abs=0.1)
+    assert float(printed["write_margin_mv"]) == pytest.approx(400, abs=0.1)
+
+
+def write_butterfly(folder, name, trip_q, trip_qb):
+    forced_q, forced_qb = step_butterfly(trip_q, trip_qb)
+    for suffix, points in (("q", forced_q), ("qb", forced_qb)):
+        q, qb = zip(*points)
+        write_table(folder / f"{name}_{suffix}.txt", ["v(xdut.q)", "v(xdut.qb)"], [sweep_up(), q, qb])
+
+
+def test_command_line_prints_every_butterfly_and_the_change(tmp_path, capsys):
+    write_butterfly(tmp_path, "hold", 0.8, 0.7)
+    write_butterfly(tmp_path, "read", 0.8, 0.35)
+    assert main(["snm", str(tmp_path), "hold", "read", "--against", "hold"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["hold_snm_mv"]) == pytest.approx(700, abs=0.2)
+    assert float(printed["read_snm_mv"]) == pytest.approx(350, abs=0.2)
+    assert float(printed["read_change_pct"]) == pytest.approx(-50, abs=0.1)
+
+
+def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
+    write_butterfly(tmp_path, "hold", 0.8, 0.7)
+    (tmp_path / "hold_qb.txt").unlink()
+    assert main(["snm", str(tmp_path), "hold"]) == 1
+    assert "no such data file" in capsys.readouterr().err
+
+
+def test_command_line_fails_on_a_garbled_file(tmp_path, capsys):
+    (tmp_path / "hold_q.txt").write_bytes((CASES / "garbled_device.bin").read_bytes())
+    write_butterfly(tmp_path, "spare", 0.8, 0.7)
+    (tmp_path / "spare_qb.txt").rename(tmp_path / "hold_qb.txt")
+    assert main(["snm", str(tmp_path), "hold"]) == 1
+    assert "Error:" in capsys.readouterr().err
+
+
+def test_write_command_fails_on_a_missing_file(tmp_path, capsys):
+    assert main(["write", str(tmp_path)]) == 1
+    assert "no such data file" in capsys.readouterr().err
+
+
+def test_table_with_a_text_line_is_refused(tmp_path):
+    path = tmp_path / "hold_q.txt"
+    write_table(path, ["v(xdut.q)", "v(xdut.qb)"], [[0, 1, 2], [0, 1, 2], [2, 1, 0]])
+    path.write_text(path.read_text() + "Error: simulation interrupted\n")
+    with pytest.raises(MeasureError, match="line 5"):
+        read_table(path, 3)
+
+
+def test_table_with_too_few_columns_is_refused(tmp_path):
+    path = tmp_path / "write.txt"
+    write_table(path, ["v(xa.q)"], [[0, 1, 2], [0, 1, 2]])
+    with pytest.raises(MeasureError, match="expected 5 columns"):
+        read_table(path, 5)
+
+
+def test_against_an_unknown_butterfly_is_an_error(tmp_path, capsys):
+    write_butterfly(tmp_path, "hold", 0.8, 0.7)
+    assert main(["snm", str(tmp_path), "hold", "--against", "read"]) == 1
+    assert "names no butterfly" in capsys.readouterr().err
+
+
+def test_data_file_holds_the_printed_values_in_order(tmp_path, capsys):
+    write_butterfly(tmp_path, "hold", 0.8, 0.7)
+    assert main(["snm", str(tmp_path), "hold", "--data", str(tmp_path / "snm.data")]) == 0
+    printed = [line.split(" = ")[1] for line in capsys.readouterr().out.splitlines()]
+    assert (tmp_path / "snm.data").read_text().split() == printed
+    assert float(printed[-1]) == pytest.approx(700, abs=0.2)
+
+
+def test_failed_measure_writes_no_data_file(tmp_path):
+    assert main(["write", str(tmp_path), "--data", str(tmp_path / "write.data")]) == 1
+    assert not (tmp_path / "write.data").exists()

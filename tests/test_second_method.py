@@ -1,0 +1,132 @@
+"""Storage-cell benches against a second method at tt, 1.8 V, 27 C"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gosmatch.cells.bitcell import describe
+from gosmatch.measure import butterfly, read_table, report_write
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+VDD = 1.8
+
+
+@pytest.fixture(scope="module")
+def decks(built):
+    """The snm and write testbenches netlisted against the freshly built symbols."""
+    root, _ = built
+    folder = root / "benches"
+    folder.mkdir(exist_ok=True)
+    environment = dict(os.environ, GOSMATCH_BUILD=str(root))
+    (Path(environment.get("HOME", root)) / ".xschem").mkdir(parents=True, exist_ok=True)
+    for name in ("snm", "write"):
+        print(f"netlisting xschem/tb_{name}.sch")
+        done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem/xschemrc"),
+                               "--tcl", "set undo_type memory", "-o", str(folder), "-N", f"{name}.spice",
+                               str(ROOT / f"xschem/tb_{name}.sch")], capture_output=True, text=True, timeout=120,
+                              env=environment)
+        if not (folder / f"{name}.spice").is_file():
+            pytest.fail(f"xschem wrote no netlist for tb_{name}: {done.stdout[-1000:]} {done.stderr[-1000:]}")
+    return folder
+
+
+def ngspice(deck, folder):
+    print(f"running ngspice on {deck.name}")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600)
+    errors = [line for line in done.stdout.splitlines() if line.startswith("Error")]
+    assert done.returncode == 0 and not errors, f"ngspice failed on {deck}: {errors or done.stdout[-2000:]}"
+    return done.stdout
+
+
+def noise_source_deck():
+    """The 8T latch with a DC source in series with each inverter input, both adverse to the stored state.
+
+    Copy HIGH starts at Q = 1 and copy LOW at Q = 0. Raising vn pushes each copy towards the other
+    state, and the vn at which it flips is the static noise margin of that lobe.
+    """
+    circuit = describe(read_port=True)
+    lines = ["* hold SNM by series noise sources", f".lib {MODELS} tt", f".param vdd={VDD}"]
+    for copy, sign in (("high", 1), ("low", -1)):
+        for device in circuit.transistors:
+            gate = device.gate
+            if device.name in ("PU1", "PD1"):
+                gate = "QBIN"
+            elif device.name in ("PU2", "PD2"):
+                gate = "QIN"
+            nets = [f"{net}_{copy}" if net not in ("VDD", "VSS") else net
+                    for net in (device.drain, gate, device.source, device.body)]
+            lines.append(f"X{device.name}_{copy} {' '.join(nets)} {device.device.spice_model} "
+                         f"W={device.device.w} L={device.device.l}")
+        lines += [f"EQB_{copy} QBIN_{copy} QB_{copy} vn 0 {sign}",
+                  f"EQ_{copy} QIN_{copy} Q_{copy} vn 0 {-sign}",
+                  f"VWL_{copy} WL_{copy} 0 0", f"VBL_{copy} BL_{copy} 0 {{vdd}}", f"VBLB_{copy} BLB_{copy} 0 {{vdd}}",
+                  f"VRWL_{copy} RWL_{copy} 0 0", f"VRBL_{copy} RBL_{copy} 0 {{vdd}}"]
+    lines += ["VVDD VDD 0 {vdd}", "VVSS VSS 0 0", "VN vn 0 0",
+              ".nodeset v(Q_high)={vdd} v(QB_high)=0 v(Q_low)=0 v(QB_low)={vdd}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"dc vn 0 {VDD / 2} 0.5m",
+              "wrdata noise.txt v(q_high) v(qb_high) v(q_low) v(qb_low)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def flip_point(sweep, starts_high, starts_low):
+    """First swept value at which the node that starts high reaches the other one."""
+    for index in range(1, len(sweep)):
+        before = starts_high[index - 1] - starts_low[index - 1]
+        after = starts_high[index] - starts_low[index]
+        if after <= 0 < before:
+            return sweep[index - 1] + (sweep[index] - sweep[index - 1]) * before / (before - after)
+    raise AssertionError("the latch never flipped")
+
+
+def test_butterfly_agrees_with_series_noise_sources(decks, tmp_path):
+    ngspice(decks / "snm.spice", tmp_path)
+    curves = {}
+    for forced in ("q", "qb"):
+        _, q, qb = read_table(tmp_path / f"hold_{forced}.txt", 3)
+        curves[forced] = list(zip(q, qb))
+    lobe_high, lobe_low = butterfly(curves["q"], curves["qb"])
+
+    deck = tmp_path / "noise.spice"
+    deck.write_text(noise_source_deck())
+    ngspice(deck, tmp_path)
+    sweep, q_high, qb_high, q_low, qb_low = read_table(tmp_path / "noise.txt", 5)
+    noise_high = flip_point(sweep, q_high, qb_high)
+    noise_low = flip_point(sweep, qb_low, q_low)
+    print(f"butterfly lobes {lobe_high * 1e3:.1f} and {lobe_low * 1e3:.1f} mV, "
+          f"noise sources {noise_high * 1e3:.1f} and {noise_low * 1e3:.1f} mV")
+    assert lobe_high == pytest.approx(noise_high, rel=0.10)
+    assert lobe_low == pytest.approx(noise_low, rel=0.10)
+    assert min(lobe_high, lobe_low) == pytest.approx(min(noise_high, noise_low), rel=0.10)
+
+
+def ramp_deck(dc_deck, ramp_us):
+    """The write testbench with its DC sweep replaced by a slow transient ramp of the bit line."""
+    text = dc_deck.read_text()
+    text = re.sub(r"(?m)^VBLSWEEP .*$", f"VBLSWEEP BLSWEEP 0 PWL(0 {{vdd}} 100n {{vdd}} {ramp_us + 0.1:g}u -0.3)", text)
+    text = re.sub(r"(?m)^\.nodeset ", ".ic ", text)
+    text = re.sub(r"(?s)\.control.*?\.endc", "\n".join([
+        ".control", f"tran 2n {ramp_us + 0.1:g}u",
+        "meas tran time_a when v(xa.q)=v(xa.qb)", "meas tran time_b when v(xb.q)=v(xb.qb)",
+        "meas tran ramp_bl_trip find v(blsweep) at=time_a", "meas tran ramp_blb_trip find v(blsweep) at=time_b",
+        ".endc"]), text)
+    return text.replace("../spice/", str(dc_deck.parent.parent / "spice") + "/")
+
+
+def test_write_trip_agrees_with_a_slow_ramp(decks, tmp_path, capsys):
+    ngspice(decks / "write.spice", tmp_path)
+    trip_bl, trip_blb = report_write(tmp_path)
+
+    deck = tmp_path / "ramp.spice"
+    deck.write_text(ramp_deck(decks / "write.spice", ramp_us=20))
+    printed = ngspice(deck, tmp_path)
+    ramp = {name: float(value) for name, value in re.findall(r"(?m)^(ramp_\w+)\s*=\s*(\S+)", printed)}
+    with capsys.disabled():
+        print(f"\nDC trip {trip_bl * 1e3:.1f} and {trip_blb * 1e3:.1f} mV, "
+              f"20 us ramp {ramp['ramp_bl_trip'] * 1e3:.1f} and {ramp['ramp_blb_trip'] * 1e3:.1f} mV")
+    assert trip_bl == pytest.approx(ramp["ramp_bl_trip"], rel=0.10)
+    assert trip_blb == pytest.approx(ramp["ramp_blb_trip"], rel=0.10)

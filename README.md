@@ -32,6 +32,30 @@ make test     # runs the tests
 
 `make` writes `build/gds/CELL.gds`, `build/spice/CELL.spice` and `build/xschem/CELL.sym` for every cell, and caches each device variant as `build/devices/*.gds`, keyed by its parameters. `python -m gosmatch build CELL ...` builds only the cells you name and prints one line per cell.
 
+## Benches
+
+The storage cells are characterised by xschem testbenches in `xschem/`, which `make` netlists into plain ngspice decks in `build/benches/`. Every deck runs at tt, 1.8 V and 27 C as written, and `signoff` replaces the models, supply and temperature for each corner and draws the mismatch samples.
+
+| Bench | Testbench | Cells | Figures |
+|---|---|---|---|
+| `snm` | `xschem/tb_snm.sch` | `gm_bitcell8t` | `hold_snm_mv` and the side of each lobe |
+| `write` | `xschem/tb_write.sch` | `gm_bitcell8t` | `write_bl_trip_mv`, `write_blb_trip_mv`, `write_margin_mv` |
+| `read_snm` | `xschem/tb_read_snm.sch` | `gm_bitcell8t`, `gm_bitcell6t` | `hold_snm_mv`, `read8_snm_mv`, `read6_snm_mv`, `read8_change_pct`, `read6_change_pct`, `read8_current_ua` |
+
+A butterfly is traced by driving Q, and then QB, from 0 V to VDD in 1 mV steps through a forcing resistor and reading the other node. The static noise margin (SNM) is the side of the largest square inside each lobe, found as half the largest gap between the two curves along Q + QB at one value of Q - QB, and the smaller lobe is reported. A closed lobe gives a negative side. The write trip point is the bit-line voltage at which the latch flips when WL is high, the other bit line is at VDD and the bit line is swept down from VDD to -0.3 V. The bench writes in both directions (a 0 into Q through BL, and a 0 into QB through BLB), and `write_margin_mv` is the smaller.
+
+Each deck leaves its curves as text files in the folder that ngspice runs in, and `gosmatch.measure` turns them into figures:
+
+```
+ngspice -b build/benches/snm.spice
+python -m gosmatch.measure snm . hold
+python -m gosmatch.measure write .          # after build/benches/write.spice
+```
+
+At tt, 1.8 V and 27 C the schematic cell gives a hold SNM of 705.0 mV and a write margin of 633.6 mV. `tests/test_second_method.py` compares these with a second method on every test run: the hold SNM with two DC noise sources in series with the inverter inputs (704.7 mV), and the write trip point with a 20 us transient ramp of the bit line (633.8 mV).
+
+`make study` runs the read SNM study on the extracted cells at every corner and writes `doc/studies/read_snm.md` with its figure. It needs `pip install -e '.[study]'` for matplotlib.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what `make` has built:
@@ -41,5 +65,7 @@ signoff run signoff/tcam.toml
 ```
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-items list in `signoff/pending`, which holds every figure, part, fault and view that is not met yet. The specification is `signoff/tcam.limits.toml`, a locked copy that the project never edits. `make lock` copies it into place.
+
+The storage rows of the specification are judged on `gm_bitcell8t` after extraction. In the sign-off run of 2026-12-22 at this landing, the smallest hold SNM was 582.1 mV (sf_cold, -40 C, 1.62 V; limit 300 mV), the smallest of the 160 mismatch samples was 592.1 mV (tt, 125 C, 1.62 V; limit 250 mV), and the smallest write margin was 382.7 mV (fs_hot, 125 C, 1.62 V; limit 150 mV).
 
 CI runs `.ci/run`, which installs everything into a fresh virtual environment, runs `make` and `make test`, runs `signoff run signoff/tcam.toml` whole and prints `signoff/pending`.

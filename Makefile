@@ -4,7 +4,7 @@ PYTHON ?= python3
 CELLS ?=
 BENCHES := snm write read_snm
 
-.PHONY: all cells benches lock test signoff study clean
+.PHONY: all cells benches lock test signoff study datasheet clean
 
 all: cells benches
 
@@ -33,6 +33,16 @@ study: all
 	signoff sim signoff/tcam.toml read_snm
 	$(PYTHON) -m gosmatch.study build/signoff/tcam.sim.read_snm/spec/read_snm doc/studies \
 	    --run "$$(date -u +%F), $$(signoff --version 2>&1 | head -1), $$(ngspice -v 2>&1 | grep -o 'ngspice-[0-9]*' | head -1)"
+
+# CACE datasheet of gm_bitcell8t over corners, temperatures and supplies; needs the cace extra
+# Keep one parameter at a time, since every xschem started from the kit's xschemrc listens on TCP port 2022.
+datasheet: all
+	$(PYTHON) cace/derive_templates.py
+	@rm -rf build/cace/runs
+	@mkdir -p "$$HOME/.xschem"
+	$(PYTHON) -m cace cace/gm_bitcell8t.yaml -j 2 --parallel-parameters 1 --max-runs 1 \
+	    --run-path build/cace/runs --no-progress-bar --no-plot
+	$(PYTHON) cace/check_run.py cace/gm_bitcell8t.yaml build/cace/runs
 
 # copy the locked specification into place; CI never runs this
 lock:

@@ -204,3 +204,13 @@ def test_data_file_holds_the_printed_values_in_order(tmp_path, capsys):
 def test_failed_measure_writes_no_data_file(tmp_path):
     assert main(["write", str(tmp_path), "--data", str(tmp_path / "write.data")]) == 1
     assert not (tmp_path / "write.data").exists()
+
+
+def test_write_command_fails_on_a_garbled_file(tmp_path, capsys):
+    swept, high, low = write_sweep(0.4)
+    write_table(tmp_path / "write.txt", ["v(xa.q)", "v(xa.qb)", "v(xb.q)", "v(xb.qb)"], [swept, high, low, low, high])
+    lines = (tmp_path / "write.txt").read_text().splitlines()
+    lines[300] = lines[300][:20]
+    (tmp_path / "write.txt").write_text("\n".join(lines) + "\n")
+    assert main(["write", str(tmp_path)]) == 1
+    assert "line 301 has" in capsys.readouterr().err

@@ -110,6 +110,7 @@ def report(rows, picture, run):
     worst6 = min(rows, key=lambda row: row["read6_snm_mv"])
     change = max(abs(row["read8_change_pct"]) for row in rows)
     verdict = "within" if change <= 1 else "outside"
+    overlap = " The hold and 8T read curves lie on each other." if change < 0.1 else ""
     losses = [-row["read6_change_pct"] for row in rows]
     return f"""# Read SNM of the decoupled-read 8T cell
 
@@ -135,7 +136,7 @@ The 8T read SNM differs from the hold SNM by at most {change:.3f}% at any corner
 
 ![Hold, 8T read and 6T read butterflies]({picture})
 
-The figure shows the butterflies at tt and at {worst6['corner']}. The hold and 8T read curves lie on each other.
+The figure shows the butterflies at tt and at {worst6['corner']}.{overlap}
 """
 
 

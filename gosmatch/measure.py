@@ -96,9 +96,9 @@ def write_trip(sweep, high, low):
     raise MeasureError(f"the latch never flipped down to a bit line of {sweep[-1]:.4f} V")
 
 
-def _curve(folder, name, forced):
-    path = Path(folder) / f"{name}_{forced}.txt"
-    _, q, qb = read_table(path, 3)
+def curve(folder, name, forced):
+    """The (Q, QB) points of NAME_FORCED.txt, where forced is q or qb."""
+    _, q, qb = read_table(Path(folder) / f"{name}_{forced}.txt", 3)
     return list(zip(q, qb))
 
 
@@ -114,7 +114,7 @@ def report_snm(folder, names, against=None, data=None):
     """Print NAME_snm_mv and its lobes for each butterfly, and its change from another."""
     found, figures = {}, {}
     for name in names:
-        lobe_high, lobe_low = butterfly(_curve(folder, name, "q"), _curve(folder, name, "qb"))
+        lobe_high, lobe_low = butterfly(curve(folder, name, "q"), curve(folder, name, "qb"))
         found[name] = min(lobe_high, lobe_low)
         figures[f"{name}_lobe_q_high_mv"] = f"{lobe_high * 1e3:.2f}"
         figures[f"{name}_lobe_q_low_mv"] = f"{lobe_low * 1e3:.2f}"

@@ -6,7 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .measure import MeasureError, read_table
+from .measure import MeasureError, curve
 
 FIGURES = ("hold_snm_mv", "read8_snm_mv", "read8_change_pct", "read6_snm_mv", "read6_change_pct")
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "tcam.limits.toml"
@@ -58,14 +58,10 @@ def collect(runs, limits=LIMITS):
 
 def curves(folder, name):
     """The butterfly of one run as two lists of (Q, QB) points."""
-    found = []
-    for forced in ("q", "qb"):
-        try:
-            _, q, qb = read_table(Path(folder) / f"{name}_{forced}.txt", 3)
-        except MeasureError as error:
-            raise StudyError(str(error)) from None
-        found.append(list(zip(q, qb)))
-    return found
+    try:
+        return [curve(folder, name, forced) for forced in ("q", "qb")]
+    except MeasureError as error:
+        raise StudyError(str(error)) from None
 
 
 def table(rows):

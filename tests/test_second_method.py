@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from gosmatch.cells.bitcell import describe
-from gosmatch.measure import butterfly, read_table, report_write
+from gosmatch.measure import butterfly, curve, read_table, report_write
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -85,11 +85,7 @@ def flip_point(sweep, starts_high, starts_low):
 
 def test_butterfly_agrees_with_series_noise_sources(decks, tmp_path):
     ngspice(decks / "snm.spice", tmp_path)
-    curves = {}
-    for forced in ("q", "qb"):
-        _, q, qb = read_table(tmp_path / f"hold_{forced}.txt", 3)
-        curves[forced] = list(zip(q, qb))
-    lobe_high, lobe_low = butterfly(curves["q"], curves["qb"])
+    lobe_high, lobe_low = butterfly(curve(tmp_path, "hold", "q"), curve(tmp_path, "hold", "qb"))
 
     deck = tmp_path / "noise.spice"
     deck.write_text(noise_source_deck())

@@ -52,7 +52,7 @@ python -m gosmatch.measure snm . hold
 python -m gosmatch.measure write .          # after build/benches/write.spice
 ```
 
-At tt, 1.8 V and 27 C the schematic cell gives a hold SNM of 705.0 mV and a write margin of 633.6 mV. `tests/test_second_method.py` compares these with a second method on every test run: the hold SNM with two DC noise sources in series with the inverter inputs (704.7 mV), and the write trip point with a 20 us transient ramp of the bit line (633.8 mV).
+At tt, 1.8 V and 27 C the schematic cell gives a hold SNM of 705.0 mV and a write margin of 633.6 mV. `tests/test_second_method.py` compares these with a second method on every test run. In the test run of 2026-12-22 at this landing, two DC noise sources in series with the inverter inputs gave a hold SNM of 704.7 mV, and a 20 us transient ramp of the bit line gave a write trip point of 633.8 mV.
 
 `make datasheet` runs the same three testbenches with CACE 2.13.0 over the whole grid of the specification, the corners tt, ss, ff, sf and fs at -40, 27 and 125 C and 1.62, 1.8 and 1.98 V (45 points a bench, on the schematic netlists, two ngspice runs at a time on one thread each). It needs `pip install -e '.[cace]'`, and it writes its tables to `build/cace/runs/RUN_*/` (`summary.md`, and `parameters/NAME/simulation_summary.csv` for each bench). The target fails when a table misses a point or a value breaks its limit. `cace/README.md` describes the datasheet. In the CACE run of 2026-12-22 at this landing, every point met its limit. The smallest hold SNM was 582.1 mV (sf, -40 C, 1.62 V), the smallest write margin 382.7 mV (fs, 125 C, 1.62 V), and the smallest 6T read SNM 302.5 mV (sf, 125 C, 1.62 V).
 

@@ -4,7 +4,7 @@ PYTHON ?= python3
 CELLS ?=
 BENCHES := snm write read_snm
 
-.PHONY: all cells benches lock test signoff study datasheet clean
+.PHONY: all cells benches lock test check-matching signoff study datasheet clean
 
 all: cells benches
 
@@ -24,6 +24,15 @@ benches: cells
 
 test:
 	$(PYTHON) -m pytest -v tests
+
+# centroid, dummy and ring check of every matched primitive, from its GDS and schematic
+PRIMITIVES = $(shell $(PYTHON) -c "from gosmatch.cells import PRIMITIVES; print(*(p.name for p in PRIMITIVES))")
+
+check-matching: cells
+	@test -n "$(PRIMITIVES)" || { echo "no primitive to check" >&2; exit 1; }
+	@failed=0; for cell in $(PRIMITIVES); do \
+	    $(PYTHON) -m gosmatch.check.matching build/gds/$$cell.gds build/spice/$$cell.spice || failed=1; \
+	done; exit $$failed
 
 signoff: all
 	signoff run signoff/tcam.toml

@@ -36,6 +36,7 @@ class Circuit:
         if len(set(names)) != len(names):
             raise NetlistError(f"{name}: a port is listed twice in {names}")
         self.transistors = []
+        self.groups = []
 
     @property
     def port_names(self):
@@ -47,6 +48,15 @@ class Circuit:
         transistor = Transistor(name, device, drain, gate, source, body)
         self.transistors.append(transistor)
         return transistor
+
+    def match(self, group, dummy, instances):
+        """Mark devices as one matched group for the layout matching check."""
+        names = {t.name for t in self.transistors}
+        unknown = [name for name in instances if name not in names]
+        if not instances or unknown:
+            raise NetlistError(f"{self.name}: matched group {group} needs known devices, "
+                               f"not {unknown or 'none'}")
+        self.groups.append((group, dummy, list(instances)))
 
     def nets(self):
         found = []
@@ -74,6 +84,8 @@ class Circuit:
                 suffix = f"_{finger}" if d.nf > 1 else ""
                 lines.append(f"X{t.name}{suffix} {t.drain} {t.gate} {t.source} {t.body} "
                              f"{d.spice_model} W={d.w:.3f} L={d.l:.3f}")
+        for group, dummy, instances in self.groups:
+            lines.append(f"* gosmatch match {group} dummy={dummy} " + " ".join(f"X{n}" for n in instances))
         lines += [f".ends {self.name}", ""]
         return "\n".join(lines)
 

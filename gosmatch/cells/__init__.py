@@ -1,6 +1,13 @@
 """Cells of the library"""
 
 from . import bitcell
+from .matched import Mirror, Pair
+
+PRIMITIVES = [
+    Pair("gm_pair_nfet", "nfet_01v8", 1.0, 0.5, fingers=2, rows=1),
+    Pair("gm_pair_nfet_cq", "nfet_01v8", 1.0, 0.5, fingers=2, rows=2),
+    Mirror("gm_mirror_pfet_1x4", "pfet_01v8", 1.0, 0.5, diode=1, outputs=(4,)),
+]
 
 # name: (description, device list, layout)
 CELLS = {
@@ -9,3 +16,5 @@ CELLS = {
     "gm_bitcell6t": (lambda: bitcell.describe(False), lambda: bitcell.devices(False),
                      lambda paths: bitcell.draw(False, paths)),
 }
+for primitive in PRIMITIVES:
+    CELLS[primitive.name] = (primitive.describe, primitive.devices, primitive.draw)

@@ -298,7 +298,7 @@ def _draw(name, unit, paths, rows, routes, straps, rail, labels):
                 cell.rect("met1", box(gate.x, y - half_pad, x, y + half_pad))
 
     # ring, then tracks across it so that a parent cell reaches them in met2
-    outer = draw_ring(cell, inner, RING_KINDS[unit.model])
+    outer = draw_ring(cell, inner, RING_KINDS[unit.model], rail)
     track_shapes = {}
     for (centre, net), y in sorted(tracks.items()):
         shape = cell.rect("met2", box(outer.left, y - TRACK // 2, outer.right, y + TRACK // 2))
@@ -313,11 +313,9 @@ def _draw(name, unit, paths, rows, routes, straps, rail, labels):
         for y in ys:
             _via(cell, x, y)
 
-    # label the tracks and the ring
+    # label the tracks
     for net in labels:
         cell.label(net, "met2", track_shapes[net][0])
-    ring_top = box(outer.left, inner.top, outer.right, outer.top)
-    cell.label(rail, "met1", ring_top)
     return cell
 
 

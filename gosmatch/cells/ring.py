@@ -24,11 +24,12 @@ def _cuts(cell, layer, start, stop, fixed, vertical):
         cell.rect(layer, db.Box(x - CONTACT // 2, y - CONTACT // 2, x + CONTACT // 2, y + CONTACT // 2))
 
 
-def draw_ring(cell, inner, kind, width=RING_WIDTH):
-    """Draw a closed tap ring just outside the box inner and return its outer box.
+def draw_ring(cell, inner, kind, net, width=RING_WIDTH):
+    """Draw a closed tap ring on net just outside the box inner and return its outer box.
 
     Tap, li1 and met1 run over the whole loop, with licon and mcon along every
-    side, so the ring is one net in each layer.
+    side, so the ring is one net in each layer. The net is labelled on the
+    met1 of the top side.
     """
     if kind not in KINDS:
         raise LayoutError(f"guard ring kind {kind!r} must be one of {', '.join(KINDS)}")
@@ -64,4 +65,5 @@ def draw_ring(cell, inner, kind, width=RING_WIDTH):
         cell.top.shapes(cell.layers[KINDS[kind]]).insert(polygon)
     if kind == "ntap":
         cell.rect("nwell", outer.enlarged(WELL_ENCLOSURE, WELL_ENCLOSURE))
+    cell.label(net, "met1", sides[1])
     return outer

@@ -21,6 +21,31 @@ Each cell is described once, as devices and the nets between them. From that des
 
 Both cells are drawn with the same latch layout, so they differ only in the read path. Each is 5.40 x 4.98 um, and `signoff run signoff/tcam.toml` reports 26.892 um2 for each (the lvs figure of the CI run at this landing). Each cell contains its own substrate and well taps.
 
+## Primitives
+
+The analog blocks are built from matched primitives, each of which is a cell of its own with its schematic and layout.
+
+| Cell | Contents | Ports | Size |
+|---|---|---|---|
+| `gm_pair_nfet` | differential pair, 2 fingers of 1.0/0.5 um a side in ABBA order, P+ guard ring | DA, DB, GA, GB, S, VSS | 9.51 x 6.47 um |
+| `gm_pair_nfet_cq` | the same pair as a cross-quad in two rows (A B over B A) | DA, DB, GA, GB, S, VSS | 10.17 x 11.83 um |
+| `gm_mirror_pfet_1x4` | cascode-free 1:4 mirror of 1.0/0.5 um pfet fingers (O O D O O), N+ guard ring in an n-well | IN, OUT, VDD | 11.08 x 4.66 um |
+
+The areas that `signoff run signoff/tcam.toml` reported in the lvs check of the run at this landing are 61.53 um2 for `gm_pair_nfet`, 120.31 um2 for `gm_pair_nfet_cq` and 51.63 um2 for `gm_mirror_pfet_1x4`.
+
+Every member is split into unit fingers of one size, and each finger has its own diffusion, so every finger sees the same diffusion edges. Each row ends in a dummy finger of the same size at both sides, with its gate, source and drain on the rail. The right half of a row is drawn mirrored, so the drain routing of each member is the mirror image of the other's. Drains, gates and the shared source run on met2 tracks above and below the row, which cross the ring so that a parent cell can reach them in met2. The ring carries tap, li1 and met1 over its whole loop, with licon and mcon along every side.
+
+`gosmatch.cells.matched` makes other sizes. `Pair(name, model, w, l, fingers, rows)` takes an even number of fingers a side and one or two rows, and `Mirror(name, model, w, l, diode, outputs)` takes the diode's finger count and one count for each output (OUT, or OUT0, OUT1 and so on). A one-row order is common-centroid only when at most one member has an odd finger count, so any other mirror is refused.
+
+### Matching check
+
+```
+make check-matching
+python -m gosmatch.check.matching build/gds/gm_pair_nfet.gds build/spice/gm_pair_nfet.spice
+```
+
+The check reads the matched groups from the cell's schematic (a `* gosmatch match GROUP dummy=NET INSTANCE...` line in the subcircuit) and proves three things from the GDS. The area-weighted gate centroids of the members, told apart by drain net, coincide within 5 nm. Every row of matched gates ends in a dummy of the same W and L on the dummy net at both sides. The ring's tap encloses every diffusion of the group in one hole, and its li1 is a closed loop. A missing GDS, cell, schematic or label, or a gate whose nets cannot be traced to port labels, fails the check. `make check-matching` runs it on every primitive.
+
 ## Use
 
 You need Python 3.11, Magic with the sky130A kit under `PDK_ROOT`, and the `signoff` command. Install the package with `pip install -e '.[test]'` in a virtual environment. Then:

@@ -36,6 +36,7 @@ class Circuit:
         if len(set(names)) != len(names):
             raise NetlistError(f"{name}: a port is listed twice in {names}")
         self.transistors = []
+        self.groups = []
 
     @property
     def port_names(self):
@@ -47,6 +48,34 @@ class Circuit:
         transistor = Transistor(name, device, drain, gate, source, body)
         self.transistors.append(transistor)
         return transistor
+
+    def match(self, group, dummy, instances):
+        """Name a matched group for the layout check: its dummy net and its instances.
+
+        An instance is a device added earlier, which stands for all its fingers,
+        or one finger as spice() names it (XA_0).
+        """
+        if not isinstance(group, str) or not group or len(group.split()) != 1:
+            raise NetlistError(f"{self.name}: group name {group!r} must be one word")
+        if any(g[0] == group for g in self.groups):
+            raise NetlistError(f"{self.name}: group {group} is matched twice")
+        if dummy not in self.nets():
+            raise NetlistError(f"{self.name}: dummy net {dummy} of group {group} is not a net of the cell")
+        fingers = {t.name: _instance_names(t) for t in self.transistors}
+        written = {name for names in fingers.values() for name in names}
+        chosen = []
+        for name in instances:
+            if name in fingers:
+                chosen += fingers[name]
+            elif name in written:
+                chosen.append(name)
+            else:
+                raise NetlistError(f"{self.name}: group {group} names {name}, which is no device of the cell")
+        if not chosen:
+            raise NetlistError(f"{self.name}: group {group} has no instances")
+        if len(set(chosen)) != len(chosen):
+            raise NetlistError(f"{self.name}: group {group} names an instance twice")
+        self.groups.append((group, dummy, chosen))
 
     def nets(self):
         found = []
@@ -70,10 +99,13 @@ class Circuit:
                  f".subckt {self.name} {' '.join(self.port_names)}"]
         for t in self.transistors:
             d = t.device
-            for finger in range(d.nf):
-                suffix = f"_{finger}" if d.nf > 1 else ""
-                lines.append(f"X{t.name}{suffix} {t.drain} {t.gate} {t.source} {t.body} "
+            for name in _instance_names(t):
+                lines.append(f"{name} {t.drain} {t.gate} {t.source} {t.body} "
                              f"{d.spice_model} W={d.w:.3f} L={d.l:.3f}")
+
+        # list each matched group just above .ends, where the layout check reads it
+        for group, dummy, names in self.groups:
+            lines.append(f"* gosmatch match {group} dummy={dummy} {' '.join(names)}")
         lines += [f".ends {self.name}", ""]
         return "\n".join(lines)
 
@@ -128,6 +160,13 @@ class Circuit:
 
     def write_symbol(self, path):
         return _write(path, self.symbol())
+
+
+def _instance_names(transistor):
+    count = transistor.device.nf
+    if count == 1:
+        return [f"X{transistor.name}"]
+    return [f"X{transistor.name}_{finger}" for finger in range(count)]
 
 
 def _write(path, text):

@@ -1,0 +1,12 @@
+* gm_trio_nfet, three matched members for the matching check tests
+.subckt gm_trio_nfet DA DB DC GA GB GC S VSS
+XA_0 DA GA S VSS sky130_fd_pr__nfet_01v8 W=1.000 L=0.500
+XA_1 DA GA S VSS sky130_fd_pr__nfet_01v8 W=1.000 L=0.500
+XB_0 DB GB S VSS sky130_fd_pr__nfet_01v8 W=1.000 L=0.500
+XB_1 DB GB S VSS sky130_fd_pr__nfet_01v8 W=1.000 L=0.500
+XC_0 DC GC S VSS sky130_fd_pr__nfet_01v8 W=1.000 L=0.500
+XC_1 DC GC S VSS sky130_fd_pr__nfet_01v8 W=1.000 L=0.500
+XDUM_0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1.000 L=0.500
+XDUM_1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=1.000 L=0.500
+* gosmatch match trio dummy=VSS XA_0 XA_1 XB_0 XB_1 XC_0 XC_1 XDUM_0 XDUM_1
+.ends gm_trio_nfet

@@ -58,6 +58,25 @@ At tt, 1.8 V and 27 C the schematic cell gives a hold SNM of 705.0 mV and a writ
 
 `make study` runs the read SNM study on the extracted cells at every corner and writes `doc/studies/read_snm.md` with its figure. It needs `pip install -e '.[study]'` for matplotlib.
 
+## Matching check
+
+`gosmatch.check.matching` checks the matched groups of a layout cell, such as a differential pair or a current mirror, from the GDS and the cell's SPICE subcircuit alone:
+
+```
+python -m gosmatch.check.matching build/gds/CELL.gds build/spice/CELL.spice [--cell CELL]
+```
+
+A group is named in the subcircuit by a match line, which `Circuit.match(group, dummy, instances)` writes just above `.ends`, for example `* gosmatch match pair dummy=VSS XA_0 XA_1 XB_0 XB_1 XDUM_0 XDUM_1`. Instances whose gate is on the dummy net are dummies, and the others are members, told apart by their drain nets. The check finds every gate (poly over diffusion), traces its poly and its two source/drain pieces through licon, li1, met1, met2 and met3 to the port labels, and matches it to a member by its gate net, its two source/drain nets, W and L.
+
+| Rule | Passes when |
+|---|---|
+| members | each member has as many gates in the layout as fingers in the schematic, all of one W and one L |
+| centroid | the area-weighted centroids of all members lie within 5 nm of each other |
+| dummies | in every row of member gates, the nearest gate beyond each end is on the dummy net, has the members' W and L, and lies no farther from its member than the widest member spacing in the row plus 5 nm |
+| ring | one tap polygon, and the li1 over it, each enclose all the group's diffusions in a hole, and the ring's label is the body net of the group |
+
+The check prints one line for each rule and group, with `FAIL` in front of a failed rule, and ends with `matching: PASS CELL` or `matching: FAIL CELL (N problems)`. Rows are numbered from the bottom for vertical poly, and from the left for horizontal poly, where the ends are called bottom and top. A missing or unreadable input, a gate whose nets reach no label, or a net with two labels stops the check with `matching: error:` and exit status 1.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what `make` has built:

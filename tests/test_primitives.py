@@ -6,6 +6,7 @@ import klayout.db as db
 import pytest
 
 from gosmatch.cells import CELLS, PRIMITIVES
+from gosmatch.check.matching import check_matching
 from gosmatch.cells.matched import Mirror, Pair, symmetric_order
 from gosmatch.cells.ring import draw_ring
 from gosmatch.devices import DeviceError
@@ -148,3 +149,12 @@ def test_ntap_ring_sits_in_a_well():
 def test_ring_refuses_bad_input(kind, inner, message):
     with pytest.raises(LayoutError, match=message):
         draw_ring(CellLayout("ring_test"), inner, kind, "VSS")
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_built_primitive_passes_the_matching_check(built, name):
+    root, gds = built
+    result = check_matching(gds[name], root / "spice" / f"{name}.spice")
+    print("\n".join(result.lines))
+    assert result.passed and not result.problems
+    assert any("offset 0.0 nm" in line for line in result.lines)

@@ -33,18 +33,29 @@ The analog blocks are built from matched primitives, each of which is a cell of 
 
 The areas that `signoff run signoff/tcam.toml` reported in the lvs check of the run at this landing are 61.53 um2 for `gm_pair_nfet`, 120.31 um2 for `gm_pair_nfet_cq` and 51.63 um2 for `gm_mirror_pfet_1x4`.
 
-Every member is split into unit fingers of one size, and each finger has its own diffusion, so every finger sees the same diffusion edges. Each row ends in a dummy finger of the same size at both sides, with its gate, source and drain on the rail. The right half of a row is drawn mirrored, so the drain routing of each member is the mirror image of the other's. Drains, gates and the shared source run on met2 tracks above and below the row, which cross the ring so that a parent cell can reach them in met2. The ring carries tap, li1 and met1 over its whole loop, with licon and mcon along every side.
+Every member is split into unit fingers of one size, and each finger has its own diffusion, so every finger sees the same diffusion edges. Each row ends in a dummy finger of the same size at both sides, with its gate, source and drain on the rail. The right half of a row is drawn mirrored, so the two halves of each member are mirror images of each other, and the drain tracks of A and B lie at the same distance from the row, one above it and one below. Drains, gates and the shared source run on met2 tracks above and below the row, which cross the ring so that a parent cell can reach them in met2. The ring carries tap, li1 and met1 over its whole loop, with licon and mcon along every side.
 
 `gosmatch.cells.matched` makes other sizes. `Pair(name, model, w, l, fingers, rows)` takes an even number of fingers a side and one or two rows, and `Mirror(name, model, w, l, diode, outputs)` takes the diode's finger count and one count for each output (OUT, or OUT0, OUT1 and so on). A one-row order is common-centroid only when at most one member has an odd finger count, so any other mirror is refused.
 
 ### Matching check
 
+`gosmatch.check.matching` checks the matched groups of a layout cell, such as a differential pair or a current mirror, from the GDS and the cell's SPICE subcircuit alone:
+
 ```
-make check-matching
-python -m gosmatch.check.matching build/gds/gm_pair_nfet.gds build/spice/gm_pair_nfet.spice
+python -m gosmatch.check.matching build/gds/CELL.gds build/spice/CELL.spice [--cell CELL]
+make check-matching     # every primitive in gosmatch.cells.PRIMITIVES, after make
 ```
 
-The check reads the matched groups from the cell's schematic (a `* gosmatch match GROUP dummy=NET INSTANCE...` line in the subcircuit) and proves three things from the GDS. The area-weighted gate centroids of the members, told apart by drain net, coincide within 5 nm. Every row of matched gates ends in a dummy of the same W and L on the dummy net at both sides. The ring's tap encloses every diffusion of the group in one hole, and its li1 is a closed loop. A missing GDS, cell, schematic or label, or a gate whose nets cannot be traced to port labels, fails the check. `make check-matching` runs it on every primitive.
+A group is named in the subcircuit by a match line, which `Circuit.match(group, dummy, instances)` writes just above `.ends`, for example `* gosmatch match pair dummy=VSS XA_0 XA_1 XB_0 XB_1 XDUM_0 XDUM_1`. Instances whose gate is on the dummy net are dummies, and the others are members, told apart by their drain nets. The check finds every gate (poly over diffusion), traces its poly and its two source/drain pieces through licon, li1, met1, met2 and met3 to the port labels, and matches it to a member by its gate net, its two source/drain nets, W and L.
+
+| Rule | Passes when |
+|---|---|
+| members | each member has as many gates in the layout as fingers in the schematic, all of one W and one L |
+| centroid | the area-weighted centroids of all members lie within 5 nm of each other |
+| dummies | in every row of member gates, the nearest gate beyond each end is on the dummy net, has the members' W and L, and lies no farther from its member than the widest member spacing in the row plus 5 nm |
+| ring | one tap polygon, and the li1 over it, each enclose all the group's diffusions in a hole, and the ring's label is the body net of the group |
+
+The check prints one line for each rule and group, with `FAIL` in front of a failed rule, and ends with `matching: PASS CELL` or `matching: FAIL CELL (N problems)`. Rows are numbered from the bottom for vertical poly, and from the left for horizontal poly, where the ends are called bottom and top. A missing or unreadable input, a gate whose nets reach no label, or a net with two labels stops the check with `matching: error:` and exit status 1.
 
 ## Use
 
@@ -82,25 +93,6 @@ At tt, 1.8 V and 27 C the schematic cell gives a hold SNM of 705.0 mV and a writ
 `make datasheet` runs the same three testbenches with CACE 2.13.0 over the whole grid of the specification, the corners tt, ss, ff, sf and fs at -40, 27 and 125 C and 1.62, 1.8 and 1.98 V (45 points a bench, on the schematic netlists, two ngspice runs at a time on one thread each). It needs `pip install -e '.[cace]'`, and it writes its tables to `build/cace/runs/RUN_*/` (`summary.md`, and `parameters/NAME/simulation_summary.csv` for each bench). The target fails when a table misses a point or a value breaks its limit. `cace/README.md` describes the datasheet. In the CACE run of 2026-12-22 at this landing, every point met its limit. The smallest hold SNM was 582.1 mV (sf, -40 C, 1.62 V), the smallest write margin 382.7 mV (fs, 125 C, 1.62 V), and the smallest 6T read SNM 302.5 mV (sf, 125 C, 1.62 V).
 
 `make study` runs the read SNM study on the extracted cells at every corner and writes `doc/studies/read_snm.md` with its figure. It needs `pip install -e '.[study]'` for matplotlib.
-
-## Matching check
-
-`gosmatch.check.matching` checks the matched groups of a layout cell, such as a differential pair or a current mirror, from the GDS and the cell's SPICE subcircuit alone:
-
-```
-python -m gosmatch.check.matching build/gds/CELL.gds build/spice/CELL.spice [--cell CELL]
-```
-
-A group is named in the subcircuit by a match line, which `Circuit.match(group, dummy, instances)` writes just above `.ends`, for example `* gosmatch match pair dummy=VSS XA_0 XA_1 XB_0 XB_1 XDUM_0 XDUM_1`. Instances whose gate is on the dummy net are dummies, and the others are members, told apart by their drain nets. The check finds every gate (poly over diffusion), traces its poly and its two source/drain pieces through licon, li1, met1, met2 and met3 to the port labels, and matches it to a member by its gate net, its two source/drain nets, W and L.
-
-| Rule | Passes when |
-|---|---|
-| members | each member has as many gates in the layout as fingers in the schematic, all of one W and one L |
-| centroid | the area-weighted centroids of all members lie within 5 nm of each other |
-| dummies | in every row of member gates, the nearest gate beyond each end is on the dummy net, has the members' W and L, and lies no farther from its member than the widest member spacing in the row plus 5 nm |
-| ring | one tap polygon, and the li1 over it, each enclose all the group's diffusions in a hole, and the ring's label is the body net of the group |
-
-The check prints one line for each rule and group, with `FAIL` in front of a failed rule, and ends with `matching: PASS CELL` or `matching: FAIL CELL (N problems)`. Rows are numbered from the bottom for vertical poly, and from the left for horizontal poly, where the ends are called bottom and top. A missing or unreadable input, a gate whose nets reach no label, or a net with two labels stops the check with `matching: error:` and exit status 1.
 
 ## Sign-off
 

@@ -30,6 +30,7 @@ LABEL_LAYERS = {"li1": "li1.label", "met1": "met1.label", "met2": "met2.label"}
 # logic rules used by the helpers below (nm)
 CONTACT = 170        # licon and mcon side
 VIA = 150            # via side
+VIA_SPACING = 170    # via to via
 VIA_ENCLOSURE = 55   # met1 and met2 around a via, every side
 VIA_END = 85         # met1 and met2 around a via, on two opposite sides
 TAP_ENCLOSURE = 120  # tap around licon
@@ -213,10 +214,10 @@ class CellLayout:
             self.rect("nwell", centred(x, y, size + 2 * WELL_ENCLOSURE, size + 2 * WELL_ENCLOSURE))
 
     def label(self, text, layer, shape):
-        """Label a port on a metal shape that is already drawn."""
+        """Label a port on a metal shape that is already drawn, at its centre or at a given point."""
         if layer not in LABEL_LAYERS:
             raise LayoutError(f"port {text} must be labelled on metal, not {layer}")
-        centre = shape.center()
+        centre = shape if isinstance(shape, db.Point) else shape.center()
         region = db.Region(self.top.begin_shapes_rec(self.layers[layer]))
         if not region.interacting(db.Region(centred(centre.x, centre.y, 2, 2))):
             raise LayoutError(f"label {text} at {centre} lies on no {layer} shape")

@@ -1,7 +1,7 @@
 """Decoupled-read 8T cell and 6T reference"""
 
 from ..devices import Device
-from ..layout import CellLayout, box
+from ..layout import VIA, VIA_END, VIA_ENCLOSURE, VIA_SPACING, CellLayout, box, centred
 from ..netlist import Circuit, Port
 
 # starting sizes of the storage cell (W, L in um)
@@ -23,8 +23,12 @@ P_BOTTOM = 1000        # bottom of the pfet diffusions
 VSS_RAIL = (-3140, -2880)
 VDD_RAIL = (1580, 1840)
 WL_TRACK = (-825, -565)
-RWL_TRACK = (-2725, -2465)
+RWL_TRACK = (-2710, -2450)  # 15 nm above RA's gate pad, a met2 space clear of the VSS via pads
 LINE = 140             # met1 bit-line width
+
+# A rail via sits half a via space in from the cell edge, so that the via of a row mirrored
+# onto this edge stays a full space away; its met2 pad then reaches past the rail.
+RAIL_VIA_INSET = VIA_SPACING // 2 + VIA // 2
 
 
 GATES = {"PU": "bottom", "PD": "top", "PG": "bottom", "RA": "bottom", "RD": "none"}
@@ -83,10 +87,13 @@ def draw(read_port, paths):
         cell.rect("poly", box(x - 165, low, x + 165, high))
         cell.rect("npc", box(x - 185, low, x + 185, high))
 
-    # implants and well over each row, so that neighbouring devices share them
+    # implants over each row, so that neighbouring devices share them
     cell.rect("nsdm", box(c0 - 490, pd1.diff.bottom - 125, c3 + 490, N_TOP + 125))
     cell.rect("psdm", box(c1 - 490, P_BOTTOM - 125, c2 + 490, pu1.diff.top + 125))
-    cell.rect("nwell", box(c1 - 545, P_BOTTOM - 500, c3 + 385, pu1.diff.top + 310))
+
+    # Run the well up to the VDD edge, so that it merges with the well of a row mirrored
+    # onto that edge instead of sitting 0.22 um from it.
+    cell.rect("nwell", box(c1 - 545, P_BOTTOM - 500, c3 + 385, VDD_RAIL[1]))
 
     # node Q: PG1 to PD1 in li1, PD1 drain up to the link over to PD2's gate
     cell.rect("li1", box(pg1.right.left, -250, pd1.left.right, -80))
@@ -117,28 +124,28 @@ def draw(read_port, paths):
     # supply rails across the cell in met2
     vss = cell.rect("met2", box(0, VSS_RAIL[0], WIDTH, VSS_RAIL[1]))
     vdd = cell.rect("met2", box(0, VDD_RAIL[0], WIDTH, VDD_RAIL[1]))
-    y_vss = sum(VSS_RAIL) // 2
-    y_vdd = sum(VDD_RAIL) // 2
+    y_vss = VSS_RAIL[0] + RAIL_VIA_INSET
+    y_vdd = VDD_RAIL[1] - RAIL_VIA_INSET
 
     # VSS: both pull-down sources to a met1 strap that drops to the rail
     x_strap = (c1 + c2) // 2
     cell.rect("met1", box(pd1.right_met1.left, -600, pd2.left_met1.right, -340))
     cell.rect("met1", box(x_strap - LINE // 2, y_vss, x_strap + LINE // 2, -340))
-    cell.via(x_strap, y_vss, horizontal=True)
+    _rail_via(cell, x_strap, y_vss, VSS_RAIL[0])
 
     # VDD: both pull-up sources up to the rail
     for strip in (pu1.right_met1, pu2.left_met1):
         x = strip.center().x
         cell.rect("met1", box(strip.left, strip.top, strip.right, y_vdd))
-        cell.via(x, y_vdd, horizontal=True)
+        _rail_via(cell, x, y_vdd, VDD_RAIL[1])
 
     # taps: substrate in the empty read-row corner, well beside PU2
     cell.tap(c0, -1800, "ptap")
     cell.rect("met1", box(c0 - 145, -1800 + 115, c0 + 145, y_vss))
-    cell.via(c0, y_vss, horizontal=True)
+    _rail_via(cell, c0, y_vss, VSS_RAIL[0])
     cell.tap(c3, 1210, "ntap")
     cell.rect("met1", box(c3 - 145, 1210 - 115, c3 + 145, y_vdd))
-    cell.via(c3, y_vdd, horizontal=True)
+    _rail_via(cell, c3, y_vdd, VDD_RAIL[1])
 
     # word line: both access gates to a met2 track
     wl = cell.rect("met2", box(0, WL_TRACK[0], WIDTH, WL_TRACK[1]))
@@ -185,7 +192,7 @@ def _draw_read_stack(cell, gds, pd1, bottom, top, y_vss):
     # RD source down to the VSS rail
     strip = rd.left_met1
     cell.rect("met1", box(strip.left, y_vss, strip.right, strip.bottom))
-    cell.via(strip.center().x, y_vss, horizontal=True)
+    _rail_via(cell, strip.center().x, y_vss, VSS_RAIL[0])
 
     # read word line on its own met2 track
     rwl = cell.rect("met2", box(0, RWL_TRACK[0], WIDTH, RWL_TRACK[1]))
@@ -200,3 +207,17 @@ def _draw_read_stack(cell, gds, pd1, bottom, top, y_vss):
 
     cell.label("RWL", "met2", rwl)
     cell.label("RBL", "met1", rbl)
+
+
+def _rail_via(cell, x, y, edge):
+    """Drop a via into a supply rail, its met1 pad running out to the cell edge.
+
+    The met1 pads of two mirrored rows then merge at the edge instead of facing each other
+    closer than the met1 space.
+    """
+    half_long = VIA // 2 + VIA_END
+    half_short = VIA // 2 + VIA_ENCLOSURE
+    inner = y - half_short if edge > y else y + half_short
+    cell.rect("via", centred(x, y, VIA, VIA))
+    cell.rect("met1", box(x - half_long, edge, x + half_long, inner))
+    cell.rect("met2", box(x - half_long, y - half_short, x + half_long, y + half_short))

@@ -39,7 +39,7 @@ def build(names=None, root="build", cache=None, report=print):
                              f"(unlabelled {missing}, not ports {extra})")
         gds = cell.write(root / "gds" / f"{name}.gds")
         width, height = cell.bbox_um()
-        report(f"{name}: {len(circuit.transistors)} devices, {width:.2f} x {height:.2f} um, "
+        report(f"{name}: {circuit.device_count()} devices, {width:.2f} x {height:.2f} um, "
                f"{gds} and {spice} in {time.monotonic() - start:.1f} s")
         results[name] = gds
     return results

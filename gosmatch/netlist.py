@@ -21,6 +21,13 @@ class Transistor:
 
 
 @dataclass(frozen=True)
+class Instance:
+    name: str
+    circuit: "Circuit"
+    nets: tuple
+
+
+@dataclass(frozen=True)
 class Port:
     name: str
     direction: str  # in, out, inout
@@ -36,35 +43,71 @@ class Circuit:
         if len(set(names)) != len(names):
             raise NetlistError(f"{name}: a port is listed twice in {names}")
         self.transistors = []
+        self.instances = []
 
     @property
     def port_names(self):
         return [p.name for p in self.ports]
 
+    def _free(self, name):
+        if any(t.name == name for t in self.transistors) or any(i.name == name for i in self.instances):
+            raise NetlistError(f"{self.name}: {name} is added twice")
+
     def add(self, name, device, drain, gate, source, body):
-        if any(t.name == name for t in self.transistors):
-            raise NetlistError(f"{self.name}: device {name} is added twice")
+        self._free(name)
         transistor = Transistor(name, device, drain, gate, source, body)
         self.transistors.append(transistor)
         return transistor
 
+    def instantiate(self, name, circuit, nets):
+        """Add one instance of another cell, its nets given in that cell's port order."""
+        self._free(name)
+        nets = tuple(nets)
+        if len(nets) != len(circuit.ports):
+            raise NetlistError(f"{self.name}: instance {name} of {circuit.name} is given {len(nets)} nets "
+                               f"for {len(circuit.ports)} ports")
+        instance = Instance(name, circuit, nets)
+        self.instances.append(instance)
+        return instance
+
+    def device_count(self):
+        """Transistors in the cell, counted through every instance."""
+        return len(self.transistors) + sum(i.circuit.device_count() for i in self.instances)
+
+    def subcircuits(self):
+        """The cells instantiated below this one, each once, deepest first."""
+        found = {}
+        for instance in self.instances:
+            for circuit in instance.circuit.subcircuits() + [instance.circuit]:
+                if found.setdefault(circuit.name, circuit) is not circuit:
+                    raise NetlistError(f"{self.name}: two different cells below it are named {circuit.name}")
+        return list(found.values())
+
     def nets(self):
         found = []
-        for t in self.transistors:
-            for net in (t.drain, t.gate, t.source, t.body):
+        terminals = [(t.drain, t.gate, t.source, t.body) for t in self.transistors]
+        for nets in terminals + [i.nets for i in self.instances]:
+            for net in nets:
                 if net not in found:
                     found.append(net)
         return found
 
     def check(self):
-        """Refuse a port that no device touches."""
+        """Refuse a port that no device or instance touches."""
         nets = set(self.nets())
         loose = [p for p in self.port_names if p not in nets]
         if loose:
             raise NetlistError(f"{self.name}: ports {loose} connect to no device")
 
     def spice(self):
-        """The subcircuit, one instance per finger and never an m= multiplier."""
+        """The subcircuit, one instance per finger and never an m= multiplier.
+
+        The subcircuits of the instantiated cells follow, so that the file stands alone.
+        """
+        blocks = [self._subcircuit()] + [c._subcircuit() for c in self.subcircuits()]
+        return "\n".join(blocks)
+
+    def _subcircuit(self):
         self.check()
         lines = [f"* {self.name}, written by gosmatch from its cell description",
                  f".subckt {self.name} {' '.join(self.port_names)}"]
@@ -74,6 +117,8 @@ class Circuit:
                 suffix = f"_{finger}" if d.nf > 1 else ""
                 lines.append(f"X{t.name}{suffix} {t.drain} {t.gate} {t.source} {t.body} "
                              f"{d.spice_model} W={d.w:.3f} L={d.l:.3f}")
+        for instance in self.instances:
+            lines.append(f"X{instance.name} {' '.join(instance.nets)} {instance.circuit.name}")
         lines += [f".ends {self.name}", ""]
         return "\n".join(lines)
 

@@ -10,6 +10,7 @@ Each cell is described once, as devices and the nets between them. From that des
 |---|---|---|
 | `gm_bitcell8t` | 6T latch with the RA/RD read stack (decoupled-read 8T cell) | WL, BL, BLB, RWL, RBL, VDD, VSS |
 | `gm_bitcell6t` | the same latch without the read stack, as a reference | WL, BL, BLB, VDD, VSS |
+| `gm_tile8t_4x2` | 4 rows by 2 columns of `gm_bitcell8t`, every other row mirrored | WL[0] to WL[3], RWL[0] to RWL[3], BL[0], BL[1], BLB[0], BLB[1], RBL[0], RBL[1], VDD, VSS |
 
 | Device | Type | W (um) | L (um) | Gate | Drain, source |
 |---|---|---|---|---|---|
@@ -20,6 +21,24 @@ Each cell is described once, as devices and the nets between them. From that des
 | RD | nfet_01v8 | 1.00 | 0.15 | QB | RN and VSS |
 
 Both cells are drawn with the same latch layout, so they differ only in the read path. Each is 5.40 x 4.98 um, and `signoff run signoff/tcam.toml` reports 26.892 um2 for each (the lvs figure of the CI run at this landing). Each cell contains its own substrate and well taps.
+
+The storage cells abut their own mirror image at either rail. The n-well runs up to the VDD edge, so the wells of two mirrored rows merge, and the vias into both rails sit 0.16 um inside the edge, so that the vias of the mirrored row stay 0.17 um away. Their met1 pads run out to the edge and merge with the mirrored pads.
+
+## Arrays
+
+`gosmatch.tiler.Array` repeats one cell in rows and columns at the pitch of its bounding box. Every other row is mirrored about the horizontal axis, so that neighbouring rows share a rail and a well, and every other column can be mirrored as well (`mirror_columns`). Each port of the cell is given a kind.
+
+| Kind | Array nets | Label |
+|---|---|---|
+| row | one a row, `WL[0]` to `WL[r-1]` | once a row, in column 0 |
+| column | one a column, `BL[0]` to `BL[c-1]` | once a column, in row 0 |
+| global | one, `VDD` | once, in row 0 and column 0 |
+
+The array's ports are every row port for every row, then every column port for every column, then the globals, each group in the cell's port order. The schematic holds one instance of the cell for each site and is followed by the cell's subcircuit, so the file stands alone. The layout keeps the hierarchy. Its sites hold a copy of the cell without labels, named `CELL_unlabelled`, and the array's labels sit at the sites' label positions.
+
+A row port must run across the cell on its labelled metal, so that it joins along the row, and a column port must run along it. The tiler refuses either one otherwise, and also refuses a row port that touches the same port of the next row. A global that the mirrored rows leave in pieces is joined by a strap beside the array, one net on each side. The first such global in the order of the kinds gets a strap 0.2 um left of the array, the second one 0.2 um right of it, and each piece of the rail reaches the strap through a stub on its own metal and a via. Each piece must reach that edge of the cell. The strap is 0.32 um of met1 for a met2 rail and of met2 for a met1 rail.
+
+`gm_tile8t_4x2` is 11.84 x 19.92 um, or 29.48 um2 a cell against 26.892 um2 for the lone cell, since the two straps widen it by 1.04 um. Its VDD strap is on the left and its VSS strap on the right. Columns of `gm_bitcell8t` are not mirrored, because its n-well would then come 1.03 um from the next one, below the 1.27 um spacing.
 
 ## Use
 

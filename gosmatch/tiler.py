@@ -171,7 +171,7 @@ class Array:
         found = len(pieces(self._union(shape, places.values())))
         if found != count:
             raise TileError(f"{self.name}: {kind} port {port} of neighbouring {kind}s touch, "
-                            f"so {port}[0] and {port}[1] would be one net")
+                            f"so {count} {kind}s would share {found} nets")
 
     def _strap(self, cell, port, layer, rail, array, side):
         """Run a strap beside the array and tie each piece of the rail to it with a stub and a via."""

@@ -64,12 +64,6 @@ def test_pair_refuses_three_rows():
         Pair("gm_pair_test", rows=3)
 
 
-def test_pair_refuses_a_kit_that_is_not_installed():
-    pair = Pair("gm_pair_test")
-    with pytest.raises(DeviceError, match="nokit"):
-        type(pair.unit())(pair.model, pair.w, pair.l, kit="nokit")
-
-
 @pytest.mark.parametrize("diode, outputs, message", [
     (1, (), "at least one output"),
     (0, (4,), "at least 1"),

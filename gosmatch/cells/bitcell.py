@@ -23,7 +23,7 @@ P_BOTTOM = 1000        # bottom of the pfet diffusions
 VSS_RAIL = (-3140, -2880)
 VDD_RAIL = (1580, 1840)
 WL_TRACK = (-825, -565)
-RWL_TRACK = (-2710, -2450)  # 15 nm above RA's gate pad, a met2 space clear of the VSS via pads
+RWL_TRACK = (-2710, -2450)  # a met2 space clear of the VSS via pads
 LINE = 140             # met1 bit-line width
 
 # A rail via sits half a via space in from the cell edge, so that the via of a row mirrored

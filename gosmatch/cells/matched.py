@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..devices import Device, DeviceError
-from ..layout import IMPLANT_ENCLOSURE, VIA, VIA_END, VIA_ENCLOSURE, CellLayout, box, centred
+from ..layout import IMPLANT_ENCLOSURE, VIA, VIA_END, VIA_ENCLOSURE, CellLayout, box, centred, read_device
 from ..netlist import Circuit, Port
 from .ring import draw_ring
 
@@ -36,7 +36,7 @@ class Finger:
 
 
 def symmetric_order(counts):
-    """Order members in a mirror-symmetric row; counts maps member to fingers.
+    """Order the fingers of each member (counts gives how many) in a mirror-symmetric row.
 
     Even counts split between the halves and at most one odd member takes
     the centre, so every member's centroid falls on the row's centre.
@@ -216,10 +216,9 @@ def _via(cell, x, y):
 def _draw(name, unit, paths, rows, routes, straps, rail, labels):
     cell = CellLayout(name)
     gds = paths[unit]
-    probe = cell.place("probe", gds, 0, diff_top=0)
-    cell.top.clear_insts()
-    width = probe.diff.width()
-    half = probe.diff.height() // 2
+    _, _, terminals = read_device(gds)
+    width = terminals.diff.width()
+    half = terminals.diff.height() // 2
     pitch = width + DIFF_SPACING
 
     # track heights of one row, relative to its diffusion centre

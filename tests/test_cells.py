@@ -13,7 +13,7 @@ from gosmatch.cells import CELLS
 from gosmatch.devices import DeviceCache
 from gosmatch.layout import LayoutError, gds_labels, read_device
 
-from conftest import CASES
+from conftest import CASES, netlist_instance
 
 
 def subckt_ports(path):
@@ -90,18 +90,9 @@ def test_unknown_cell_is_refused(tmp_path):
 
 
 def test_xschem_netlists_through_symbol(built, tmp_path):
-    assert shutil.which("xschem"), "xschem is not on PATH, so the symbol cannot be netlisted"
     root, _ = built
-    shutil.copy(root / "xschem" / "gm_bitcell8t.sym", tmp_path)
-    shutil.copy(CASES / "bitcell8t_instance.sch", tmp_path / "top.sch")
-    result = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--tcl", "set undo_type memory",
-                             "-o", str(tmp_path), "top.sch"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    print(result.stdout[-2000:], result.stderr[-2000:])
-    deck = (tmp_path / "top.spice").read_text()
-    lines = [line.split() for line in deck.splitlines() if line.lower().startswith("x1 ")]
-    assert lines and lines[0][-1] == "gm_bitcell8t" and len(lines[0]) == 9
-    assert ".subckt gm_bitcell8t" not in deck
+    words = netlist_instance(root / "xschem" / "gm_bitcell8t.sym", "bitcell8t_instance.sch", tmp_path)
+    assert words[-1] == "gm_bitcell8t" and len(words) == 9
 
 
 def test_command_line_reports_bad_cell(tmp_path, capsys):

@@ -1,8 +1,6 @@
 """Row and column tiler"""
 
 import re
-import shutil
-import subprocess
 
 import klayout.db as db
 import pytest
@@ -14,7 +12,7 @@ from gosmatch.layout import LAYERS, CellLayout, box, gds_labels
 from gosmatch.netlist import Circuit, NetlistError
 from gosmatch.tiler import Array, TileError
 
-from conftest import CASES
+from conftest import netlist_instance
 
 KINDS = {"WL": "row", "BL": "column", "BLB": "column", "RWL": "row", "RBL": "column",
          "VDD": "global", "VSS": "global"}
@@ -274,17 +272,9 @@ def test_build_counts_the_array_devices(built, tmp_path):
 
 
 def test_xschem_netlists_through_tile_symbol(built, tmp_path):
-    assert shutil.which("xschem"), "xschem is not on PATH, so the symbol cannot be netlisted"
     root, _ = built
-    shutil.copy(root / "xschem" / f"{TILE}.sym", tmp_path)
-    shutil.copy(CASES / "tile8t_instance.sch", tmp_path / "top.sch")
-    result = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--tcl", "set undo_type memory",
-                             "-o", str(tmp_path), "top.sch"], cwd=tmp_path, capture_output=True,
-                            text=True, timeout=120)
-    print(result.stdout[-2000:], result.stderr[-2000:])
-    deck = (tmp_path / "top.spice").read_text()
-    lines = [line.split() for line in deck.splitlines() if line.lower().startswith("x1 ")]
-    assert lines and lines[0][-1] == TILE and len(lines[0]) == 2 + 16
+    words = netlist_instance(root / "xschem" / f"{TILE}.sym", "tile8t_instance.sch", tmp_path)
+    assert words[-1] == TILE and len(words) == 2 + 16
 
 
 # bad input
@@ -303,22 +293,13 @@ def test_bad_size_is_refused(rows, columns, message):
         Array("gm_test_array", rows, columns, KINDS)
 
 
-def test_port_without_kind_is_refused(unit):
+@pytest.mark.parametrize("kinds, message", [
+    ({k: v for k, v in KINDS.items() if k != "BLB"}, "port BLB of gm_bitcell8t is given no kind"),
+    (KINDS | {"ML": "row"}, "gm_bitcell8t has no port ML, but a kind is given for it"),
+])
+def test_kinds_that_differ_from_the_ports_are_refused(unit, kinds, message):
     circuit, draw = unit
-    kinds = {k: v for k, v in KINDS.items() if k != "BLB"}
     array = Array("gm_test_array", 2, 2, kinds)
-    message = "port BLB of gm_bitcell8t is given no kind"
-    print(f"expecting: {message}")
-    with pytest.raises(TileError, match=message):
-        array.describe(circuit)
-    with pytest.raises(TileError, match=message):
-        array.draw(draw())
-
-
-def test_kind_for_a_missing_port_is_refused(unit):
-    circuit, draw = unit
-    array = Array("gm_test_array", 2, 2, KINDS | {"ML": "row"})
-    message = "gm_bitcell8t has no port ML, but a kind is given for it"
     print(f"expecting: {message}")
     with pytest.raises(TileError, match=message):
         array.describe(circuit)

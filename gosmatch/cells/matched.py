@@ -64,7 +64,27 @@ def _flips(count):
 
 
 @dataclass(frozen=True)
-class Pair:
+class _UnitFingers:
+    """A cell of equal unit fingers of one device, its body on the rail of its type."""
+
+    name: str
+    model: str
+    w: float
+    l: float
+
+    @property
+    def rail(self):
+        return RAILS[self.unit().model]
+
+    def unit(self):
+        return Device(self.model, self.w, self.l, gate="both")
+
+    def devices(self):
+        return [self.unit()]
+
+
+@dataclass(frozen=True)
+class Pair(_UnitFingers):
     """Differential pair: devices A and B in unit fingers, ABBA in one row or cross-quad in two."""
 
     name: str = "gm_pair_nfet"
@@ -82,13 +102,6 @@ class Pair:
             raise DeviceError(f"{self.name}: fingers = {self.fingers!r} per side must be an even "
                               "number of at least 2")
         self.unit()
-
-    @property
-    def rail(self):
-        return RAILS[self.unit().model]
-
-    def unit(self):
-        return Device(self.model, self.w, self.l, gate="both")
 
     def rows_of_members(self):
         if self.rows == 1:
@@ -118,9 +131,6 @@ class Pair:
                  Port("S", "inout"), Port(self.rail, "inout")]
         return _describe(self.name, ports, self.unit(), self.fingers_by_row(), self.rail, "pair")
 
-    def devices(self):
-        return [self.unit()]
-
     def routes(self):
         routes = {"DA": ("up", 1), "GA": ("up", 2), "DB": ("down", 1), "GB": ("down", 2), "S": ("down", 3)}
         straps = {"DA": "left", "GA": "left", "DB": "right", "GB": "right", "S": "both"}
@@ -133,7 +143,7 @@ class Pair:
 
 
 @dataclass(frozen=True)
-class Mirror:
+class Mirror(_UnitFingers):
     """Cascode-free current mirror: a diode and outputs in unit fingers, sources on the rail."""
 
     name: str = "gm_mirror_pfet_1x4"
@@ -152,13 +162,6 @@ class Mirror:
                 raise DeviceError(f"{self.name}: finger count {count!r} must be a whole number of at least 1")
         symmetric_order(self.counts())
         self.unit()
-
-    @property
-    def rail(self):
-        return RAILS[self.unit().model]
-
-    def unit(self):
-        return Device(self.model, self.w, self.l, gate="both")
 
     def output_nets(self):
         if len(self.outputs) == 1:
@@ -185,9 +188,6 @@ class Mirror:
         ports = [Port("IN", "inout")] + [Port(net, "out") for net in self.output_nets()]
         ports.append(Port(self.rail, "inout"))
         return _describe(self.name, ports, self.unit(), self.fingers_by_row(), self.rail, "mirror")
-
-    def devices(self):
-        return [self.unit()]
 
     def draw(self, paths):
         routes = {"IN": ("up", 1), self.rail: ("ring", "down")}

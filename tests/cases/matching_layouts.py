@@ -2,6 +2,8 @@
 
 import klayout.db as db
 
+# Keep a layer table of its own rather than the check's, so that a wrong layer
+# number in the check cannot pass on layouts drawn with the same mistake.
 LAYERS = {
     "nwell": (64, 20),
     "diff": (65, 20),

@@ -36,15 +36,24 @@ def test_four_fingers_a_side_stay_symmetric():
         assert sum(positions) / len(positions) == (len(order) - 1) / 2
 
 
-def test_mirror_diode_takes_the_centre():
-    order = symmetric_order({"IN": 1, "OUT": 4})
-    print("1:4 mirror:", order)
+@pytest.mark.parametrize("counts", [{"IN": 1, "OUT": 4}, {"OUT": 4, "IN": 1}])
+def test_mirror_diode_takes_the_centre(counts):
+    order = symmetric_order(counts)
+    print(f"1:4 mirror from {counts}:", order)
     assert order == ["OUT", "OUT", "IN", "OUT", "OUT"]
 
 
-def test_two_odd_members_are_refused():
+@pytest.mark.parametrize("counts", [{"A": 2, "B": 6}, {"B": 6, "A": 2}])
+def test_unequal_members_stay_common_centroid(counts):
+    order = symmetric_order(counts)
+    print(f"{counts}:", order)
+    assert order == order[::-1] and sorted(order) == ["A"] * 2 + ["B"] * 6
+
+
+@pytest.mark.parametrize("counts", [{"IN": 1, "OUT0": 1, "OUT1": 2}, {"OUT1": 2, "OUT0": 1, "IN": 1}])
+def test_two_odd_members_are_refused(counts):
     with pytest.raises(DeviceError, match="odd finger counts"):
-        symmetric_order({"IN": 1, "OUT0": 1, "OUT1": 2})
+        symmetric_order(counts)
 
 
 def test_cross_quad_rows():

@@ -34,7 +34,7 @@ The analog blocks are built from matched primitives, each of which is a cell of 
 | `gm_pair_nfet_cq` | the same pair as a cross-quad in two rows (A B over B A) | DA, DB, GA, GB, S, VSS | 10.17 x 11.83 um |
 | `gm_mirror_pfet_1x4` | cascode-free 1:4 mirror of 1.0/0.5 um pfet fingers (O O D O O), N+ guard ring in an n-well | IN, OUT, VDD | 11.08 x 4.66 um |
 
-The areas that `signoff run signoff/tcam.toml` reported in the lvs check of the run at this landing are 61.53 um2 for `gm_pair_nfet`, 120.31 um2 for `gm_pair_nfet_cq` and 51.63 um2 for `gm_mirror_pfet_1x4`.
+The sizes are the bounding boxes that `make` printed in the CI run of 2026-12-22 at this landing. The areas that `signoff run signoff/tcam.toml` reported in the lvs check of the same run are 61.53 um2 for `gm_pair_nfet`, 120.31 um2 for `gm_pair_nfet_cq` and 51.63 um2 for `gm_mirror_pfet_1x4`.
 
 Every member is split into unit fingers of one size, and each finger has its own diffusion, so every finger sees the same diffusion edges. Each row ends in a dummy finger of the same size at both sides, with its gate, source and drain on the rail. The right half of a row is drawn mirrored, so the two halves of each member are mirror images of each other, and the drain tracks of A and B lie at the same distance from the row, one above it and one below. Drains, gates and the shared source run on met2 tracks above and below the row, which cross the ring so that a parent cell can reach them in met2. The ring carries tap, li1 and met1 over its whole loop, with licon and mcon along every side.
 
@@ -74,7 +74,7 @@ The array's ports are every row port for every row, then every column port for e
 
 A row port must run across the cell on its labelled metal, so that it joins along the row, and a column port must run along it. The tiler refuses either one otherwise, and also refuses a row port that touches the same port of the next row. A global that the mirrored rows leave in pieces is joined by a strap beside the array, one net on each side. The first such global in the order of the kinds gets a strap 0.2 um left of the array, the second one 0.2 um right of it, and each piece of the rail reaches the strap through a stub on its own metal and a via. Each piece must reach that edge of the cell. The strap is 0.32 um of met1 for a met2 rail and of met2 for a met1 rail.
 
-`gm_tile8t_4x2` is 11.84 x 19.92 um. `signoff run signoff/tcam.toml` reported 235.85 um2 for it in the lvs check of the CI run at this landing, which is 29.48 um2 a cell against 26.892 um2 for the lone cell, since the two straps widen it by 1.04 um. Its VDD strap is on the left and its VSS strap on the right. Columns of `gm_bitcell8t` are not mirrored, because its n-well would then come 1.03 um from the next one, below the 1.27 um spacing.
+`gm_tile8t_4x2` is 11.84 x 19.92 um (as `make` printed it). `signoff run signoff/tcam.toml` reported 235.85 um2 for it in the lvs check of the CI run of 2026-12-22 at this landing, which is 29.48 um2 a cell against 26.892 um2 for the lone cell, since the two straps widen it by 1.04 um. Its VDD strap is on the left and its VSS strap on the right. Columns of `gm_bitcell8t` are not mirrored, because its n-well would then come 1.03 um from the next one, below the 1.27 um spacing.
 
 ## Use
 

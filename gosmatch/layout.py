@@ -21,11 +21,14 @@ LAYERS = {
     "via": (68, 44),
     "met2": (69, 20),
     "met2.label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.label": (70, 5),
     "npc": (95, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
-LABEL_LAYERS = {"li1": "li1.label", "met1": "met1.label", "met2": "met2.label"}
+LABEL_LAYERS = {"li1": "li1.label", "met1": "met1.label", "met2": "met2.label", "met3": "met3.label"}
 
 # logic rules used by the helpers below (nm)
 CONTACT = 170        # licon and mcon side
@@ -33,6 +36,10 @@ VIA = 150            # via side
 VIA_SPACING = 170    # via to via
 VIA_ENCLOSURE = 55   # met1 and met2 around a via, every side
 VIA_END = 85         # met1 and met2 around a via, on two opposite sides
+VIA2 = 200           # via2 side
+VIA2_ENCLOSURE = 40  # met2 around via2, every side
+VIA2_END = 85        # met2 around via2, on two opposite sides
+MET3_ENCLOSURE = 65  # met3 around via2
 TAP_ENCLOSURE = 120  # tap around licon
 IMPLANT_ENCLOSURE = 125
 WELL_ENCLOSURE = 180
@@ -200,6 +207,13 @@ class CellLayout:
         size = (long, short) if horizontal else (short, long)
         self.rect("via", centred(x, y, VIA, VIA))
         self.rect("met1", centred(x, y, *size))
+        self.rect("met2", centred(x, y, *size))
+
+    def via2(self, x, y, horizontal=True):
+        """Drop a via2 with its met2 pad, long in x or in y; the met3 above is the caller's."""
+        long, short = VIA2 + 2 * VIA2_END, VIA2 + 2 * VIA2_ENCLOSURE
+        size = (long, short) if horizontal else (short, long)
+        self.rect("via2", centred(x, y, VIA2, VIA2))
         self.rect("met2", centred(x, y, *size))
 
     def tap(self, x, y, kind, size=410):

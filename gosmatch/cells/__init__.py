@@ -1,6 +1,6 @@
 """Cells of the library"""
 
-from . import bitcell, tile8t
+from . import bitcell, tcam, tile8t
 from .matched import Mirror, Pair
 
 PRIMITIVES = [
@@ -16,6 +16,7 @@ CELLS = {
     "gm_bitcell6t": (lambda: bitcell.describe(False), lambda: bitcell.devices(False),
                      lambda paths: bitcell.draw(False, paths)),
     "gm_tile8t_4x2": (tile8t.describe, tile8t.devices, tile8t.draw),
+    "gm_tcam_cell": (tcam.describe, tcam.devices, tcam.draw),
 }
 for primitive in PRIMITIVES:
     CELLS[primitive.name] = (primitive.describe, primitive.devices, primitive.draw)

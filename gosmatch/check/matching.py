@@ -15,8 +15,7 @@ from ..layout import LAYERS
 
 LIMIT_NM = 5
 
-# via2 and met3 are not in LAYERS, since no gosmatch cell draws them yet
-LAYER_NUMBERS = LAYERS | {"via2": (69, 44), "met3": (70, 20), "met3.label": (70, 5)}
+LAYER_NUMBERS = LAYERS
 
 # wiring from the contact up, each layer joined to the next
 STACK = ("licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3")

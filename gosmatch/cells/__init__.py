@@ -1,6 +1,6 @@
 """Cells of the library"""
 
-from . import bitcell, tcam, tile8t
+from . import bitcell, tcam, tcam_tile, tile8t
 from .matched import Mirror, Pair
 
 PRIMITIVES = [
@@ -17,6 +17,7 @@ CELLS = {
                      lambda paths: bitcell.draw(False, paths)),
     "gm_tile8t_4x2": (tile8t.describe, tile8t.devices, tile8t.draw),
     "gm_tcam_cell": (tcam.describe, tcam.devices, tcam.draw),
+    "gm_tcam_2x2": (tcam_tile.describe, tcam_tile.devices, tcam_tile.draw),
 }
 for primitive in PRIMITIVES:
     CELLS[primitive.name] = (primitive.describe, primitive.devices, primitive.draw)

@@ -89,7 +89,7 @@ def draw(paths):
 
     # one implant over each row, since the devices' own implants stand too close apart
     edge = IMPLANT_ENCLOSURE
-    cell.rect("nsdm", box(LEFT + 135, PG_TOP - 420 - edge, RIGHT - 135, PG_TOP + edge))
+    cell.rect("nsdm", box(LEFT, PG_TOP - 420 - edge, RIGHT, PG_TOP + edge))
     cell.rect("psdm", box(-1385 - edge, p_bottom - edge, 1385 + edge, P_TOP + edge))
     cell.rect("nsdm", box(-1385 - edge, C_TOP - 1000 - edge, 1385 + edge, N_TOP + edge))
     wl = cell.rect("met2", box(LEFT, WL_TRACK[0], RIGHT, WL_TRACK[1]))
@@ -176,12 +176,14 @@ def _draw_half(cell, gds, latch, sign):
     cell.rect("met1", box(left, C_TOP, right, y_vss))
     cell.via(at(bar), y_vss)
 
-    # word line on both pass-gate pads
+    # Word line on both pass-gate pads. Their nitride cut runs to the edge, where it merges
+    # with the cut of the row mirrored above instead of facing it too closely.
     y_wl = (WL_TRACK[0] + WL_TRACK[1]) // 2
     for device in (pg_outer, pg_inner):
         x = device.pad("top").center().x
         cell.mcon(x, y_wl)
         cell.via(x, y_wl)
+        cell.rect("npc", box(x - 185, y_wl, x + 185, TOP))
 
     # bit lines: each pass gate's outer column to its met3 track
     y_bit = (PG_TOP + pg_bottom) // 2

@@ -11,6 +11,8 @@ Each cell is described once, as devices and the nets between them. From that des
 | `gm_bitcell8t` | 6T latch with the RA/RD read stack (decoupled-read 8T cell) | WL, BL, BLB, RWL, RBL, VDD, VSS |
 | `gm_bitcell6t` | the same latch without the read stack, as a reference | WL, BL, BLB, VDD, VSS |
 | `gm_tile8t_4x2` | 4 rows by 2 columns of `gm_bitcell8t`, every other row mirrored | WL[0] to WL[3], RWL[0] to RWL[3], BL[0], BL[1], BLB[0], BLB[1], RBL[0], RBL[1], VDD, VSS |
+| `gm_tcam_cell` | two latches of the storage cell and two compare stacks (NOR TCAM cell) | WL, BLX, BLBX, BLY, BLBY, SL, SLB, ML, VDD, VSS |
+| `gm_tcam_2x2` | 2 rows by 2 columns of `gm_tcam_cell`, the second row mirrored | WL[0], WL[1], ML[0], ML[1], the bit and search lines of both columns, VDD, VSS |
 
 | Device | Type | W (um) | L (um) | Gate | Drain, source |
 |---|---|---|---|---|---|
@@ -23,6 +25,30 @@ Each cell is described once, as devices and the nets between them. From that des
 Both cells are drawn with the same latch layout, so they differ only in the read path. Each is 5.40 x 4.98 um, and `signoff run signoff/tcam.toml` reports 26.892 um2 for each (the lvs figure of the CI run at this landing). Each cell contains its own substrate and well taps.
 
 The storage cells abut their own mirror image at either rail. The n-well runs up to the VDD edge, so the wells of two mirrored rows merge, and the vias into both rails sit 0.16 um inside the edge, so that the vias of the mirrored row stay 0.17 um away. Their met1 pads run out to the edge and merge with the mirrored pads.
+
+## TCAM cell
+
+`gm_tcam_cell` is the storage and compare cell of the TCAM tile. It holds two latches of the storage cell, X and Y, on one word line, each with its own pair of bit lines, and two compare stacks from ML to VSS. The latch devices have the sizes of the 8T cell above, and each stack is two 1.00/0.15 um nfets in series, with the search line on the device at the ML side.
+
+| Port | Direction | Function |
+|---|---|---|
+| WL | in | word line of both latches |
+| BLX, BLBX | inout | bit lines of latch X, which stores D1 (BLX drives D1) |
+| BLY, BLBY | inout | bit lines of latch Y, which stores D0 (BLY drives D0) |
+| SL, SLB | in | search lines; key 1 drives SL high, key 0 drives SLB high, a masked bit leaves both low |
+| ML | inout | matchline |
+| VDD, VSS | inout | supplies |
+
+| Stack | ML-side gate | VSS-side gate | Midpoint | Conducts when |
+|---|---|---|---|---|
+| A (CA1, CA2) | SLB | D1 | MA | key 0 against stored 1 |
+| B (CB1, CB2) | SL | D0 | MB | key 1 against stored 0 |
+
+A stored 1 is D1 = 1 and D0 = 0, a stored 0 the reverse, and a stored X is D1 = D0 = 0, which no key can miss.
+
+The layout is drawn to be tiled, with rows mirrored and columns repeated. From the top edge down, it holds the word line (met2), the four pass gates, the VDD rail (met2), the pull-up pairs in an n-well that spans the cell, the cross-coupling, the pull-down pairs, the VSS rail (met2), the compare stacks and the matchline (met2). Latch X is on the left and latch Y is its mirror image on the right. The bit lines and search lines run down the cell on met3, at a pitch of 0.63 um. Devices that share a node share one diffusion. Each latch's two pull-ups are one two-finger device with VDD in the middle, its two pull-downs one two-finger device with VSS in the middle, and each compare stack one two-finger device with its midpoint in the middle. So the sixteen devices stand on ten diffusions. The gate of each stack's lower device lies right below the pull-down gate of the same node, and the two gate pads overlap, so the stored value reaches the stack in poly with no metal. The substrate and well taps sit at the left edge.
+
+`gosmatch.cells.tcam_tile` tiles the cell two by two as `gm_tcam_2x2`, with WL and ML as row ports, the bit and search lines as column ports, and VDD and VSS strapped on either side.
 
 ## Primitives
 

@@ -1,4 +1,4 @@
-"""Butterfly and write-trip measurements"""
+"""Butterfly, write-trip and compare measurements"""
 
 import argparse
 import bisect
@@ -141,8 +141,130 @@ def report_write(folder, data=None):
     return trip_bl, trip_blb
 
 
+# stored value as (D1, D0) and key as (SL, SLB) of the compare bench's cases
+STORED = {"1": (1, 0), "0": (0, 1), "x": (0, 0)}
+KEYS = {"1": (1, 0), "0": (0, 1), "m": (0, 0)}
+
+MISS_LEVEL = 0.2
+PRECHARGED = 0.9
+HOLD_AFTER = 5e-9
+
+
+def conducts(stored, key):
+    """Whether a compare stack opens: stack A on SLB and D1, stack B on SL and D0."""
+    d1, d0 = STORED[stored]
+    sl, slb = KEYS[key]
+    return bool(slb and d1 or sl and d0)
+
+
+def read_named(path, names):
+    """The columns of a wrdata file by the names in its header line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    header = next((line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()), None)
+    if not header:
+        raise MeasureError(f"{path}: empty data file")
+    table = dict(zip(header, read_table(path, len(header))))
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    return table
+
+
+def value_at(times, values, time):
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"no data at {time * 1e9:.4f} ns, the run covers {times[0] * 1e9:.4f} to "
+                           f"{times[-1] * 1e9:.4f} ns")
+    return _interpolate(times, values, time)
+
+
+def first_crossing(times, values, level, start, stop, rising):
+    """First time in [start, stop] at which values pass level in the given direction, or None."""
+    before = value_at(times, values, start)
+    if (before >= level) == rising:
+        return start
+    index = bisect.bisect_right(times, start)
+    time = start
+    while index < len(times) and times[index] <= stop:
+        after = values[index]
+        if (after >= level) == rising:
+            return time + (times[index] - time) * (level - before) / (after - before)
+        time, before = times[index], after
+        index += 1
+    return None
+
+
+def compare(table):
+    """Figures of the compare bench and the problems found, from its named columns."""
+    times, supply, search = table["time"], table["v(vdd)"], table["v(srch)"]
+
+    # find the search edge and the end of the hold window
+    vdd = supply[0]
+    if vdd <= 0:
+        raise MeasureError(f"the supply starts at {vdd:.4f} V")
+    start = first_crossing(times, search, 0.1 * vdd, times[0], times[-1], rising=True)
+    edge = first_crossing(times, search, 0.5 * vdd, times[0], times[-1], rising=True)
+    if edge is None or edge == times[0]:
+        raise MeasureError("SRCH does not rise through half VDD during the run")
+    end = edge + HOLD_AFTER
+    if times[-1] < end:
+        raise MeasureError(f"the run ends at {times[-1] * 1e9:.4f} ns, before the hold level is read at "
+                           f"{end * 1e9:.4f} ns")
+
+    # check every ML is precharged when SRCH starts to rise
+    matchlines = {f"s{stored}_k{key}": table[f"v(ml_s{stored}_k{key})"] for stored in STORED for key in KEYS}
+    matchlines["word"] = table["v(ml_word)"]
+    for name, line in matchlines.items():
+        level = value_at(times, line, start)
+        if level < PRECHARGED * vdd:
+            raise MeasureError(f"ML of case {name} is at {level:.4f} V when SRCH starts to rise, "
+                               f"below {PRECHARGED:g} VDD, so it was not precharged")
+
+    # time each open stack, read each ML that holds
+    figures, problems, discharge, hold = {}, [], {}, {}
+    for stored in STORED:
+        for key in KEYS:
+            name = f"s{stored}_k{key}"
+            if conducts(stored, key):
+                fall = first_crossing(times, matchlines[name], MISS_LEVEL * vdd, start, end, rising=False)
+                if fall is None:
+                    problems.append(f"ML of case {name} never fell below {MISS_LEVEL:g} VDD in the "
+                                    f"{HOLD_AFTER * 1e9:g} ns window")
+                    fall = end
+                discharge[name] = fall - edge
+            else:
+                hold[name] = value_at(times, matchlines[name], end) / vdd
+
+    # list each case, then the worst discharge and the lowest hold
+    for name, seconds in discharge.items():
+        figures[f"discharge_{name}_ns"] = f"{seconds * 1e9:.4f}"
+    figures["discharge_worst_ns"] = f"{max(discharge.values()) * 1e9:.4f}"
+    for name, fraction in hold.items():
+        figures[f"hold_{name}_pct"] = f"{fraction * 100:.2f}"
+    figures["hold_lowest_pct"] = f"{min(hold.values()) * 100:.2f}"
+
+    # find the lowest level of the word's ML in the search window
+    inside = [value for time, value in zip(times, matchlines["word"]) if edge < time < end]
+    lowest = min(inside + [value_at(times, matchlines["word"], edge), value_at(times, matchlines["word"], end)])
+    figures["word_ml_min_mv"] = f"{lowest * 1e3:.2f}"
+    figures["word_over_vref_mv"] = f"{(lowest - vdd / 2) * 1e3:.2f}"
+    return figures, problems
+
+
+def report_compare(folder, data=None):
+    """Print the compare figures. An open stack whose ML never fell is printed at the full window and then refused."""
+    names = ["time", "v(vdd)", "v(srch)", "v(ml_word)"]
+    names += [f"v(ml_s{stored}_k{key})" for stored in STORED for key in KEYS]
+    figures, problems = compare(read_named(Path(folder) / "compare.txt", names))
+    _print(figures, None if problems else data)
+    if problems:
+        raise MeasureError("; ".join(problems))
+    return figures
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m gosmatch.measure", description="Measure butterfly and write-trip data of a bench run.")
+    parser = argparse.ArgumentParser(prog="python -m gosmatch.measure", description="Measure butterfly, write-trip and compare data of a bench run.")
     commands = parser.add_subparsers(dest="command", required=True)
     butterflies = commands.add_parser("snm", help="static noise margin of each named butterfly (NAME_q.txt and NAME_qb.txt)")
     butterflies.add_argument("folder")
@@ -150,14 +272,18 @@ def main(argv=None):
     butterflies.add_argument("--against", help="also print each other butterfly's change from this one, in percent")
     writes = commands.add_parser("write", help="write trip points from write.txt")
     writes.add_argument("folder")
-    for command in (butterflies, writes):
+    searches = commands.add_parser("compare", help="discharge times, hold levels and word droop from compare.txt")
+    searches.add_argument("folder")
+    for command in (butterflies, writes, searches):
         command.add_argument("--data", help="also write the figures' values, in printed order, on one line of this file")
     options = parser.parse_args(argv)
     try:
         if options.command == "snm":
             report_snm(options.folder, options.names, options.against, options.data)
-        else:
+        elif options.command == "write":
             report_write(options.folder, options.data)
+        else:
+            report_compare(options.folder, options.data)
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -1,8 +1,8 @@
-"""Butterfly and write-trip measurements"""
+"""Butterfly, write-trip and compare measurements"""
 
 import pytest
 
-from gosmatch.measure import MeasureError, butterfly, main, read_table, snm, write_trip
+from gosmatch.measure import KEYS, STORED, MeasureError, butterfly, conducts, main, read_table, snm, write_trip
 
 from conftest import CASES
 
@@ -214,3 +214,197 @@ def test_write_command_fails_on_a_garbled_file(tmp_path, capsys):
     (tmp_path / "write.txt").write_text("\n".join(lines) + "\n")
     assert main(["write", str(tmp_path)]) == 1
     assert "line 301 has" in capsys.readouterr().err
+
+
+# SRCH of an ideal compare run crosses half VDD at 3.025 ns, on a sample of the 5 ps grid
+EDGE = 3.025e-9
+HELD = ["s1_k1", "s1_km", "s0_k0", "s0_km", "sx_k1", "sx_k0", "sx_km"]
+
+
+def compare_table(path, discharge=(0.2e-9, 0.2e-9), floor=(0.0, 0.0), hold=None, leak=0.0, word=None,
+                  precharged=VDD, stop=8.2e-9, step=5e-12):
+    """compare.txt of an ideal run.
+
+    Each open stack (s1_k0, then s0_k1) takes its ML in a straight line from VDD down to its floor,
+    through 0.2 VDD the given time after the edge. Each held ML steps to its fraction of VDD and
+    then loses leak of VDD every ns. The word's ML follows the (time after the edge, volts) points of word.
+    """
+    hold = {name: 0.98 for name in HELD} | (hold or {})
+    word = word or [(0, VDD), (0.2e-9, 1.5), (5e-9, 1.5)]
+    times = [index * step for index in range(round(stop / step) + 1)]
+
+    def falling(seconds, lowest):
+        slope = 0.8 * precharged / seconds
+        return [precharged if t <= EDGE else max(lowest, precharged - slope * (t - EDGE)) for t in times]
+
+    def word_line(t):
+        if t <= EDGE:
+            return VDD
+        points = [(EDGE + after, volts) for after, volts in word]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t <= t1:
+                return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+        return points[-1][1]
+
+    columns = {"v(vdd)": [VDD] * len(times),
+               "v(srch)": [min(VDD, max(0.0, (t - 3.0e-9) / 50e-12 * VDD)) for t in times],
+               "v(ml_s1_k0)": falling(discharge[0], floor[0]), "v(ml_s0_k1)": falling(discharge[1], floor[1]),
+               "v(ml_word)": [word_line(t) for t in times]}
+    for name, fraction in hold.items():
+        columns[f"v(ml_{name})"] = [VDD if t <= EDGE else (fraction - leak * (t - EDGE) * 1e9) * VDD for t in times]
+    lines = [" ".join(["time", *columns])]
+    lines += [" ".join(f"{value:.7e}" for value in row) for row in zip(times, *columns.values())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def compare_figures(folder, capsys, status=0):
+    assert main(["compare", str(folder)]) == status
+    printed = capsys.readouterr()
+    print(printed.out, printed.err)
+    return {name: float(value) for name, value in (line.split(" = ") for line in printed.out.splitlines())}, printed.err
+
+
+def test_compare_stacks_open_for_a_miss_only():
+    opened = {(stored, key) for stored in STORED for key in KEYS if conducts(stored, key)}
+    print(f"conducting pairs of stored value and key: {sorted(opened)}")
+    assert opened == {("1", "0"), ("0", "1")}
+
+
+def test_compare_figures_match_hand_values(tmp_path, capsys):
+    compare_table(tmp_path / "compare.txt", discharge=(0.15e-9, 0.25e-9), hold={"sx_km": 0.96})
+    figures, _ = compare_figures(tmp_path, capsys)
+    assert figures["discharge_s1_k0_ns"] == pytest.approx(0.15, abs=1e-4)
+    assert figures["discharge_s0_k1_ns"] == pytest.approx(0.25, abs=1e-4)
+    assert figures["hold_s1_k1_pct"] == pytest.approx(98, abs=0.01)
+    assert figures["hold_lowest_pct"] == pytest.approx(96, abs=0.01)
+    assert figures["word_ml_min_mv"] == pytest.approx(1500, abs=0.01)
+    assert figures["word_over_vref_mv"] == pytest.approx(600, abs=0.01)
+
+
+@pytest.mark.parametrize("discharge", [(0.15e-9, 0.25e-9), (0.25e-9, 0.15e-9)])
+def test_compare_worst_discharge_is_the_slower_stack(tmp_path, capsys, discharge):
+    compare_table(tmp_path / "compare.txt", discharge=discharge)
+    figures, _ = compare_figures(tmp_path, capsys)
+    assert figures["discharge_worst_ns"] == pytest.approx(0.25, abs=1e-4)
+
+
+def test_compare_hold_is_read_5_ns_after_the_edge(tmp_path, capsys):
+    compare_table(tmp_path / "compare.txt", leak=0.01)
+    figures, _ = compare_figures(tmp_path, capsys)
+    assert figures["hold_lowest_pct"] == pytest.approx(93, abs=0.01)
+
+
+@pytest.mark.parametrize("hold", [{"s1_k1": 0.93, "sx_km": 0.95}, {"s1_k1": 0.95, "sx_km": 0.93}])
+def test_compare_lowest_hold_is_the_lower_case(tmp_path, capsys, hold):
+    compare_table(tmp_path / "compare.txt", hold=hold)
+    figures, _ = compare_figures(tmp_path, capsys)
+    assert figures["hold_lowest_pct"] == pytest.approx(93, abs=0.01)
+
+
+@pytest.mark.parametrize("word", [[(0, VDD), (0.1e-9, 1.2), (0.5e-9, 1.4), (5e-9, 1.4)],
+                                  [(0, VDD), (0.1e-9, 1.4), (4e-9, 1.4), (4.5e-9, 1.2), (5e-9, 1.2)]])
+def test_compare_word_minimum_is_the_lowest_point(tmp_path, capsys, word):
+    compare_table(tmp_path / "compare.txt", word=word)
+    figures, _ = compare_figures(tmp_path, capsys)
+    assert figures["word_ml_min_mv"] == pytest.approx(1200, abs=0.01)
+    assert figures["word_over_vref_mv"] == pytest.approx(300, abs=0.01)
+
+
+@pytest.mark.parametrize("seconds, above", [(0.499e-9, False), (0.501e-9, True)])
+def test_compare_discharge_just_past_the_row_limit(tmp_path, capsys, seconds, above):
+    compare_table(tmp_path / "compare.txt", discharge=(0.2e-9, seconds))
+    figures, _ = compare_figures(tmp_path, capsys)
+    assert figures["discharge_worst_ns"] == pytest.approx(seconds * 1e9, abs=1e-4)
+    assert (figures["discharge_worst_ns"] > 0.5) is above
+
+
+@pytest.mark.parametrize("fraction, below", [(0.899, True), (0.901, False)])
+def test_compare_hold_just_past_the_row_limit(tmp_path, capsys, fraction, below):
+    compare_table(tmp_path / "compare.txt", hold={"s0_k0": fraction})
+    figures, _ = compare_figures(tmp_path, capsys)
+    assert (figures["hold_lowest_pct"] < 90) is below
+
+
+@pytest.mark.parametrize("margin, below", [(0.099, True), (0.101, False)])
+def test_compare_droop_just_past_the_row_limit(tmp_path, capsys, margin, below):
+    compare_table(tmp_path / "compare.txt", word=[(0, VDD), (0.2e-9, VDD / 2 + margin), (5e-9, VDD / 2 + margin)])
+    figures, _ = compare_figures(tmp_path, capsys)
+    assert figures["word_over_vref_mv"] == pytest.approx(margin * 1e3, abs=0.01)
+    assert (figures["word_over_vref_mv"] < 100) is below
+
+
+def test_compare_ml_that_reaches_just_below_the_miss_level_is_timed(tmp_path, capsys):
+    compare_table(tmp_path / "compare.txt", discharge=(0.3e-9, 4.9e-9), floor=(0.0, 0.199 * VDD))
+    figures, _ = compare_figures(tmp_path, capsys)
+    assert figures["discharge_worst_ns"] == pytest.approx(4.9, abs=1e-4)
+
+
+@pytest.mark.parametrize("floor", [0.201 * VDD, VDD])
+def test_compare_ml_that_never_falls_prints_the_window_and_fails(tmp_path, capsys, floor):
+    compare_table(tmp_path / "compare.txt", floor=(0.0, floor))
+    figures, error = compare_figures(tmp_path, capsys, status=1)
+    assert figures["discharge_s1_k0_ns"] == pytest.approx(0.2, abs=1e-4)
+    assert figures["discharge_s0_k1_ns"] == pytest.approx(5.0, abs=1e-4)
+    assert figures["discharge_worst_ns"] == pytest.approx(5.0, abs=1e-4)
+    assert "s0_k1 never fell below 0.2 VDD" in error
+
+
+def test_compare_failure_writes_no_data_file(tmp_path, capsys):
+    compare_table(tmp_path / "compare.txt", floor=(0.3 * VDD, 0.0))
+    assert main(["compare", str(tmp_path), "--data", str(tmp_path / "compare.data")]) == 1
+    assert not (tmp_path / "compare.data").exists()
+
+
+def test_compare_data_file_holds_the_printed_values(tmp_path, capsys):
+    compare_table(tmp_path / "compare.txt")
+    assert main(["compare", str(tmp_path), "--data", str(tmp_path / "compare.data")]) == 0
+    printed = [line.split(" = ")[1] for line in capsys.readouterr().out.splitlines()]
+    assert (tmp_path / "compare.data").read_text().split() == printed
+
+
+@pytest.mark.parametrize("level, status", [(0.899 * VDD, 1), (0.901 * VDD, 0)])
+def test_compare_ml_not_precharged_is_an_error(tmp_path, capsys, level, status):
+    compare_table(tmp_path / "compare.txt", precharged=level)
+    _, error = compare_figures(tmp_path, capsys, status=status)
+    assert ("was not precharged" in error) is (status == 1)
+
+
+@pytest.mark.parametrize("stop, status", [(8.02e-9, 1), (8.03e-9, 0)])
+def test_compare_run_that_ends_before_the_hold_time_is_an_error(tmp_path, capsys, stop, status):
+    compare_table(tmp_path / "compare.txt", stop=stop)
+    _, error = compare_figures(tmp_path, capsys, status=status)
+    assert ("before the hold level is read" in error) is (status == 1)
+
+
+def test_compare_without_a_search_edge_is_an_error(tmp_path, capsys):
+    compare_table(tmp_path / "compare.txt", stop=3.0e-9)
+    _, error = compare_figures(tmp_path, capsys, status=1)
+    assert "does not rise through half VDD" in error
+
+
+def test_compare_fails_on_a_missing_file(tmp_path, capsys):
+    _, error = compare_figures(tmp_path, capsys, status=1)
+    assert "no such data file" in error
+
+
+def test_compare_fails_on_a_garbled_file(tmp_path, capsys):
+    (tmp_path / "compare.txt").write_bytes((CASES / "garbled_device.bin").read_bytes())
+    _, error = compare_figures(tmp_path, capsys, status=1)
+    assert "Error:" in error
+
+
+def test_compare_fails_on_a_cut_line(tmp_path, capsys):
+    compare_table(tmp_path / "compare.txt")
+    lines = (tmp_path / "compare.txt").read_text().splitlines()
+    lines[700] = lines[700][:40]
+    (tmp_path / "compare.txt").write_text("\n".join(lines) + "\n")
+    _, error = compare_figures(tmp_path, capsys, status=1)
+    assert "line 701 has" in error
+
+
+def test_compare_fails_on_a_missing_column(tmp_path, capsys):
+    compare_table(tmp_path / "compare.txt")
+    lines = [line.rsplit(None, 1)[0] for line in (tmp_path / "compare.txt").read_text().splitlines()]
+    (tmp_path / "compare.txt").write_text("\n".join(lines) + "\n")
+    _, error = compare_figures(tmp_path, capsys, status=1)
+    assert "no column" in error

@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CELLS ?=
-BENCHES := snm write read_snm
+BENCHES := snm write read_snm compare
 
 .PHONY: all cells benches lock test check-matching signoff study datasheet clean
 

@@ -20,6 +20,7 @@ benches: cells
 	    xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 	        -o build/benches -N $$bench.spice xschem/tb_$$bench.sch > build/benches/$$bench.log 2>&1; \
 	    test -s build/benches/$$bench.spice || { cat build/benches/$$bench.log; echo "xschem wrote no netlist for $$bench" >&2; exit 1; }; \
+	    if grep 'IS MISSING' build/benches/$$bench.spice; then echo "xschem found no symbol for the instances above in $$bench" >&2; exit 1; fi; \
 	done
 
 test:

@@ -1,4 +1,4 @@
-"""Storage-cell benches against a second method at tt, 1.8 V, 27 C"""
+"""Storage-cell and compare benches against a second method at tt, 1.8 V, 27 C"""
 
 import os
 import re
@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
+from gosmatch.cells import tcam
 from gosmatch.cells.bitcell import describe
-from gosmatch.measure import butterfly, curve, read_table, report_write
+from gosmatch.measure import butterfly, curve, read_table, report_compare, report_write
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -126,3 +127,87 @@ def test_write_trip_agrees_with_a_slow_ramp(decks, tmp_path, capsys):
               f"20 us ramp {ramp['ramp_bl_trip'] * 1e3:.1f} and {ramp['ramp_blb_trip'] * 1e3:.1f} mV")
     assert trip_bl == pytest.approx(ramp["ramp_bl_trip"], rel=0.10)
     assert trip_blb == pytest.approx(ramp["ramp_blb_trip"], rel=0.10)
+
+
+@pytest.fixture(scope="module")
+def compare_deck(built):
+    """The compare testbench netlisted against gm_tcam_cell written from its description."""
+    root, _ = built
+
+    # write the cell's netlist and symbol until the build draws it
+    if not (root / "spice/gm_tcam_cell.spice").is_file():
+        cell = tcam.describe()
+        cell.write_spice(root / "spice/gm_tcam_cell.spice")
+        cell.write_symbol(root / "xschem/gm_tcam_cell.sym")
+
+    folder = root / "benches"
+    folder.mkdir(exist_ok=True)
+    environment = dict(os.environ, GOSMATCH_BUILD=str(root))
+    (Path(environment.get("HOME", root)) / ".xschem").mkdir(parents=True, exist_ok=True)
+    print("netlisting xschem/tb_compare.sch")
+    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem/xschemrc"),
+                           "--tcl", "set undo_type memory", "-o", str(folder), "-N", "compare.spice",
+                           str(ROOT / "xschem/tb_compare.sch")], capture_output=True, text=True, timeout=120,
+                          env=environment)
+    if not (folder / "compare.spice").is_file():
+        pytest.fail(f"xschem wrote no netlist for tb_compare: {done.stdout[-1000:]} {done.stderr[-1000:]}")
+    return folder / "compare.spice"
+
+
+# ML levels from 0.2 VDD to VDD
+LEVELS = [round(VDD * (0.2 + 0.05 * step), 3) for step in range(17)]
+
+
+def stack_deck(cell_spice, precharge):
+    """Stack B of a cell holding 0 under key 1, and an off precharge device, each with its ML forced.
+
+    WL stays high with the bit lines driven, so that the DC solution keeps D0 at VDD.
+    """
+    lines = ["* compare stack current and ML capacitance", f".lib {MODELS} tt", f".include {cell_spice}",
+             f".param vdd={VDD}",
+             "XCELL VDD VSS VDD VDD VSS VDD VSS ML VDD VSS gm_tcam_cell",
+             f"XPRE MLP VDD VDD VDD {precharge}",
+             "VVDD VDD 0 {vdd}", "VVSS VSS 0 0", "VML ML 0 dc {vdd} ac 1", "VMLP MLP 0 dc {vdd} ac 1",
+             ".control", f"foreach level {' '.join(f'{level:g}' for level in LEVELS)}",
+             "alter vml dc = $level", "alter vmlp dc = $level", "op",
+             "let current = -i(vml)", "let stored = v(xcell.d0)", 'echo "current $level $&current $&stored"',
+             "ac lin 1 1meg 1meg",
+             "let cell = -imag(i(vml)) / (2 * pi * 1e6)", "let precharge = -imag(i(vmlp)) / (2 * pi * 1e6)",
+             'echo "capacitance $level $&cell $&precharge"', "end", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_discharge_agrees_with_stack_current(compare_deck, tmp_path, capsys):
+    ngspice(compare_deck, tmp_path)
+    bench = float(report_compare(tmp_path)["discharge_s0_k1_ns"]) * 1e-9
+
+    # take the ML capacitor and the precharge device of the case from the bench
+    netlist = compare_deck.read_text()
+    capacitor = re.search(r"(?m)^CML_S0_K1 ML_S0_K1 0 ([0-9.]+)f m=1$", netlist)
+    device = re.search(r"(?m)^XMPRE_S0_K1 ML_S0_K1 PREB VDD VDD (.+) m=1$", netlist)
+    assert capacitor and device, "the compare deck has no ML capacitor or precharge device for stored 0, key 1"
+    print(f"ML capacitor {capacitor[1]} fF, precharge device {device[1]}")
+
+    deck = tmp_path / "stack.spice"
+    deck.write_text(stack_deck(compare_deck.parent.parent / "spice/gm_tcam_cell.spice", device[1]))
+    printed = ngspice(deck, tmp_path)
+    currents = {float(level): (float(current), float(stored)) for level, current, stored
+                in re.findall(r"(?m)^current (\S+) (\S+) (\S+)$", printed)}
+    capacitances = {float(level): (float(cell), float(precharge)) for level, cell, precharge
+                    in re.findall(r"(?m)^capacitance (\S+) (\S+) (\S+)$", printed)}
+    assert sorted(currents) == sorted(capacitances) == LEVELS, "the stack deck left out an ML level"
+    assert all(stored > 0.95 * VDD for _, stored in currents.values()), "D0 did not stay high"
+
+    # load at each ML level: the capacitor, the cell's drains on ML and the precharge drain
+    load = {level: float(capacitor[1]) * 1e-15 + sum(capacitances[level]) for level in LEVELS}
+    for level in LEVELS:
+        cell, precharge = capacitances[level]
+        print(f"ML {level:.2f} V: stack {currents[level][0] * 1e6:.1f} uA, cell {cell * 1e15:.2f} fF, "
+              f"precharge {precharge * 1e15:.2f} fF, load {load[level] * 1e15:.2f} fF")
+
+    # add up C dV / I from VDD down to 0.2 VDD, trapezoids on C / I
+    hand = sum((high - low) * (load[low] / currents[low][0] + load[high] / currents[high][0]) / 2
+               for low, high in zip(LEVELS, LEVELS[1:]))
+    with capsys.disabled():
+        print(f"\nstored 0, key 1: bench {bench * 1e9:.4f} ns, C dV / I {hand * 1e9:.4f} ns")
+    assert bench == pytest.approx(hand, rel=0.25)

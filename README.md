@@ -96,6 +96,7 @@ The storage cells are characterised by xschem testbenches in `xschem/`, which `m
 | `snm` | `xschem/tb_snm.sch` | `gm_bitcell8t` | `hold_snm_mv` and the side of each lobe |
 | `write` | `xschem/tb_write.sch` | `gm_bitcell8t` | `write_bl_trip_mv`, `write_blb_trip_mv`, `write_margin_mv` |
 | `read_snm` | `xschem/tb_read_snm.sch` | `gm_bitcell8t`, `gm_bitcell6t` | `hold_snm_mv`, `read8_snm_mv`, `read6_snm_mv`, `read8_change_pct`, `read6_change_pct`, `read8_current_ua` |
+| `compare` | `xschem/tb_compare.sch` | `gm_tcam_cell` | `discharge_worst_ns`, `hold_lowest_pct`, `word_over_vref_mv` and the figure of each case |
 
 A butterfly is traced by driving Q, and then QB, from 0 V to VDD in 1 mV steps through a forcing resistor and reading the other node. The static noise margin (SNM) is the side of the largest square inside each lobe, found as half the largest gap between the two curves along Q + QB at one value of Q - QB, and the smaller lobe is reported. A closed lobe gives a negative side. The write trip point is the bit-line voltage at which the latch flips when WL is high, the other bit line is at VDD and the bit line is swept down from VDD to -0.3 V. The bench writes in both directions (a 0 into Q through BL, and a 0 into QB through BLB), and `write_margin_mv` is the smaller.
 
@@ -112,6 +113,25 @@ At tt, 1.8 V and 27 C the schematic cell gives a hold SNM of 705.0 mV and a writ
 `make datasheet` runs the same three testbenches with CACE 2.13.0 over the whole grid of the specification, the corners tt, ss, ff, sf and fs at -40, 27 and 125 C and 1.62, 1.8 and 1.98 V (45 points a bench, on the schematic netlists, two ngspice runs at a time on one thread each). It needs `pip install -e '.[cace]'`, and it writes its tables to `build/cace/runs/RUN_*/` (`summary.md`, and `parameters/NAME/simulation_summary.csv` for each bench). The target fails when a table misses a point or a value breaks its limit. `cace/README.md` describes the datasheet. In the CACE run of 2026-12-22 at this landing, every point met its limit. The smallest hold SNM was 582.1 mV (sf, -40 C, 1.62 V), the smallest write margin 382.7 mV (fs, 125 C, 1.62 V), and the smallest 6T read SNM 302.5 mV (sf, 125 C, 1.62 V).
 
 `make study` runs the read SNM study on the extracted cells at every corner and writes `doc/studies/read_snm.md` with its figure. It needs `pip install -e '.[study]'` for matplotlib.
+
+### Compare bench
+
+`xschem/tb_compare.sch` searches `gm_tcam_cell` in nine single-cell cases, one for each stored value (1, 0, X) and each key (1, 0, masked), and in one word of eight cells. Each case has its own ML with a 22 fF capacitor and its own precharge device, a 1.00/0.15 um `pfet_01v8` that conducts while PREB is low. Every cell is first written through its word line with its bit lines driven. The MLs are then precharged, PREB rises at 2.8 ns, and SRCH rises in 50 ps at 3.0 ns. SRCH drives SL for key 1 and SLB for key 0, and a masked bit keeps both low. The deck writes `compare.txt`, and `python -m gosmatch.measure compare FOLDER` turns it into figures.
+
+| Figure | Meaning |
+|---|---|
+| `discharge_s1_k0_ns`, `discharge_s0_k1_ns` | time from SRCH at half VDD to ML below 0.2 VDD, for stored 1 with key 0 (stack A) and stored 0 with key 1 (stack B) |
+| `discharge_worst_ns` | the slower of the two |
+| `hold_s1_k1_pct` and the six other matches | ML 5 ns after SRCH crosses half VDD, in percent of VDD |
+| `hold_lowest_pct` | the lowest of the seven |
+| `word_ml_min_mv` | lowest level of the word's ML in those 5 ns |
+| `word_over_vref_mv` | that level less VREF, which is VDD / 2 |
+
+`compare_discharge` holds the worst discharge to 0.5 ns at ss_hot, `compare_hold` holds the lowest hold level to 90% at every corner, and `compare_droop` holds the word's ML at least 100 mV above VREF at ff_hot. An ML that is below 0.9 VDD when SRCH starts to rise stops the measure with an error. An open stack whose ML never falls below 0.2 VDD is printed at the full 5 ns window, and the measure then exits with status 1.
+
+The word is written 1, so that CA2 pulls each midpoint MA to VSS, and then rewritten 0. It is searched with key 0 in every bit, so that every stack A opens onto its discharged midpoint while the word matches. Its ML capacitor is 10.5 fF, the 22 fF budget less the drains that the word brings itself. Each of the 16 stack drains is taken at up to 0.67 fF, which an AC run at tt gives for a contacted 1.00 x 0.29 um drain (AD 0.29 um2, PD 2.58 um) with its gate overlap over an ML of 1.3 to 1.98 V, and the precharge drain at up to 0.8 fF. The schematic cell has no diffusion areas, so its drains bring about half of that and its midpoints are smaller than the 1.3 fF of the plan. It therefore shows less droop than a drawn cell.
+
+In plain ngspice-45 runs of the netlisted deck on the schematic cell on 2026-12-22, the worst discharge was 0.146 ns at tt, 0.238 ns at ss (1.62 V, 125 C) and 0.134 ns at ff (1.98 V, 125 C). The lowest hold level was 100.85% of VDD (at ss), and the word's ML stayed 746, 645 and 864 mV above VREF at tt, ss and ff. With every device of the cell given the diffusion areas of a 0.29 um contacted drain and source, the word's ML stayed 509 mV above VREF at ff. A matched ML ends above VDD, because PREB and SRCH couple into it through the gate overlaps. `tests/test_second_method.py` times stored 0 with key 1 at tt a second way, as the sum of C dV / I from VDD down to 0.2 VDD. It takes the stack current and the drain capacitances of the cell and of the precharge device from DC and AC runs at each ML level, and adds the 22 fF capacitor.
 
 ## Sign-off
 

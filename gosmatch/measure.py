@@ -110,8 +110,8 @@ def _print(figures, data=None):
         Path(data).write_text(" ".join(figures.values()) + "\n")
 
 
-def report_snm(folder, names, against=None, data=None):
-    """Print NAME_snm_mv and its lobes for each butterfly, and its change from another."""
+def report_snm(folder, names, against=None, data=None, worst=None):
+    """Print NAME_snm_mv and its lobes for each butterfly, the smallest under another name, and the change from one."""
     found, figures = {}, {}
     for name in names:
         lobe_high, lobe_low = butterfly(curve(folder, name, "q"), curve(folder, name, "qb"))
@@ -119,6 +119,14 @@ def report_snm(folder, names, against=None, data=None):
         figures[f"{name}_lobe_q_high_mv"] = f"{lobe_high * 1e3:.2f}"
         figures[f"{name}_lobe_q_low_mv"] = f"{lobe_low * 1e3:.2f}"
         figures[f"{name}_snm_mv"] = f"{found[name] * 1e3:.2f}"
+
+    # name the smallest of the butterflies
+    if worst:
+        if worst in found:
+            raise MeasureError(f"--worst {worst} is already the name of a butterfly of this run")
+        found[worst] = min(found[name] for name in names)
+        figures[f"{worst}_snm_mv"] = f"{found[worst] * 1e3:.2f}"
+
     if against:
         if against not in found:
             raise MeasureError(f"--against {against} names no butterfly of this run")
@@ -131,14 +139,21 @@ def report_snm(folder, names, against=None, data=None):
     return found
 
 
-def report_write(folder, data=None):
-    """Print the trip point of each write direction and the smaller as the write margin."""
-    sweep, q_a, qb_a, q_b, qb_b = read_table(Path(folder) / "write.txt", 5)
-    trip_bl = write_trip(sweep, q_a, qb_a)
-    trip_blb = write_trip(sweep, qb_b, q_b)
-    _print({"write_bl_trip_mv": f"{trip_bl * 1e3:.2f}", "write_blb_trip_mv": f"{trip_blb * 1e3:.2f}",
-            "write_margin_mv": f"{min(trip_bl, trip_blb) * 1e3:.2f}"}, data)
-    return trip_bl, trip_blb
+def report_write(folder, names, data=None):
+    """Print the trip point of each latch in each write direction, and the smallest as the write margin.
+
+    NAME.txt holds the swept bit line, then Q and QB of the copy written through BL,
+    then Q and QB of the copy written through BLB.
+    """
+    trips, figures = {}, {}
+    for name in names:
+        sweep, q_a, qb_a, q_b, qb_b = read_table(Path(folder) / f"{name}.txt", 5)
+        trips[name] = write_trip(sweep, q_a, qb_a), write_trip(sweep, qb_b, q_b)
+        figures[f"{name}_bl_trip_mv"] = f"{trips[name][0] * 1e3:.2f}"
+        figures[f"{name}_blb_trip_mv"] = f"{trips[name][1] * 1e3:.2f}"
+    figures["write_margin_mv"] = f"{min(min(pair) for pair in trips.values()) * 1e3:.2f}"
+    _print(figures, data)
+    return trips
 
 
 def main(argv=None):
@@ -148,16 +163,18 @@ def main(argv=None):
     butterflies.add_argument("folder")
     butterflies.add_argument("names", nargs="+")
     butterflies.add_argument("--against", help="also print each other butterfly's change from this one, in percent")
-    writes = commands.add_parser("write", help="write trip points from write.txt")
+    butterflies.add_argument("--worst", help="also print the smallest SNM of the named butterflies as WORST_snm_mv")
+    writes = commands.add_parser("write", help="write trip points of each named latch (NAME.txt) and the write margin")
     writes.add_argument("folder")
+    writes.add_argument("names", nargs="+")
     for command in (butterflies, writes):
         command.add_argument("--data", help="also write the figures' values, in printed order, on one line of this file")
     options = parser.parse_args(argv)
     try:
         if options.command == "snm":
-            report_snm(options.folder, options.names, options.against, options.data)
+            report_snm(options.folder, options.names, options.against, options.data, options.worst)
         else:
-            report_write(options.folder, options.data)
+            report_write(options.folder, options.names, options.data)
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -123,15 +123,28 @@ def test_write_trip_swept_upwards_is_an_error():
         write_trip(swept[::-1], high[::-1], low[::-1])
 
 
-@pytest.mark.parametrize("trip_bl, trip_blb", [(0.40, 0.50), (0.50, 0.40)])
-def test_write_margin_is_the_smaller_direction(tmp_path, capsys, trip_bl, trip_blb):
+def printed_figures(out):
+    return dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+
+
+def write_latch(folder, name, trip_bl, trip_blb):
     swept, q_a, qb_a = write_sweep(trip_bl)
     _, qb_b, q_b = write_sweep(trip_blb)
-    write_table(tmp_path / "write.txt", ["v(xa.q)", "v(xa.qb)", "v(xb.q)", "v(xb.qb)"], [swept, q_a, qb_a, q_b, qb_b])
-    assert main(["write", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["write_bl_trip_mv"]) == pytest.approx(trip_bl * 1e3, abs=0.1)
-    assert float(printed["write_blb_trip_mv"]) == pytest.approx(trip_blb * 1e3, abs=0.1)
+    write_table(folder / f"{name}.txt", ["v(xa.q)", "v(xa.qb)", "v(xb.q)", "v(xb.qb)"], [swept, q_a, qb_a, q_b, qb_b])
+
+
+# the smallest of the four trips in each place: X through BL, X through BLB, Y through BL, Y through BLB
+@pytest.mark.parametrize("trips", [(0.40, 0.50, 0.55, 0.60), (0.50, 0.40, 0.60, 0.55),
+                                   (0.55, 0.60, 0.40, 0.50), (0.60, 0.55, 0.50, 0.40)])
+def test_write_margin_is_the_smallest_of_both_latches_and_directions(tmp_path, capsys, trips):
+    write_latch(tmp_path, "write_x", *trips[:2])
+    write_latch(tmp_path, "write_y", *trips[2:])
+    assert main(["write", str(tmp_path), "write_x", "write_y"]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    print(f"write trips of X and Y at {trips} V give a margin of {printed['write_margin_mv']} mV")
+    names = ["write_x_bl_trip_mv", "write_x_blb_trip_mv", "write_y_bl_trip_mv", "write_y_blb_trip_mv"]
+    for name, trip in zip(names, trips):
+        assert float(printed[name]) == pytest.approx(trip * 1e3, abs=0.1)
     assert float(printed["write_margin_mv"]) == pytest.approx(400, abs=0.1)
 
 
@@ -146,10 +159,60 @@ def test_command_line_prints_every_butterfly_and_the_change(tmp_path, capsys):
     write_butterfly(tmp_path, "hold", 0.8, 0.7)
     write_butterfly(tmp_path, "read", 0.8, 0.35)
     assert main(["snm", str(tmp_path), "hold", "read", "--against", "hold"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = printed_figures(capsys.readouterr().out)
     assert float(printed["hold_snm_mv"]) == pytest.approx(700, abs=0.2)
     assert float(printed["read_snm_mv"]) == pytest.approx(350, abs=0.2)
     assert float(printed["read_change_pct"]) == pytest.approx(-50, abs=0.1)
+
+
+# Hand values: trips of 0.8 and 0.7 V give lobes of 0.7 and 0.8 V, trips of 0.9 and 0.9 V two lobes of 0.9 V.
+@pytest.mark.parametrize("trips_x, trips_y, snm_x, snm_y", [((0.8, 0.7), (0.9, 0.9), 700, 900),
+                                                            ((0.9, 0.9), (0.8, 0.7), 900, 700)])
+def test_worse_latch_is_the_hold_figure(tmp_path, capsys, trips_x, trips_y, snm_x, snm_y):
+    write_butterfly(tmp_path, "hold_x", *trips_x)
+    write_butterfly(tmp_path, "hold_y", *trips_y)
+    assert main(["snm", str(tmp_path), "hold_x", "hold_y", "--worst", "hold"]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    print(f"latch X tripping at {trips_x} V and Y at {trips_y} V give a hold SNM of {printed['hold_snm_mv']} mV")
+    assert float(printed["hold_x_snm_mv"]) == pytest.approx(snm_x, abs=0.2)
+    assert float(printed["hold_y_snm_mv"]) == pytest.approx(snm_y, abs=0.2)
+    assert float(printed["hold_snm_mv"]) == pytest.approx(700, abs=0.2)
+    assert list(printed)[-1] == "hold_snm_mv"
+
+
+@pytest.mark.parametrize("latch", ["hold_x", "hold_y"])
+def test_worst_fails_on_a_missing_latch_file(tmp_path, capsys, latch):
+    write_butterfly(tmp_path, "hold_x", 0.8, 0.7)
+    write_butterfly(tmp_path, "hold_y", 0.9, 0.9)
+    (tmp_path / f"{latch}_qb.txt").unlink()
+    assert main(["snm", str(tmp_path), "hold_x", "hold_y", "--worst", "hold"]) == 1
+    assert f"{latch}_qb.txt: no such data file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("latch", ["hold_x", "hold_y"])
+def test_worst_fails_on_a_garbled_latch_file(tmp_path, capsys, latch):
+    write_butterfly(tmp_path, "hold_x", 0.8, 0.7)
+    write_butterfly(tmp_path, "hold_y", 0.9, 0.9)
+    (tmp_path / f"{latch}_q.txt").write_bytes((CASES / "garbled_device.bin").read_bytes())
+    assert main(["snm", str(tmp_path), "hold_x", "hold_y", "--worst", "hold", "--data", str(tmp_path / "snm.data")]) == 1
+    assert f"{latch}_q.txt" in capsys.readouterr().err
+    assert not (tmp_path / "snm.data").exists()
+
+
+def test_worst_under_the_name_of_a_butterfly_is_an_error(tmp_path, capsys):
+    write_butterfly(tmp_path, "hold", 0.8, 0.7)
+    write_butterfly(tmp_path, "hold_y", 0.9, 0.9)
+    assert main(["snm", str(tmp_path), "hold", "hold_y", "--worst", "hold"]) == 1
+    assert "already the name of a butterfly" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("latch", ["write_x", "write_y"])
+def test_write_command_fails_on_a_missing_latch_file(tmp_path, capsys, latch):
+    write_latch(tmp_path, "write_x", 0.4, 0.5)
+    write_latch(tmp_path, "write_y", 0.4, 0.5)
+    (tmp_path / f"{latch}.txt").unlink()
+    assert main(["write", str(tmp_path), "write_x", "write_y"]) == 1
+    assert f"{latch}.txt: no such data file" in capsys.readouterr().err
 
 
 def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
@@ -165,11 +228,6 @@ def test_command_line_fails_on_a_garbled_file(tmp_path, capsys):
     (tmp_path / "spare_qb.txt").rename(tmp_path / "hold_qb.txt")
     assert main(["snm", str(tmp_path), "hold"]) == 1
     assert "Error:" in capsys.readouterr().err
-
-
-def test_write_command_fails_on_a_missing_file(tmp_path, capsys):
-    assert main(["write", str(tmp_path)]) == 1
-    assert "no such data file" in capsys.readouterr().err
 
 
 def test_table_with_a_text_line_is_refused(tmp_path):
@@ -202,15 +260,51 @@ def test_data_file_holds_the_printed_values_in_order(tmp_path, capsys):
 
 
 def test_failed_measure_writes_no_data_file(tmp_path):
-    assert main(["write", str(tmp_path), "--data", str(tmp_path / "write.data")]) == 1
+    assert main(["write", str(tmp_path), "write_x", "--data", str(tmp_path / "write.data")]) == 1
     assert not (tmp_path / "write.data").exists()
 
 
-def test_write_command_fails_on_a_garbled_file(tmp_path, capsys):
-    swept, high, low = write_sweep(0.4)
-    write_table(tmp_path / "write.txt", ["v(xa.q)", "v(xa.qb)", "v(xb.q)", "v(xb.qb)"], [swept, high, low, low, high])
-    lines = (tmp_path / "write.txt").read_text().splitlines()
+@pytest.mark.parametrize("latch", ["write_x", "write_y"])
+def test_write_command_fails_on_a_garbled_file(tmp_path, capsys, latch):
+    write_latch(tmp_path, "write_x", 0.4, 0.5)
+    write_latch(tmp_path, "write_y", 0.4, 0.5)
+    lines = (tmp_path / f"{latch}.txt").read_text().splitlines()
     lines[300] = lines[300][:20]
-    (tmp_path / "write.txt").write_text("\n".join(lines) + "\n")
-    assert main(["write", str(tmp_path)]) == 1
-    assert "line 301 has" in capsys.readouterr().err
+    (tmp_path / f"{latch}.txt").write_text("\n".join(lines) + "\n")
+    assert main(["write", str(tmp_path), "write_x", "write_y"]) == 1
+    assert f"{latch}.txt: line 301 has" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("rows, refused", [(2, True), (3, False)])
+def test_table_just_below_its_least_row_count_is_refused(tmp_path, rows, refused):
+    print(f"table of {rows} data rows")
+    path = tmp_path / "hold_q.txt"
+    write_table(path, ["v(xdut.q)", "v(xdut.qb)"], [list(range(rows))] * 3)
+    if refused:
+        with pytest.raises(MeasureError, match="only 2 data rows"):
+            read_table(path, 3)
+    else:
+        assert len(read_table(path, 3)[0]) == rows
+
+
+# A Q inverter that never trips leaves a Q-high lobe of exactly 0, one that trips at 0.5 mV a lobe of 0.55 mV.
+@pytest.mark.parametrize("trip_qb, refused", [(-0.001, True), (0.0005, False)])
+def test_against_a_butterfly_just_short_of_an_open_lobe_is_refused(tmp_path, capsys, trip_qb, refused):
+    write_butterfly(tmp_path, "hold", 0.9, trip_qb)
+    write_butterfly(tmp_path, "read", 0.9, 0.7)
+    assert main(["snm", str(tmp_path), "hold", "read", "--against", "hold"]) == (1 if refused else 0)
+    error = capsys.readouterr().err
+    print(f"reference Q inverter tripping at {trip_qb * 1e3:.1f} mV: {error.strip() or 'accepted'}")
+    assert ("has no open lobe" in error) is refused
+
+
+@pytest.mark.parametrize("offset, refused", [(0.0, True), (1e-4, False)])
+def test_write_trip_just_short_of_the_written_from_state_is_refused(offset, refused):
+    print(f"high node {offset * 1e3:.1f} mV above the low node at the first step")
+    swept, high, low = write_sweep(0.4)
+    high[0] = low[0] + offset
+    if refused:
+        with pytest.raises(MeasureError, match="does not start"):
+            write_trip(swept, high, low)
+    else:
+        assert write_trip(swept, high, low) == pytest.approx(0.4, abs=1e-4)

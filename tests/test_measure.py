@@ -194,9 +194,10 @@ def test_worst_fails_on_a_garbled_latch_file(tmp_path, capsys, latch):
     write_butterfly(tmp_path, "hold_x", 0.8, 0.7)
     write_butterfly(tmp_path, "hold_y", 0.9, 0.9)
     (tmp_path / f"{latch}_q.txt").write_bytes((CASES / "garbled_device.bin").read_bytes())
-    assert main(["snm", str(tmp_path), "hold_x", "hold_y", "--worst", "hold", "--data", str(tmp_path / "snm.data")]) == 1
+    data = tmp_path / "snm.data"
+    assert main(["snm", str(tmp_path), "hold_x", "hold_y", "--worst", "hold", "--data", str(data)]) == 1
     assert f"{latch}_q.txt" in capsys.readouterr().err
-    assert not (tmp_path / "snm.data").exists()
+    assert not data.exists()
 
 
 def test_worst_under_the_name_of_a_butterfly_is_an_error(tmp_path, capsys):

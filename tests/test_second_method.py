@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from gosmatch.cells.bitcell import describe
-from gosmatch.measure import butterfly, curve, read_table, report_write
+from gosmatch.cells.tcam import LATCHES, describe
+from gosmatch.measure import butterfly, curve, read_table, report_snm, report_write
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -21,6 +21,14 @@ def decks(built):
     root, _ = built
     folder = root / "benches"
     folder.mkdir(exist_ok=True)
+
+    # write the TCAM cell's views, which the build leaves out while the cell has no layout
+    cell = describe()
+    for view, write in (("spice/gm_tcam_cell.spice", cell.write_spice), ("xschem/gm_tcam_cell.sym", cell.write_symbol)):
+        if not (root / view).is_file():
+            print(f"writing {view} from the cell description")
+            write(root / view)
+
     environment = dict(os.environ, GOSMATCH_BUILD=str(root))
     (Path(environment.get("HOME", root)) / ".xschem").mkdir(parents=True, exist_ok=True)
     for name in ("snm", "write"):
@@ -43,33 +51,37 @@ def ngspice(deck, folder):
 
 
 def noise_source_deck():
-    """The 8T latch with a DC source in series with each inverter input, both adverse to the stored state.
+    """The TCAM cell with a DC source in series with each inverter input, both adverse to the stored states.
 
-    Copy HIGH starts at Q = 1 and copy LOW at Q = 0. Raising vn pushes each copy towards the other
-    state, and the vn at which it flips is the static noise margin of that lobe.
+    Copy HIGH starts with both true nodes at 1 and copy LOW with both at 0. Raising vn pushes each latch
+    of each copy towards its other state, and the vn at which it flips is the static noise margin of that lobe.
     """
-    circuit = describe(read_port=True)
+    circuit = describe()
+    inputs = {}
+    for latch, (true, complement, _, _) in LATCHES.items():
+        inputs.update({f"PU{latch}1": complement, f"PD{latch}1": complement, f"PU{latch}2": true, f"PD{latch}2": true})
     lines = ["* hold SNM by series noise sources", f".lib {MODELS} tt", f".param vdd={VDD}"]
+    nodesets = []
     for copy, sign in (("high", 1), ("low", -1)):
         for device in circuit.transistors:
-            gate = device.gate
-            if device.name in ("PU1", "PD1"):
-                gate = "QBIN"
-            elif device.name in ("PU2", "PD2"):
-                gate = "QIN"
+            gate = f"{inputs[device.name]}IN" if device.name in inputs else device.gate
             nets = [f"{net}_{copy}" if net not in ("VDD", "VSS") else net
                     for net in (device.drain, gate, device.source, device.body)]
             lines.append(f"X{device.name}_{copy} {' '.join(nets)} {device.device.spice_model} "
                          f"W={device.device.w} L={device.device.l}")
-        lines += [f"EQB_{copy} QBIN_{copy} QB_{copy} vn 0 {sign}",
-                  f"EQ_{copy} QIN_{copy} Q_{copy} vn 0 {-sign}",
-                  f"VWL_{copy} WL_{copy} 0 0", f"VBL_{copy} BL_{copy} 0 {{vdd}}", f"VBLB_{copy} BLB_{copy} 0 {{vdd}}",
-                  f"VRWL_{copy} RWL_{copy} 0 0", f"VRBL_{copy} RBL_{copy} 0 {{vdd}}"]
-    lines += ["VVDD VDD 0 {vdd}", "VVSS VSS 0 0", "VN vn 0 0",
-              ".nodeset v(Q_high)={vdd} v(QB_high)=0 v(Q_low)=0 v(QB_low)={vdd}",
+        for true, complement, bit, bit_bar in LATCHES.values():
+            lines += [f"E{complement}_{copy} {complement}IN_{copy} {complement}_{copy} vn 0 {sign}",
+                      f"E{true}_{copy} {true}IN_{copy} {true}_{copy} vn 0 {-sign}",
+                      f"V{bit}_{copy} {bit}_{copy} 0 {{vdd}}", f"V{bit_bar}_{copy} {bit_bar}_{copy} 0 {{vdd}}"]
+            high, low = (true, complement) if sign > 0 else (complement, true)
+            nodesets += [f"v({high}_{copy})={{vdd}}", f"v({low}_{copy})=0"]
+        lines += [f"VWL_{copy} WL_{copy} 0 0", f"VSL_{copy} SL_{copy} 0 0", f"VSLB_{copy} SLB_{copy} 0 0",
+                  f"VML_{copy} ML_{copy} 0 {{vdd}}"]
+    probes = [f"v({node}_{copy})" for copy in ("high", "low") for true, complement, _, _ in LATCHES.values()
+              for node in (true, complement)]
+    lines += ["VVDD VDD 0 {vdd}", "VVSS VSS 0 0", "VN vn 0 0", f".nodeset {' '.join(nodesets)}",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              f"dc vn 0 {VDD / 2} 0.5m",
-              "wrdata noise.txt v(q_high) v(qb_high) v(q_low) v(qb_low)", ".endc", ".end"]
+              f"dc vn 0 {VDD / 2} 0.5m", f"wrdata noise.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -83,21 +95,28 @@ def flip_point(sweep, starts_high, starts_low):
     raise AssertionError("the latch never flipped")
 
 
-def test_butterfly_agrees_with_series_noise_sources(decks, tmp_path):
+def test_butterfly_agrees_with_series_noise_sources(decks, tmp_path, capsys):
     ngspice(decks / "snm.spice", tmp_path)
-    lobe_high, lobe_low = butterfly(curve(tmp_path, "hold", "q"), curve(tmp_path, "hold", "qb"))
+    lobes = {latch: butterfly(curve(tmp_path, f"hold_{latch}", "q"), curve(tmp_path, f"hold_{latch}", "qb"))
+             for latch in ("x", "y")}
 
     deck = tmp_path / "noise.spice"
     deck.write_text(noise_source_deck())
     ngspice(deck, tmp_path)
-    sweep, q_high, qb_high, q_low, qb_low = read_table(tmp_path / "noise.txt", 5)
-    noise_high = flip_point(sweep, q_high, qb_high)
-    noise_low = flip_point(sweep, qb_low, q_low)
-    print(f"butterfly lobes {lobe_high * 1e3:.1f} and {lobe_low * 1e3:.1f} mV, "
-          f"noise sources {noise_high * 1e3:.1f} and {noise_low * 1e3:.1f} mV")
-    assert lobe_high == pytest.approx(noise_high, rel=0.10)
-    assert lobe_low == pytest.approx(noise_low, rel=0.10)
-    assert min(lobe_high, lobe_low) == pytest.approx(min(noise_high, noise_low), rel=0.10)
+    sweep, x_high, xb_high, y_high, yb_high, x_low, xb_low, y_low, yb_low = read_table(tmp_path / "noise.txt", 9)
+    noise = {"x": (flip_point(sweep, x_high, xb_high), flip_point(sweep, xb_low, x_low)),
+             "y": (flip_point(sweep, y_high, yb_high), flip_point(sweep, yb_low, y_low))}
+    hold = report_snm(tmp_path, ["hold_x", "hold_y"], worst="hold")["hold"]
+    worst_noise = min(min(pair) for pair in noise.values())
+    with capsys.disabled():
+        for latch, (high, low) in lobes.items():
+            print(f"\nlatch {latch.upper()}: butterfly lobes {high * 1e3:.1f} and {low * 1e3:.1f} mV, "
+                  f"noise sources {noise[latch][0] * 1e3:.1f} and {noise[latch][1] * 1e3:.1f} mV")
+        print(f"hold_snm_mv {hold * 1e3:.1f} against {worst_noise * 1e3:.1f} mV by noise sources")
+    for latch in ("x", "y"):
+        assert lobes[latch][0] == pytest.approx(noise[latch][0], rel=0.10)
+        assert lobes[latch][1] == pytest.approx(noise[latch][1], rel=0.10)
+    assert hold == pytest.approx(worst_noise, rel=0.10)
 
 
 def ramp_deck(dc_deck, ramp_us):
@@ -107,22 +126,32 @@ def ramp_deck(dc_deck, ramp_us):
     text = re.sub(r"(?m)^\.nodeset ", ".ic ", text)
     text = re.sub(r"(?s)\.control.*?\.endc", "\n".join([
         ".control", f"tran 2n {ramp_us + 0.1:g}u",
-        "meas tran time_a when v(xa.q)=v(xa.qb)", "meas tran time_b when v(xb.q)=v(xb.qb)",
-        "meas tran ramp_bl_trip find v(blsweep) at=time_a", "meas tran ramp_blb_trip find v(blsweep) at=time_b",
+        *(f"meas tran time_{instance}_{node} when v(x{instance}.{node})=v(x{instance}.{node}b)"
+          for instance in ("a", "b") for node in ("d1", "d0")),
+        *(f"meas tran ramp_{latch}_{side}_trip find v(blsweep) at=time_{instance}_{node}"
+          for latch, node in (("x", "d1"), ("y", "d0")) for side, instance in (("bl", "a"), ("blb", "b"))),
         ".endc"]), text)
     return text.replace("../spice/", str(dc_deck.parent.parent / "spice") + "/")
 
 
 def test_write_trip_agrees_with_a_slow_ramp(decks, tmp_path, capsys):
     ngspice(decks / "write.spice", tmp_path)
-    trip_bl, trip_blb = report_write(tmp_path)
+    trips = report_write(tmp_path, ["write_x", "write_y"])
 
     deck = tmp_path / "ramp.spice"
     deck.write_text(ramp_deck(decks / "write.spice", ramp_us=20))
     printed = ngspice(deck, tmp_path)
     ramp = {name: float(value) for name, value in re.findall(r"(?m)^(ramp_\w+)\s*=\s*(\S+)", printed)}
+    margin = min(min(pair) for pair in trips.values())
     with capsys.disabled():
-        print(f"\nDC trip {trip_bl * 1e3:.1f} and {trip_blb * 1e3:.1f} mV, "
-              f"20 us ramp {ramp['ramp_bl_trip'] * 1e3:.1f} and {ramp['ramp_blb_trip'] * 1e3:.1f} mV")
-    assert trip_bl == pytest.approx(ramp["ramp_bl_trip"], rel=0.10)
-    assert trip_blb == pytest.approx(ramp["ramp_blb_trip"], rel=0.10)
+        for latch in ("x", "y"):
+            trip_bl, trip_blb = trips[f"write_{latch}"]
+            ramp_bl, ramp_blb = ramp[f"ramp_{latch}_bl_trip"], ramp[f"ramp_{latch}_blb_trip"]
+            print(f"\nlatch {latch.upper()}: DC trip {trip_bl * 1e3:.1f} and {trip_blb * 1e3:.1f} mV, "
+                  f"20 us ramp {ramp_bl * 1e3:.1f} and {ramp_blb * 1e3:.1f} mV")
+        print(f"write_margin_mv {margin * 1e3:.1f} against {min(ramp.values()) * 1e3:.1f} mV by the ramp")
+    for latch in ("x", "y"):
+        trip_bl, trip_blb = trips[f"write_{latch}"]
+        assert trip_bl == pytest.approx(ramp[f"ramp_{latch}_bl_trip"], rel=0.10)
+        assert trip_blb == pytest.approx(ramp[f"ramp_{latch}_blb_trip"], rel=0.10)
+    assert margin == pytest.approx(min(ramp.values()), rel=0.10)

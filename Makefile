@@ -3,6 +3,7 @@
 PYTHON ?= python3
 CELLS ?=
 BENCHES := snm write read_snm
+DATASHEETS := gm_tcam_cell gm_bitcell8t
 
 .PHONY: all cells benches lock test check-matching signoff study datasheet clean
 
@@ -43,15 +44,19 @@ study: all
 	$(PYTHON) -m gosmatch.study build/signoff/tcam.sim.read_snm/spec/read_snm doc/studies \
 	    --run "$$(date -u +%F), $$(signoff --version 2>&1 | head -1), $$(ngspice -v 2>&1 | grep -o 'ngspice-[0-9]*' | head -1)"
 
-# CACE datasheet of gm_bitcell8t over corners, temperatures and supplies; needs the cace extra
-# Keep one parameter at a time, since every xschem started from the kit's xschemrc listens on TCP port 2022.
+# CACE datasheets of the storage cells over corners, temperatures and supplies; needs the cace extra
+# Keep one datasheet and one parameter at a time, since every xschem started from the kit's xschemrc
+# listens on TCP port 2022.
 datasheet: all
 	$(PYTHON) cace/derive_templates.py
 	@rm -rf build/cace/runs
 	@mkdir -p "$$HOME/.xschem"
-	$(PYTHON) -m cace cace/gm_bitcell8t.yaml -j 2 --parallel-parameters 1 --max-runs 1 \
-	    --run-path build/cace/runs --no-progress-bar --no-plot
-	$(PYTHON) cace/check_run.py cace/gm_bitcell8t.yaml build/cace/runs
+	@for sheet in $(DATASHEETS); do \
+	    echo "cace: cace/$$sheet.yaml"; \
+	    $(PYTHON) -m cace cace/$$sheet.yaml -j 2 --parallel-parameters 1 --max-runs 1 \
+	        --run-path build/cace/runs/$$sheet --no-progress-bar --no-plot || exit 1; \
+	    $(PYTHON) cace/check_run.py cace/$$sheet.yaml build/cace/runs/$$sheet || exit 1; \
+	done
 
 # copy the locked specification into place; CI never runs this
 lock:

@@ -5,16 +5,15 @@ import shutil
 import sys
 from pathlib import Path
 
-DUT = "gm_bitcell8t"
 BUILD = Path("build")
 TEMPLATES = BUILD / "cace" / "templates"
 NETLISTS = BUILD / "cace" / "netlist"
 
-# measure call of each bench, as in the sign-off posts
-MEASURES = {
-    "snm": r"snm CACE\{simpath\} hold",
-    "write": r"write CACE\{simpath\}",
-    "read_snm": r"snm CACE\{simpath\} hold read8 read6 --against hold",
+# DUT of each bench and its measure call, as in the sign-off posts. Each DUT has a datasheet of its own name.
+BENCHES = {
+    "snm": ("gm_tcam_cell", r"snm CACE\{simpath\} hold_x hold_y --worst hold"),
+    "write": ("gm_tcam_cell", r"write CACE\{simpath\} write_x write_y"),
+    "read_snm": ("gm_bitcell8t", r"snm CACE\{simpath\} hold read8 read6 --against hold"),
 }
 
 # setup lines that every bench must hold
@@ -22,10 +21,9 @@ SETUP = {
     ".param vdd=1.8": r".param vdd=CACE\{vdd\}" "\n" r".temp CACE\{temperature\}",
     ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt":
         r".lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}",
-    f".include ../spice/{DUT}.spice": r".include CACE\{DUT_path\}",
 }
 
-# The 6T cell is no DUT of this datasheet, so it comes from build/spice under the CACE root.
+# The 6T cell is the DUT of no datasheet, so it comes from build/spice under the CACE root.
 OPTIONAL = {".include ../spice/gm_bitcell6t.spice": r".include CACE\{root\}/build/spice/gm_bitcell6t.spice"}
 
 
@@ -36,8 +34,10 @@ class DeriveError(Exception):
 def derive(text, bench):
     """The testbench text with the CACE tokens put in, each changed line found exactly once."""
     lines = text.split("\n")
+    dut, measure = BENCHES[bench]
     changes = dict(SETUP)
-    changes[".endc"] = (rf"shell python3 -m gosmatch.measure {MEASURES[bench]} "
+    changes[f".include ../spice/{dut}.spice"] = r".include CACE\{DUT_path\}"
+    changes[".endc"] = (rf"shell python3 -m gosmatch.measure {measure} "
                         r"--data CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data" "\n.endc")
     required = set(changes)
     changes.update(OPTIONAL)
@@ -55,7 +55,7 @@ def main():
     try:
         # derive each template from its testbench
         TEMPLATES.mkdir(parents=True, exist_ok=True)
-        for bench in MEASURES:
+        for bench in BENCHES:
             source = Path("xschem") / f"tb_{bench}.sch"
             target = TEMPLATES / source.name
             print(f"cace: {source} -> {target}")
@@ -68,16 +68,19 @@ def main():
         print(f"cace: {symbol} -> {TEMPLATES / symbol.name}")
         shutil.copyfile(symbol, TEMPLATES / symbol.name)
 
+        # check the views of each DUT, which CACE takes from build/spice and build/xschem
+        for dut in sorted({dut for dut, _ in BENCHES.values()}):
+            for view in (BUILD / "spice" / f"{dut}.spice", BUILD / "xschem" / f"{dut}.sym"):
+                if not view.is_file():
+                    raise DeriveError(f"{view} is missing, run make first")
+
         # link CACE's schematic netlist folder to build/spice, where DUT_path points
-        netlist = BUILD / "spice" / f"{DUT}.spice"
-        if not netlist.is_file():
-            raise DeriveError(f"{netlist} is missing, run make first")
         link = NETLISTS / "schematic"
         NETLISTS.mkdir(parents=True, exist_ok=True)
         if link.is_symlink() or link.exists():
             link.unlink()
         link.symlink_to(os.path.join("..", "..", "spice"))
-        print(f"cace: {link} -> {netlist.parent}")
+        print(f"cace: {link} -> {BUILD / 'spice'}")
     except (OSError, DeriveError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

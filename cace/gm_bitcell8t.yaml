@@ -16,7 +16,7 @@ paths:
   verilog: build/spice
   netlist: build/cace/netlist
   templates: build/cace/templates
-  runs: build/cace/runs
+  runs: build/cace/runs/gm_bitcell8t
 
 pins:
   WL:
@@ -67,54 +67,6 @@ default_conditions:
 # becomes 0.3) but reads the values as the measure prints them, in mV and
 # percent, so every point would pass.
 parameters:
-  hold_snm:
-    display: Hold static noise margin (mV)
-    description: Smaller lobe of the hold butterfly
-    spec:
-      hold_snm_mv:
-        display: Hold SNM (mV)
-        minimum:
-          value: 300
-    tool:
-      ngspice:
-        template: tb_snm.sch
-        format: ascii
-        suffix: .data
-        variables: [hold_lobe_q_high_mv, hold_lobe_q_low_mv, hold_snm_mv]
-        jobs: 1
-        spiceinit_path: cace/spiceinit
-    conditions:
-      corner:
-        enumerate: [tt, ss, ff, sf, fs]
-      temperature:
-        enumerate: [-40, 27, 125]
-      vdd:
-        enumerate: [1.62, 1.8, 1.98]
-
-  write_margin:
-    display: Write margin (mV)
-    description: Lower of the two bit-line write trip points
-    spec:
-      write_margin_mv:
-        display: Write margin (mV)
-        minimum:
-          value: 150
-    tool:
-      ngspice:
-        template: tb_write.sch
-        format: ascii
-        suffix: .data
-        variables: [write_bl_trip_mv, write_blb_trip_mv, write_margin_mv]
-        jobs: 1
-        spiceinit_path: cace/spiceinit
-    conditions:
-      corner:
-        enumerate: [tt, ss, ff, sf, fs]
-      temperature:
-        enumerate: [-40, 27, 125]
-      vdd:
-        enumerate: [1.62, 1.8, 1.98]
-
   read_snm:
     display: Read static noise margin
     description: 8T read butterfly against hold, with the 6T read butterfly beside it

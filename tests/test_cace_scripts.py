@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import pytest
+import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "cace"))
@@ -45,9 +46,31 @@ def test_testbench_without_its_supply_line_is_refused():
 
 def test_testbench_with_a_doubled_include_is_refused():
     text = (ROOT / "xschem/tb_snm.sch").read_text()
-    text = text.replace(".include ../spice/gm_bitcell8t.spice\n", ".include ../spice/gm_bitcell8t.spice\n" * 2)
+    text = text.replace(".include ../spice/gm_tcam_cell.spice\n", ".include ../spice/gm_tcam_cell.spice\n" * 2)
     with pytest.raises(derive_templates.DeriveError, match="2 times"):
         derive_templates.derive(text, "snm")
+
+
+@pytest.mark.parametrize("bench, dut, other", [("snm", "gm_tcam_cell", "gm_bitcell8t"),
+                                               ("write", "gm_tcam_cell", "gm_bitcell8t"),
+                                               ("read_snm", "gm_bitcell8t", "gm_tcam_cell")])
+def test_testbench_on_another_dut_is_refused(bench, dut, other):
+    print(f"tb_{bench}.sch with {other} in place of {dut}")
+    text = (ROOT / f"xschem/tb_{bench}.sch").read_text()
+    assert f".include ../spice/{dut}.spice\n" in text
+    text = text.replace(f".include ../spice/{dut}.spice\n", f".include ../spice/{other}.spice\n")
+    with pytest.raises(derive_templates.DeriveError, match=f"'.include ../spice/{dut}.spice' 0 times"):
+        derive_templates.derive(text, bench)
+
+
+def test_every_bench_runs_in_the_datasheet_of_its_dut():
+    templates = {}
+    for path in sorted((ROOT / "cace").glob("*.yaml")):
+        datasheet = yaml.safe_load(path.read_text())
+        for parameter in datasheet["parameters"].values():
+            templates[parameter["tool"]["ngspice"]["template"]] = datasheet["name"]
+    print(f"datasheet of each template: {templates}")
+    assert templates == {f"tb_{bench}.sch": dut for bench, (dut, _) in derive_templates.BENCHES.items()}
 
 
 def fake_run(folder, values=None, rows=4):

@@ -93,23 +93,29 @@ The storage cells are characterised by xschem testbenches in `xschem/`, which `m
 
 | Bench | Testbench | Cells | Figures |
 |---|---|---|---|
-| `snm` | `xschem/tb_snm.sch` | `gm_bitcell8t` | `hold_snm_mv` and the side of each lobe |
-| `write` | `xschem/tb_write.sch` | `gm_bitcell8t` | `write_bl_trip_mv`, `write_blb_trip_mv`, `write_margin_mv` |
+| `snm` | `xschem/tb_snm.sch` | `gm_tcam_cell` | `hold_x_snm_mv` and `hold_y_snm_mv` with the side of each lobe, and `hold_snm_mv`, the smaller of the two |
+| `write` | `xschem/tb_write.sch` | `gm_tcam_cell` | `write_x_bl_trip_mv`, `write_x_blb_trip_mv`, `write_y_bl_trip_mv`, `write_y_blb_trip_mv`, `write_margin_mv` |
 | `read_snm` | `xschem/tb_read_snm.sch` | `gm_bitcell8t`, `gm_bitcell6t` | `hold_snm_mv`, `read8_snm_mv`, `read6_snm_mv`, `read8_change_pct`, `read6_change_pct`, `read8_current_ua` |
 
-A butterfly is traced by driving Q, and then QB, from 0 V to VDD in 1 mV steps through a forcing resistor and reading the other node. The static noise margin (SNM) is the side of the largest square inside each lobe, found as half the largest gap between the two curves along Q + QB at one value of Q - QB, and the smaller lobe is reported. A closed lobe gives a negative side. The write trip point is the bit-line voltage at which the latch flips when WL is high, the other bit line is at VDD and the bit line is swept down from VDD to -0.3 V. The bench writes in both directions (a 0 into Q through BL, and a 0 into QB through BLB), and `write_margin_mv` is the smaller.
+A butterfly is traced by driving Q, and then QB, from 0 V to VDD in 1 mV steps through a forcing resistor and reading the other node. The static noise margin (SNM) is the side of the largest square inside each lobe, found as half the largest gap between the two curves along Q + QB at one value of Q - QB, and the smaller lobe is reported. A closed lobe gives a negative side.
+
+The `snm` bench holds `gm_tcam_cell` with WL low, all four bit lines at VDD, SL and SLB low and ML at VDD, and traces both latches in the same two sweeps, first D1 and D0 and then D1B and D0B. Latch X stores D1 and gives the `hold_x` figures, and latch Y stores D0 and gives the `hold_y` figures, with D1 or D0 in the place of Q. `hold_snm_mv` is the smaller SNM of the two latches, and it is the figure that the specification judges.
+
+The write trip point is the bit-line voltage at which a latch flips when WL is high, the other bit line of the latch is at VDD and the bit line is swept down from VDD to -0.3 V. The `write` bench sweeps one bit-line source into two copies of `gm_tcam_cell`. One starts with D1 and D0 high and is written through BLX and BLY, and the other starts with D1B and D0B high and is written through BLBX and BLBY. This gives four trip points, and `write_margin_mv` is the smallest.
 
 Each deck leaves its curves as text files in the folder that ngspice runs in, and `gosmatch.measure` turns them into figures:
 
 ```
 ngspice -b build/benches/snm.spice
-python -m gosmatch.measure snm . hold
-python -m gosmatch.measure write .          # after build/benches/write.spice
+python -m gosmatch.measure snm . hold_x hold_y --worst hold
+python -m gosmatch.measure write . write_x write_y     # after build/benches/write.spice
 ```
 
-At tt, 1.8 V and 27 C the schematic cell gives a hold SNM of 705.0 mV and a write margin of 633.6 mV. `tests/test_second_method.py` compares these with a second method on every test run. In the test run of 2026-12-22 at this landing, two DC noise sources in series with the inverter inputs gave a hold SNM of 704.7 mV, and a 20 us transient ramp of the bit line gave a write trip point of 633.8 mV.
+`snm` reads `NAME_q.txt` and `NAME_qb.txt` for each butterfly that it names, and `--worst NAME` adds `NAME_snm_mv`, the smallest SNM of them. `write` reads `NAME.txt` for each latch that it names.
 
-`make datasheet` runs the same three testbenches with CACE 2.13.0 over the whole grid of the specification, the corners tt, ss, ff, sf and fs at -40, 27 and 125 C and 1.62, 1.8 and 1.98 V (45 points a bench, on the schematic netlists, two ngspice runs at a time on one thread each). It needs `pip install -e '.[cace]'`, and it writes its tables to `build/cace/runs/RUN_*/` (`summary.md`, and `parameters/NAME/simulation_summary.csv` for each bench). The target fails when a table misses a point or a value breaks its limit. `cace/README.md` describes the datasheet. In the CACE run of 2026-12-22 at this landing, every point met its limit. The smallest hold SNM was 582.1 mV (sf, -40 C, 1.62 V), the smallest write margin 382.7 mV (fs, 125 C, 1.62 V), and the smallest 6T read SNM 302.5 mV (sf, 125 C, 1.62 V).
+In plain ngspice runs of the netlisted decks on 2026-12-22, on the storage branch before the cell's layout, the schematic `gm_tcam_cell` gave a hold SNM of 705.0 mV and a write margin of 633.6 mV at tt, 1.8 V and 27 C. Both latches and all four trip points came out alike, since the latches have the sizes of `gm_bitcell8t` and the compare stacks load D1 and D0 only with their gates. `tests/test_second_method.py` compares these figures with a second method for both latches on every test run. In the test run of the same day and branch, two DC noise sources in series with the inverter inputs gave 704.7 mV for every lobe of both latches, and a 20 us transient ramp of the bit lines gave write trip points from 633.5 to 633.8 mV.
+
+`make datasheet` runs the same three testbenches with CACE 2.13.0 over the whole grid of the specification, the corners tt, ss, ff, sf and fs at -40, 27 and 125 C and 1.62, 1.8 and 1.98 V (45 points a bench, on the schematic netlists, two ngspice runs at a time on one thread each). The `snm` and `write` benches run in the datasheet of `gm_tcam_cell` and the `read_snm` bench in that of `gm_bitcell8t`, one datasheet after the other. The target needs `pip install -e '.[cace]'`, and it writes the tables of each datasheet to `build/cace/runs/CELL/RUN_*/` (`summary.md`, and `parameters/NAME/simulation_summary.csv` for each bench). It fails when a table misses a point or a value breaks its limit. `cace/README.md` describes the datasheets. In the CACE run of 2026-12-22 on the storage branch, before the cell's layout, every point met its limit. The smallest hold SNM of `gm_tcam_cell` was 582.1 mV (sf, -40 C, 1.62 V), its smallest write margin 382.7 mV (fs, 125 C, 1.62 V), and the smallest 6T read SNM 302.5 mV (sf, 125 C, 1.62 V). Both latches gave the same figures at every point.
 
 `make study` runs the read SNM study on the extracted cells at every corner and writes `doc/studies/read_snm.md` with its figure. It needs `pip install -e '.[study]'` for matplotlib.
 
@@ -123,6 +129,6 @@ signoff run signoff/tcam.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-items list in `signoff/pending`, which holds every figure, part, fault and view that is not met yet. The specification is `signoff/tcam.limits.toml`, a locked copy that the project never edits. `make lock` copies it into place.
 
-The storage rows of the specification are judged on `gm_bitcell8t` after extraction. In the sign-off run of 2026-12-22 at this landing, the smallest hold SNM was 582.1 mV (sf_cold, -40 C, 1.62 V; limit 300 mV), the smallest of the 160 mismatch samples was 592.1 mV (tt, 125 C, 1.62 V; limit 250 mV), and the smallest write margin was 382.7 mV (fs_hot, 125 C, 1.62 V; limit 150 mV).
+The storage rows of the specification are judged on both latches of `gm_tcam_cell` after extraction. The cell has no layout yet, so it has no sign-off run. The figures below are those of the earlier sign-off run of 2026-12-22, which judged these rows on `gm_bitcell8t`. In that run the smallest hold SNM was 582.1 mV (sf_cold, -40 C, 1.62 V; limit 300 mV), the smallest of the 160 mismatch samples was 592.1 mV (tt, 125 C, 1.62 V; limit 250 mV), and the smallest write margin was 382.7 mV (fs_hot, 125 C, 1.62 V; limit 150 mV).
 
 CI runs `.ci/run`, which installs everything into a fresh virtual environment, runs `make`, `make test` and `make datasheet`, runs `signoff run signoff/tcam.toml` whole and prints `signoff/pending`.

@@ -111,6 +111,16 @@ def test_write_trip_that_never_flips_is_an_error():
         write_trip(*write_sweep(-0.5))
 
 
+@pytest.mark.parametrize("trip, refused", [(-0.3005, True), (-0.2995, False)])
+def test_write_trip_just_past_the_end_of_the_sweep_is_an_error(trip, refused):
+    print(f"latch that flips at {trip} V on a sweep that ends at -0.3 V")
+    if refused:
+        with pytest.raises(MeasureError, match="never flipped"):
+            write_trip(*write_sweep(trip))
+    else:
+        assert write_trip(*write_sweep(trip)) == pytest.approx(trip, abs=1e-4)
+
+
 def test_write_trip_from_the_wrong_state_is_an_error():
     swept, high, low = write_sweep(0.4)
     with pytest.raises(MeasureError, match="does not start"):

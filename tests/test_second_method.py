@@ -7,7 +7,6 @@ from pathlib import Path
 
 import pytest
 
-from gosmatch.cells import tcam
 from gosmatch.cells.tcam import LATCHES, describe
 from gosmatch.measure import butterfly, curve, read_table, report_compare, report_snm, report_write
 
@@ -16,31 +15,29 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combi
 VDD = 1.8
 
 
+def netlist_bench(root, name):
+    """Netlist xschem/tb_NAME.sch against the freshly built symbols into ROOT/benches."""
+    folder = root / "benches"
+    folder.mkdir(exist_ok=True)
+    environment = dict(os.environ, GOSMATCH_BUILD=str(root))
+    (Path(environment.get("HOME", root)) / ".xschem").mkdir(parents=True, exist_ok=True)
+    print(f"netlisting xschem/tb_{name}.sch")
+    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem/xschemrc"),
+                           "--tcl", "set undo_type memory", "-o", str(folder), "-N", f"{name}.spice",
+                           str(ROOT / f"xschem/tb_{name}.sch")], capture_output=True, text=True, timeout=120,
+                          env=environment)
+    if not (folder / f"{name}.spice").is_file():
+        pytest.fail(f"xschem wrote no netlist for tb_{name}: {done.stdout[-1000:]} {done.stderr[-1000:]}")
+    return folder / f"{name}.spice"
+
+
 @pytest.fixture(scope="module")
 def decks(built):
     """The snm and write testbenches netlisted against the freshly built symbols."""
     root, _ = built
-    folder = root / "benches"
-    folder.mkdir(exist_ok=True)
-
-    # write the TCAM cell's views, which the build leaves out while the cell has no layout
-    cell = describe()
-    for view, write in (("spice/gm_tcam_cell.spice", cell.write_spice), ("xschem/gm_tcam_cell.sym", cell.write_symbol)):
-        if not (root / view).is_file():
-            print(f"writing {view} from the cell description")
-            write(root / view)
-
-    environment = dict(os.environ, GOSMATCH_BUILD=str(root))
-    (Path(environment.get("HOME", root)) / ".xschem").mkdir(parents=True, exist_ok=True)
     for name in ("snm", "write"):
-        print(f"netlisting xschem/tb_{name}.sch")
-        done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem/xschemrc"),
-                               "--tcl", "set undo_type memory", "-o", str(folder), "-N", f"{name}.spice",
-                               str(ROOT / f"xschem/tb_{name}.sch")], capture_output=True, text=True, timeout=120,
-                              env=environment)
-        if not (folder / f"{name}.spice").is_file():
-            pytest.fail(f"xschem wrote no netlist for tb_{name}: {done.stdout[-1000:]} {done.stderr[-1000:]}")
-    return folder
+        netlist_bench(root, name)
+    return root / "benches"
 
 
 def ngspice(deck, folder):
@@ -160,27 +157,9 @@ def test_write_trip_agrees_with_a_slow_ramp(decks, tmp_path, capsys):
 
 @pytest.fixture(scope="module")
 def compare_deck(built):
-    """The compare testbench netlisted against gm_tcam_cell written from its description."""
+    """The compare testbench netlisted against the freshly built gm_tcam_cell."""
     root, _ = built
-
-    # write the cell's netlist and symbol until the build draws it
-    if not (root / "spice/gm_tcam_cell.spice").is_file():
-        cell = tcam.describe()
-        cell.write_spice(root / "spice/gm_tcam_cell.spice")
-        cell.write_symbol(root / "xschem/gm_tcam_cell.sym")
-
-    folder = root / "benches"
-    folder.mkdir(exist_ok=True)
-    environment = dict(os.environ, GOSMATCH_BUILD=str(root))
-    (Path(environment.get("HOME", root)) / ".xschem").mkdir(parents=True, exist_ok=True)
-    print("netlisting xschem/tb_compare.sch")
-    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(ROOT / "xschem/xschemrc"),
-                           "--tcl", "set undo_type memory", "-o", str(folder), "-N", "compare.spice",
-                           str(ROOT / "xschem/tb_compare.sch")], capture_output=True, text=True, timeout=120,
-                          env=environment)
-    if not (folder / "compare.spice").is_file():
-        pytest.fail(f"xschem wrote no netlist for tb_compare: {done.stdout[-1000:]} {done.stderr[-1000:]}")
-    return folder / "compare.spice"
+    return netlist_bench(root, "compare")
 
 
 # ML levels from 0.2 VDD to VDD

@@ -175,10 +175,14 @@ class CellLayout:
             self.devices[key] = (cell, terminals)
         return self.devices[key]
 
-    def place(self, name, path, x, diff_top=None, diff_bottom=None, mirror=False):
-        """Place a device with its diffusion centred on x and one diffusion edge at the given y."""
+    def place(self, name, path, x, diff_top=None, diff_bottom=None, mirror=False, rotate=False):
+        """Place a device with its diffusion centred on x and one diffusion edge at the given y.
+
+        rotate turns the device a quarter turn, so that its gate runs along x; mirror then flips it in x.
+        """
         cell, terminals = self._device_cell(path)
-        flip = db.Trans.M90 if mirror else db.Trans.R0
+        flip = {(False, False): db.Trans.R0, (True, False): db.Trans.M90,
+                (False, True): db.Trans.R90, (True, True): db.Trans.M45}[(mirror, rotate)]
         local = terminals.transformed(db.Trans(flip, 0, 0))
         dx = x - local.diff.center().x
         if diff_top is not None:

@@ -47,7 +47,7 @@ def describe():
 VARIANTS = {
     "PU": Device("pfet_01v8", 0.42, 0.15, nf=2, gate="both"),
     "PD": Device("nfet_01v8", 0.84, 0.15, nf=2, gate="both"),
-    "PG": Device("nfet_01v8", 0.42, 0.15, gate="top"),
+    "PG": Device("nfet_01v8", 0.42, 0.15, gate="none"),
     "C": Device("nfet_01v8", 1.00, 0.15, nf=2, gate="both"),
 }
 
@@ -56,25 +56,27 @@ def devices():
     return list(VARIANTS.values())
 
 
-# floorplan (nm), top edge at 0: word line, pass gates, VDD, pull-ups, cross-coupling,
-# pull-downs, VSS, compare stacks, matchline; latch X drawn at x < 0 and latch Y mirrored
-LEFT, RIGHT = -2125, 2000
-TOP, BOTTOM = 0, -6595
-PG_TOP = -545          # diffusion tops of each row
-P_TOP = -1805
-N_TOP = -3310
-C_TOP = -4700
-WL_TRACK = (-400, -140)
-VDD_RAIL = (-1435, -1175)
-VSS_RAIL = (-4555, -4295)
-ML_TRACK = (-6525, -6265)
+# floorplan (nm), top edge at 0: pass gates across a poly word line, word line, VDD, pull-ups,
+# cross-coupling, pull-downs, VSS, compare stacks, matchline; latch X drawn at x < 0 and latch Y
+# mirrored, the taps at the left
+LEFT, RIGHT = -2125, 1655
+TOP, BOTTOM = 0, -6495
+PG_TOP = -135          # diffusion tops of each row
+P_TOP = -1705
+N_TOP = -3210
+C_TOP = -4600
+WL_TRACK = (-820, -560)
+VDD_RAIL = (-1335, -1075)
+VSS_RAIL = (-4455, -4195)
+ML_TRACK = (-6425, -6165)
 MET3_WIDTH = VIA2 + 2 * MET3_ENCLOSURE
-TRACKS = {"BLBX": -1650, "BLX": -1020, "SLB": -390, "SL": 240, "BLY": 870, "BLBY": 1500}
+TRACKS = {"SLB": -1810, "BLBX": -1180, "BLX": -550, "SL": 80, "BLY": 710, "BLBY": 1340}
 
 # latch X columns: complement node, supply, true node; gates between them
 COLUMNS = (-1240, -760, -280)
 GATES = (-1000, -520)
-PASS_GATES = {"outer": -1500, "inner": -500}
+PASS_GATES = {"outer": -1250, "inner": -400}
+WL_CONTACT_X = -1760
 TAP_X = -1800
 
 
@@ -89,7 +91,7 @@ def draw(paths):
 
     # one implant over each row, since the devices' own implants stand too close apart
     edge = IMPLANT_ENCLOSURE
-    cell.rect("nsdm", box(LEFT, PG_TOP - 420 - edge, RIGHT, PG_TOP + edge))
+    cell.rect("nsdm", box(LEFT, PG_TOP - 730 - edge, RIGHT, TOP))
     cell.rect("psdm", box(-1385 - edge, p_bottom - edge, 1385 + edge, P_TOP + edge))
     cell.rect("nsdm", box(-1385 - edge, C_TOP - 1000 - edge, 1385 + edge, N_TOP + edge))
     wl = cell.rect("met2", box(LEFT, WL_TRACK[0], RIGHT, WL_TRACK[1]))
@@ -102,6 +104,7 @@ def draw(paths):
 
     for latch, sign in (("X", 1), ("Y", -1)):
         _draw_half(cell, gds, latch, sign)
+    _draw_word_line(cell)
     _draw_taps(cell)
 
     cell.label("WL", "met2", wl)
@@ -127,15 +130,14 @@ def _draw_half(cell, gds, latch, sign):
 
     mirrored = sign < 0
     p_bottom, n_bottom, c_bottom = P_TOP - 420, N_TOP - 840, C_TOP - 1000
-    pg_bottom = PG_TOP - 420
     bar, supply, node = COLUMNS
     g1, g2 = GATES
 
     # place the devices
     pu = cell.place(f"PU{latch}", gds["PU"], at(supply), diff_top=P_TOP, mirror=mirrored)
     pd = cell.place(f"PD{latch}", gds["PD"], at(supply), diff_top=N_TOP, mirror=mirrored)
-    pg_outer = cell.place(f"PG{latch}2", gds["PG"], at(PASS_GATES["outer"]), diff_top=PG_TOP, mirror=mirrored)
-    pg_inner = cell.place(f"PG{latch}1", gds["PG"], at(PASS_GATES["inner"]), diff_top=PG_TOP, mirror=mirrored)
+    for name, place in ((f"PG{latch}2", "outer"), (f"PG{latch}1", "inner")):
+        cell.place(name, gds["PG"], at(PASS_GATES[place]), diff_top=PG_TOP, rotate=True)
     cell.place(f"C{stack}", gds["C"], at(supply), diff_top=C_TOP, mirror=not mirrored)
 
     # join the gate columns across the cross-coupling gap
@@ -146,9 +148,11 @@ def _draw_half(cell, gds, latch, sign):
     left, right = span(g1 - 185, g2 + 185)
     cell.rect("npc", box(left, N_TOP + 90, right, p_bottom - 135))
 
-    # true node: pull-down and pull-up drains, then across to the gate of its opposite pair
+    # true node: pull-down and pull-up drains up to the pass gate, then across to the gate of its
+    # opposite pair
+    y_pass = PG_TOP - 365
     left, right = span(node - 115, node + 115)
-    cell.rect("met1", box(left, N_TOP, right, PG_TOP - 420))
+    cell.rect("met1", box(left, N_TOP, right, y_pass - 220))
     y = p_bottom - 320
     left, right = span(g1 - 165, node + 85)
     cell.rect("li1", box(left, y - 85, right, y + 85))
@@ -156,9 +160,7 @@ def _draw_half(cell, gds, latch, sign):
 
     # complement node: the same, its gate pad on the pull-down side
     left, right = span(bar - 115, bar + 115)
-    cell.rect("met1", box(left, N_TOP, right, P_TOP))
-    left, right = span(bar - 155, bar + 115)
-    cell.rect("met1", box(left, P_TOP, right, pg_bottom))
+    cell.rect("met1", box(left, N_TOP, right, y_pass - 220))
     y = N_TOP + 275
     left, right = span(bar - 85, g2 + 165)
     cell.rect("li1", box(left, y - 85, right, y + 85))
@@ -176,19 +178,9 @@ def _draw_half(cell, gds, latch, sign):
     cell.rect("met1", box(left, C_TOP, right, y_vss))
     cell.via(at(bar), y_vss)
 
-    # Word line on both pass-gate pads. Their nitride cut runs to the edge, where it merges
-    # with the cut of the row mirrored above instead of facing it too closely.
-    y_wl = (WL_TRACK[0] + WL_TRACK[1]) // 2
-    for device in (pg_outer, pg_inner):
-        x = device.pad("top").center().x
-        cell.mcon(x, y_wl)
-        cell.via(x, y_wl)
-        cell.rect("npc", box(x - 185, y_wl, x + 185, TOP))
-
-    # bit lines: each pass gate's outer column to its met3 track
-    y_bit = (PG_TOP + pg_bottom) // 2
-    for port, column in ((bit_bar, PASS_GATES["outer"] - 220), (bit, PASS_GATES["inner"] - 220)):
-        _riser(cell, at(column), y_bit, TRACKS[port])
+    # bit lines: the contact of each pass gate at the edge side up to its met3 track
+    for port, place in ((bit_bar, "outer"), (bit, "inner")):
+        _riser(cell, at(PASS_GATES[place]), y_pass + 220, TRACKS[port])
 
     # matchline: the stack's drain column down to the track
     y_ml = (ML_TRACK[0] + ML_TRACK[1]) // 2
@@ -202,6 +194,24 @@ def _draw_half(cell, gds, latch, sign):
     cell.rect("li1", box(left, y - 85, right, y + 85))
     cell.mcon(at(-700), y, met1=(290, 230))
     _riser(cell, at(-700), y, TRACKS[search])
+
+
+def _draw_word_line(cell):
+    """Poly word line through every pass gate, tied once to the met2 track.
+
+    The poly runs to both edges, where it joins the word line of the next cell in the row.
+    """
+    y = PG_TOP - 365
+    cell.rect("poly", box(LEFT, y - 75, RIGHT, y + 75))
+    x = WL_CONTACT_X
+    cell.rect("poly", centred(x, y, 330, 330))
+    cell.rect("npc", centred(x, y, 370, 370))
+    cell.rect("licon", centred(x, y, CONTACT, CONTACT))
+    cell.rect("li1", centred(x, y, 170, 330))
+    cell.rect("mcon", centred(x, y, CONTACT, CONTACT))
+    y_wl = (WL_TRACK[0] + WL_TRACK[1]) // 2
+    cell.rect("met1", box(x - 145, y_wl, x + 145, y + 115))
+    cell.via(x, y_wl)
 
 
 def _riser(cell, x, y, track):

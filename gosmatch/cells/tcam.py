@@ -118,7 +118,7 @@ def draw(paths):
 
 def _draw_half(cell, gds, latch, sign):
     """One latch, its pass gates and its compare stack; sign -1 mirrors latch X into latch Y."""
-    true, complement, bit, bit_bar = LATCHES[latch]
+    bit, bit_bar = LATCHES[latch][2:]
     stack = "A" if latch == "X" else "B"
     search = STACKS[stack][0]
 
@@ -134,8 +134,8 @@ def _draw_half(cell, gds, latch, sign):
     g1, g2 = GATES
 
     # place the devices
-    pu = cell.place(f"PU{latch}", gds["PU"], at(supply), diff_top=P_TOP, mirror=mirrored)
-    pd = cell.place(f"PD{latch}", gds["PD"], at(supply), diff_top=N_TOP, mirror=mirrored)
+    cell.place(f"PU{latch}", gds["PU"], at(supply), diff_top=P_TOP, mirror=mirrored)
+    cell.place(f"PD{latch}", gds["PD"], at(supply), diff_top=N_TOP, mirror=mirrored)
     for name, place in ((f"PG{latch}2", "outer"), (f"PG{latch}1", "inner")):
         cell.place(name, gds["PG"], at(PASS_GATES[place]), diff_top=PG_TOP, rotate=True)
     cell.place(f"C{stack}", gds["C"], at(supply), diff_top=C_TOP, mirror=not mirrored)

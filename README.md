@@ -46,7 +46,11 @@ The storage cells abut their own mirror image at either rail. The n-well runs up
 
 A stored 1 is D1 = 1 and D0 = 0, a stored 0 the reverse, and a stored X is D1 = D0 = 0, which no key can miss.
 
-The layout is drawn to be tiled, with rows mirrored and columns repeated. From the top edge down, it holds the word line (met2), the four pass gates, the VDD rail (met2), the pull-up pairs in an n-well that spans the cell, the cross-coupling, the pull-down pairs, the VSS rail (met2), the compare stacks and the matchline (met2). Latch X is on the left and latch Y is its mirror image on the right. The bit lines and search lines run down the cell on met3, at a pitch of 0.63 um. Devices that share a node share one diffusion. Each latch's two pull-ups are one two-finger device with VDD in the middle, its two pull-downs one two-finger device with VSS in the middle, and each compare stack one two-finger device with its midpoint in the middle. So the sixteen devices stand on ten diffusions. The gate of each stack's lower device lies right below the pull-down gate of the same node, and the two gate pads overlap, so the stored value reaches the stack in poly with no metal. The substrate and well taps sit at the left edge.
+The layout is drawn to be tiled, with rows mirrored and columns repeated. From the top edge down, it holds the four pass gates, the word-line track (met2), the VDD rail (met2), the pull-up pairs in an n-well that spans the cell, the cross-coupling, the pull-down pairs, the VSS rail (met2), the compare stacks and the matchline (met2). Latch X is on the left and latch Y is its mirror image on the right. The bit lines and search lines run down the cell on met3, at a pitch of 0.63 um. Devices that share a node share one diffusion. Each latch's two pull-ups are one two-finger device with VDD in the middle, its two pull-downs one two-finger device with VSS in the middle, and each compare stack one two-finger device with its midpoint in the middle. So the sixteen devices stand on ten diffusions. The pass gates are turned a quarter turn, so that one poly word line runs through all four of them and on to both edges, where it joins the word line of the next cell. It is tied to the met2 track once, at the left. The gate of each stack's lower device lies right below the pull-down gate of the same node, and the two gate pads overlap, so the stored value reaches the stack in poly with no metal. The substrate and well taps sit at the left edge.
+
+The area is set by three things. The width of 3.78 um is that of the six met3 lines at their 0.63 um pitch, and the two latches with the well tap beside them would need 3.645 um. In the height, the pull-ups stand 0.84 um below the pass gates, because the generator draws the n-well 0.5 um past the unused gate pad of a two-finger pull-up, and an n-type diffusion must stay 0.34 um from the well. Each two-finger device also carries a gate pad on both sides (the generator alternates the pads of fingers shorter than 0.26 um), so the cross-coupling gap holds two staggered pads and is 1.085 um tall.
+
+The cell is 3.78 x 6.495 um, and `signoff run signoff/tcam.toml` reported 24.551 um2 for it in the lvs check of the CI run of 2026-12-22 at this landing, against the specification's stretch row of 20 um2. In the same run `gm_tcam_2x2` measured 111.71 um2, which includes the VDD and VSS straps at its sides.
 
 `gosmatch.cells.tcam_tile` tiles the cell two by two as `gm_tcam_2x2`, with WL and ML as row ports, the bit and search lines as column ports, and VDD and VSS strapped on either side.
 
@@ -140,9 +144,9 @@ python -m gosmatch.measure write . write_x write_y     # after build/benches/wri
 
 `snm` reads `NAME_q.txt` and `NAME_qb.txt` for each butterfly that it names, and `--worst NAME` adds `NAME_snm_mv`, the smallest SNM of them. `write` reads `NAME.txt` for each latch that it names.
 
-In plain ngspice runs of the netlisted decks on 2026-12-22, on the storage branch before the cell's layout, the schematic `gm_tcam_cell` gave a hold SNM of 705.0 mV and a write margin of 633.6 mV at tt, 1.8 V and 27 C. Both latches and all four trip points came out alike, since the latches have the sizes of `gm_bitcell8t` and the compare stacks load D1 and D0 only with their gates. `tests/test_second_method.py` compares these figures with a second method for both latches on every test run. In the test run of the same day and branch, two DC noise sources in series with the inverter inputs gave 704.7 mV for every lobe of both latches, and a 20 us transient ramp of the bit lines gave write trip points from 633.5 to 633.8 mV.
+In plain ngspice runs of the netlisted decks on 2026-12-22, the schematic `gm_tcam_cell` gave a hold SNM of 705.0 mV and a write margin of 633.6 mV at tt, 1.8 V and 27 C. Both latches and all four trip points came out alike, since the latches have the sizes of `gm_bitcell8t` and the compare stacks load D1 and D0 only with their gates. `tests/test_second_method.py` compares these figures with a second method for both latches on every test run. In the test run of the same day, two DC noise sources in series with the inverter inputs gave 704.7 mV for every lobe of both latches, and a 20 us transient ramp of the bit lines gave write trip points from 633.5 to 633.8 mV.
 
-`make datasheet` runs the same three testbenches with CACE 2.13.0 over the whole grid of the specification, the corners tt, ss, ff, sf and fs at -40, 27 and 125 C and 1.62, 1.8 and 1.98 V (45 points a bench, on the schematic netlists, two ngspice runs at a time on one thread each). The `snm` and `write` benches run in the datasheet of `gm_tcam_cell` and the `read_snm` bench in that of `gm_bitcell8t`, one datasheet after the other. The target needs `pip install -e '.[cace]'`, and it writes the tables of each datasheet to `build/cace/runs/CELL/RUN_*/` (`summary.md`, and `parameters/NAME/simulation_summary.csv` for each bench). It fails when a table misses a point or a value breaks its limit. `cace/README.md` describes the datasheets. In the CACE run of 2026-12-22 on the storage branch, before the cell's layout, every point met its limit. The smallest hold SNM of `gm_tcam_cell` was 582.1 mV (sf, -40 C, 1.62 V), its smallest write margin 382.7 mV (fs, 125 C, 1.62 V), and the smallest 6T read SNM 302.5 mV (sf, 125 C, 1.62 V). Both latches gave the same figures at every point.
+`make datasheet` runs the same three testbenches with CACE 2.13.0 over the whole grid of the specification, the corners tt, ss, ff, sf and fs at -40, 27 and 125 C and 1.62, 1.8 and 1.98 V (45 points a bench, on the schematic netlists, two ngspice runs at a time on one thread each). The `snm` and `write` benches run in the datasheet of `gm_tcam_cell` and the `read_snm` bench in that of `gm_bitcell8t`, one datasheet after the other. The target needs `pip install -e '.[cace]'`, and it writes the tables of each datasheet to `build/cace/runs/CELL/RUN_*/` (`summary.md`, and `parameters/NAME/simulation_summary.csv` for each bench). It fails when a table misses a point or a value breaks its limit. `cace/README.md` describes the datasheets. In the CACE run of the CI run of 2026-12-22 at this landing, every point met its limit. The smallest hold SNM of `gm_tcam_cell` was 582.1 mV (sf, -40 C, 1.62 V), its smallest write margin 382.7 mV (fs, 125 C, 1.62 V), and the smallest 6T read SNM 302.5 mV (sf, 125 C, 1.62 V). Both latches gave the same figures at every point.
 
 `make study` runs the read SNM study on the extracted cells at every corner and writes `doc/studies/read_snm.md` with its figure. It needs `pip install -e '.[study]'` for matplotlib.
 
@@ -161,7 +165,7 @@ In plain ngspice runs of the netlisted decks on 2026-12-22, on the storage branc
 
 `compare_discharge` holds the worst discharge to 0.5 ns at ss_hot, `compare_hold` holds the lowest hold level to 90% at every corner, and `compare_droop` holds the word's ML at least 100 mV above VREF at ff_hot. An ML that is below 0.9 VDD when SRCH starts to rise stops the measure with an error. An open stack whose ML never falls below 0.2 VDD is printed at the full 5 ns window, and the measure then exits with status 1.
 
-The word is written 1, so that CA2 pulls each midpoint MA to VSS, and then rewritten 0. It is searched with key 0 in every bit, so that every stack A opens onto its discharged midpoint while the word matches. Its ML capacitor is 10.5 fF, the 22 fF budget less the drains that the word brings itself. Each of the 16 stack drains is taken at up to 0.67 fF, which an AC run at tt gives for a contacted 1.00 x 0.29 um drain (AD 0.29 um2, PD 2.58 um) with its gate overlap over an ML of 1.3 to 1.98 V, and the precharge drain at up to 0.8 fF. The schematic cell has no diffusion areas, so its drains bring about half of that and its midpoints are smaller than the 1.3 fF of the plan. It therefore shows less droop than a drawn cell.
+The word is written 1, so that CA2 pulls each midpoint MA to VSS, and then rewritten 0. It is searched with key 0 in every bit, so that every stack A opens onto its discharged midpoint while the word matches. Its ML capacitor is 10.5 fF, the 22 fF budget less the drains that the word brings itself. Each of the 16 stack drains is taken at up to 0.67 fF, which an AC run at tt gives for a contacted 1.00 x 0.29 um drain (AD 0.29 um2, PD 2.58 um) with its gate overlap over an ML of 1.3 to 1.98 V, and the precharge drain at up to 0.8 fF. The schematic cell has no diffusion areas, so its drains bring about half of that. In the drawn cell each midpoint is the shared middle column of a two-finger stack (0.165 um2 of diffusion), which is far smaller than the 1.3 fF of the plan, so the extracted word droops less than the plan's budget.
 
 In plain ngspice-45 runs of the netlisted deck on the schematic cell on 2026-12-22, the worst discharge was 0.146 ns at tt, 0.238 ns at ss (1.62 V, 125 C) and 0.134 ns at ff (1.98 V, 125 C). The lowest hold level was 100.85% of VDD (at ss), and the word's ML stayed 746, 645 and 864 mV above VREF at tt, ss and ff. With every device of the cell given the diffusion areas of a 0.29 um contacted drain and source, the word's ML stayed 509 mV above VREF at ff. A matched ML ends above VDD, because PREB and SRCH couple into it through the gate overlaps. `tests/test_second_method.py` times stored 0 with key 1 at tt a second way, as the sum of C dV / I from VDD down to 0.2 VDD. It takes the stack current and the drain capacitances of the cell and of the precharge device from DC and AC runs at each ML level, and adds the 22 fF capacitor.
 
@@ -175,6 +179,6 @@ signoff run signoff/tcam.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-items list in `signoff/pending`, which holds every figure, part, fault and view that is not met yet. The specification is `signoff/tcam.limits.toml`, a locked copy that the project never edits. `make lock` copies it into place.
 
-The storage rows of the specification are judged on both latches of `gm_tcam_cell` after extraction. The cell has no layout yet, so it has no sign-off run. The figures below are those of the earlier sign-off run of 2026-12-22, which judged these rows on `gm_bitcell8t`. In that run the smallest hold SNM was 582.1 mV (sf_cold, -40 C, 1.62 V; limit 300 mV), the smallest of the 160 mismatch samples was 592.1 mV (tt, 125 C, 1.62 V; limit 250 mV), and the smallest write margin was 382.7 mV (fs_hot, 125 C, 1.62 V; limit 150 mV).
+The storage rows of the specification are judged on both latches of `gm_tcam_cell` after extraction, and the compare rows on the same extracted cell. In the CI run of 2026-12-22 at this landing, the smallest hold SNM was 582.1 mV (sf_cold, -40 C, 1.62 V; limit 300 mV), the smallest of the 160 mismatch samples was 584.2 mV (tt, 125 C, 1.62 V; limit 250 mV), and the smallest write margin was 382.7 mV (fs_hot, 125 C, 1.62 V; limit 150 mV). The slower one-bit miss took 0.261 ns at ss_hot (limit 0.5 ns), the lowest matched ML 5 ns after the search edge was 100.1% of VDD (fs_hot; limit 90%), and on the first search after a rewrite the word's ML stayed 824 mV above VREF at ff_hot (limit 100 mV).
 
 CI runs `.ci/run`, which installs everything into a fresh virtual environment, runs `make`, `make test` and `make datasheet`, runs `signoff run signoff/tcam.toml` whole and prints `signoff/pending`.

@@ -156,9 +156,12 @@ First review
      - VREF carries at least 1.5 pF, which keeps the dip near 20 mV, and the
        dip is carried in the weak-miss margin. The droop budget uses 1.3 fF
        midpoints and a matched ML near 0.68 VDD.
-     - Not built yet. The VREF divider (reference) and the sense amplifier
-       (sense_amplifier) are measured in the tile (tile_8x8), on the first
-       search after a rewrite in the pattern bench and in the power bench.
+     - In part. The compare bench searches a word of eight extracted
+       ``gm_tcam_cell`` on the first search after a rewrite that turns D from
+       1 to 0, and ``compare_droop`` holds its ML 100 mV above VDD/2 at
+       ff_hot. The VREF divider (reference) and the sense amplifier
+       (sense_amplifier) are not built yet, so the VREF dip waits for them
+       and for the tile's pattern and power benches.
    * - 10
      - The energy budget counted only the lines, 16 fJ per bit. The replica,
        amplifiers, clocks and divider add about 14 fJ per bit, for about

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from gosmatch.cells import CELLS, bitcell, tcam
-from gosmatch.layout import LAYERS, gds_labels
+from gosmatch.layout import LAYERS, CellLayout, gds_labels
 
 PORTS = ["WL", "BLX", "BLBX", "BLY", "BLBY", "SL", "SLB", "ML", "VDD", "VSS"]
 
@@ -113,3 +113,18 @@ def test_block_of_four(built):
         f"{port}[{index}]" for port in PORTS[1:7] for index in (0, 1)] + ["VDD", "VSS"]
     labels = gds_labels(gds["gm_tcam_2x2"], "gm_tcam_2x2")
     assert sorted(labels) == sorted(circuit.port_names)
+
+
+@pytest.mark.parametrize("mirror", [False, True])
+def test_turned_device_keeps_its_place(built, mirror):
+    """A quarter turn swaps the diffusion's sides and lays the gate along x, at the same place."""
+    root, _ = built
+    path = root / "devices" / f"{tcam.VARIANTS['PG'].cell_name}.gds"
+    cell = CellLayout("turned")
+    upright = cell.place("upright", path, 500, diff_top=-100, mirror=mirror)
+    turned = cell.place("turned", path, 500, diff_top=-100, mirror=mirror, rotate=True)
+    print(f"upright diffusion {upright.diff}, turned {turned.diff}")
+    assert (turned.diff.width(), turned.diff.height()) == (upright.diff.height(), upright.diff.width())
+    assert (turned.diff.center().x, turned.diff.top) == (500, -100)
+    gate = max(turned.terminals.poly, key=lambda b: b.width() * b.height())
+    assert gate.width() > gate.height()

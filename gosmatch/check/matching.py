@@ -15,8 +15,6 @@ from ..layout import LAYERS
 
 LIMIT_NM = 5
 
-LAYER_NUMBERS = LAYERS
-
 # wiring from the contact up, each layer joined to the next
 STACK = ("licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3")
 LABELLED = ("li1", "met1", "met2", "met3")
@@ -263,7 +261,7 @@ class Traced:
         self.layout = layout
         self.dbu = Fraction(str(layout.dbu))
         cell.flatten(True)
-        index = {name: layout.layer(*numbers) for name, numbers in LAYER_NUMBERS.items()}
+        index = {name: layout.layer(*numbers) for name, numbers in LAYERS.items()}
 
         def flat(name):
             return db.Region(cell.begin_shapes_rec(index[name])).merged()

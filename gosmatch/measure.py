@@ -263,6 +263,7 @@ def compare(table):
     inside = [value for time, value in zip(times, matchlines["word"]) if edge < time < end]
     lowest = min(inside + [value_at(times, matchlines["word"], edge), value_at(times, matchlines["word"], end)])
     figures["word_ml_min_mv"] = f"{lowest * 1e3:.2f}"
+    figures["word_droop_mv"] = f"{(value_at(times, matchlines['word'], start) - lowest) * 1e3:.2f}"
     figures["word_over_vref_mv"] = f"{(lowest - vdd / 2) * 1e3:.2f}"
     return figures, problems
 

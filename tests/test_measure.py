@@ -383,6 +383,7 @@ def test_compare_figures_match_hand_values(tmp_path, capsys):
     assert figures["hold_s1_k1_pct"] == pytest.approx(98, abs=0.01)
     assert figures["hold_lowest_pct"] == pytest.approx(96, abs=0.01)
     assert figures["word_ml_min_mv"] == pytest.approx(1500, abs=0.01)
+    assert figures["word_droop_mv"] == pytest.approx(300, abs=0.01)
     assert figures["word_over_vref_mv"] == pytest.approx(600, abs=0.01)
 
 
@@ -412,6 +413,7 @@ def test_compare_word_minimum_is_the_lowest_point(tmp_path, capsys, word):
     compare_table(tmp_path / "compare.txt", word=word)
     figures, _ = compare_figures(tmp_path, capsys)
     assert figures["word_ml_min_mv"] == pytest.approx(1200, abs=0.01)
+    assert figures["word_droop_mv"] == pytest.approx(600, abs=0.01)
     assert figures["word_over_vref_mv"] == pytest.approx(300, abs=0.01)
 
 

@@ -161,6 +161,7 @@ In plain ngspice runs of the netlisted decks on 2026-12-22, the schematic `gm_tc
 | `hold_s1_k1_pct` and the six other matches | ML 5 ns after SRCH crosses half VDD, in percent of VDD |
 | `hold_lowest_pct` | the lowest of the seven |
 | `word_ml_min_mv` | lowest level of the word's ML in those 5 ns |
+| `word_droop_mv` | the word's ML when SRCH starts to rise, less that lowest level |
 | `word_over_vref_mv` | that level less VREF, which is VDD / 2 |
 
 `compare_discharge` holds the worst discharge to 0.5 ns at ss_hot, `compare_hold` holds the lowest hold level to 90% at every corner, and `compare_droop` holds the word's ML at least 100 mV above VREF at ff_hot. An ML that is below 0.9 VDD when SRCH starts to rise stops the measure with an error. An open stack whose ML never falls below 0.2 VDD is printed at the full 5 ns window, and the measure then exits with status 1.

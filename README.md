@@ -35,7 +35,7 @@ The storage cells abut their own mirror image at either rail. The n-well runs up
 | WL | in | word line of both latches |
 | BLX, BLBX | inout | bit lines of latch X, which stores D1 (BLX drives D1) |
 | BLY, BLBY | inout | bit lines of latch Y, which stores D0 (BLY drives D0) |
-| SL, SLB | in | search lines; key 1 drives SL high, key 0 drives SLB high, a masked bit leaves both low |
+| SL, SLB | in | search lines (key 1 drives SL high, key 0 drives SLB high, and a masked bit leaves both low) |
 | ML | inout | matchline |
 | VDD, VSS | inout | supplies |
 

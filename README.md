@@ -180,6 +180,6 @@ signoff run signoff/tcam.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-items list in `signoff/pending`, which holds every figure, part, fault and view that is not met yet. The specification is `signoff/tcam.limits.toml`, a locked copy that the project never edits. `make lock` copies it into place.
 
-The storage rows of the specification are judged on both latches of `gm_tcam_cell` after extraction, and the compare rows on the same extracted cell. In the CI run of 2026-12-22 at this landing, the smallest hold SNM was 582.1 mV (sf_cold, -40 C, 1.62 V; limit 300 mV), the smallest of the 160 mismatch samples was 584.2 mV (tt, 125 C, 1.62 V; limit 250 mV), and the smallest write margin was 382.7 mV (fs_hot, 125 C, 1.62 V; limit 150 mV). The slower one-bit miss took 0.261 ns at ss_hot (limit 0.5 ns), the lowest matched ML 5 ns after the search edge was 100.1% of VDD (fs_hot; limit 90%), and on the first search after a rewrite the word's ML stayed 824 mV above VREF at ff_hot (limit 100 mV).
+The storage rows of the specification are judged on both latches of `gm_tcam_cell` after extraction, and the compare rows on the same extracted cell. In the CI run of 2026-12-22 at this landing, the smallest hold SNM was 582.1 mV (sf_cold, -40 C, 1.62 V; limit 300 mV), the smallest of the 160 mismatch samples was 584.2 mV (tt, 125 C, 1.62 V; limit 250 mV), and the smallest write margin was 382.7 mV (fs_hot, 125 C, 1.62 V; limit 150 mV). The slower one-bit miss took 0.261 ns at ss_hot (limit 0.5 ns), the lowest matched ML 5 ns after the search edge was 100.1% of VDD (fs_hot; limit 90%), and on the first search after a rewrite the word's ML drooped 227 mV and stayed 824 mV above VREF at ff_hot (limit 100 mV).
 
 CI runs `.ci/run`, which installs everything into a fresh virtual environment, runs `make`, `make test` and `make datasheet`, runs `signoff run signoff/tcam.toml` whole and prints `signoff/pending`.

@@ -56,7 +56,7 @@ def devices():
     return list(VARIANTS.values())
 
 
-# floorplan (nm), top edge at 0: pass gates across a poly word line, word line, VDD, pull-ups,
+# floorplan (nm), top edge at 0: pass gates on a poly word line, word-line track, VDD, pull-ups,
 # cross-coupling, pull-downs, VSS, compare stacks, matchline; latch X drawn at x < 0 and latch Y
 # mirrored, the taps at the left
 LEFT, RIGHT = -2125, 1655
@@ -188,12 +188,12 @@ def _draw_half(cell, gds, latch, sign):
     cell.rect("met1", box(left, c_bottom, right, y_ml))
     cell.via(at(node), y_ml)
 
-    # search line: the top device's pad to its met3 track
+    # search line: from the top device's pad under g2 to a riser clear of the matchline column
     y = c_bottom - 275
-    left, right = span(-785, -355)
+    left, right = span(g2 - 265, g2 + 165)
     cell.rect("li1", box(left, y - 85, right, y + 85))
-    cell.mcon(at(-700), y, met1=(290, 230))
-    _riser(cell, at(-700), y, TRACKS[search])
+    cell.mcon(at(g2 - 180), y, met1=(290, 230))
+    _riser(cell, at(g2 - 180), y, TRACKS[search])
 
 
 def _draw_word_line(cell):

@@ -117,6 +117,59 @@ class Device:
         return f"gm_{self.model}_{size}_{self.gate}_{digest}"
 
 
+# the kit's extra-high poly resistor, drawn as a snake of equal legs
+RESISTOR = "res_xhigh_po_0p35"
+RESISTOR_WIDTH = 0.35
+LEG_MIN = 0.5
+TURN = 0.53  # length that Magic's extraction counts for each turn of a snake (um)
+LEGS_MAX = 16
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """One snake of the extra-high poly resistor, legs of one length side by side."""
+
+    leg: float
+    legs: int = 1
+    kit: str = "sky130A"
+
+    def __post_init__(self):
+        _check_size(RESISTOR, "leg", self.leg, LEG_MIN, W_MAX)
+        if isinstance(self.legs, bool) or not isinstance(self.legs, int) or not 1 <= self.legs <= LEGS_MAX:
+            raise DeviceError(f"{RESISTOR}: legs = {self.legs!r} must be a whole number from 1 to {LEGS_MAX}")
+        magicrc(self.kit)
+
+    model = RESISTOR
+
+    @property
+    def spice_model(self):
+        return KIT_PREFIX + RESISTOR
+
+    @property
+    def length(self):
+        """The length between the contact heads, as the extraction counts it (um)."""
+        return round(self.legs * self.leg + (self.legs - 1) * TURN, 3)
+
+    def parameters(self):
+        return {
+            "l": f"{self.leg:.3f}",
+            "nx": str(self.legs),
+            "snake": "1" if self.legs > 1 else "0",
+            "m": "1",
+            "guard": "0",
+            "full_metal": "1",
+        }
+
+    def key(self):
+        record = asdict(self) | {"model": RESISTOR, "revision": GENERATOR_REVISION, "parameters": self.parameters()}
+        return json.dumps(record, sort_keys=True)
+
+    @property
+    def cell_name(self):
+        digest = hashlib.sha1(self.key().encode()).hexdigest()[:8]
+        return f"gm_{RESISTOR}_l{round(self.leg * 1000)}_x{self.legs}_{digest}"
+
+
 def generator_tcl(devices, folder):
     """Magic Tcl that draws each device and writes it as its own GDS."""
     lines = ["set failed 0"]

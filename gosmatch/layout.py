@@ -120,6 +120,28 @@ def read_device(path):
     return layout, top, Terminals(diff, sd_li1, sd_met1, pads, shapes("poly"))
 
 
+def read_resistor(path):
+    """Read one resistor GDS and find its two contact heads in li1."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"resistor GDS {path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"resistor GDS {path} is unreadable: {error}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LayoutError(f"resistor GDS {path} holds {len(tops)} top cells, not one")
+    index = layout.find_layer(*LAYERS["li1"])
+    heads = [] if index is None else sorted(
+        (polygon.bbox() for polygon in db.Region(tops[0].begin_shapes_rec(index)).merged().each()),
+        key=lambda b: (b.left, b.bottom))
+    if len(heads) != 2:
+        raise LayoutError(f"resistor GDS {path} has {len(heads)} contact heads in li1, not two")
+    return layout, tops[0], heads
+
+
 @dataclass
 class Placed:
     """A device instance with its terminals in cell coordinates."""
@@ -166,10 +188,10 @@ class CellLayout:
         self.devices = {}
         self.labels = []
 
-    def _device_cell(self, path):
+    def _device_cell(self, path, reader=read_device):
         key = str(Path(path).resolve())
         if key not in self.devices:
-            source, source_top, terminals = read_device(path)
+            source, source_top, terminals = reader(path)
             cell = self.layout.create_cell(source_top.name)
             cell.copy_tree(source_top)
             self.devices[key] = (cell, terminals)
@@ -194,6 +216,29 @@ class CellLayout:
         trans = db.Trans(flip, dx, dy)
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
         return Placed(name, terminals.transformed(trans))
+
+    def insert(self, other, trans=None):
+        """Place another cell under construction as a subcell, without its labels.
+
+        The parent labels its own ports, so a flat extraction sees each net under one name.
+        """
+        name = f"{other.name}_unlabelled"
+        cell = self.layout.cell(name)
+        if cell is None:
+            cell = self.layout.create_cell(name)
+            cell.copy_tree(other.top)
+            for text_layer in LABEL_LAYERS.values():
+                cell.shapes(self.layers[text_layer]).clear()
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans or db.Trans()))
+        return cell
+
+    def place_resistor(self, path, x, bottom):
+        """Place a resistor with its box centred on x and its lower edge at bottom; return its heads."""
+        cell, heads = self._device_cell(path, read_resistor)
+        bounds = cell.bbox()
+        trans = db.Trans(x - bounds.center().x, bottom - bounds.bottom)
+        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        return [head.transformed(trans) for head in heads]
 
     def rect(self, layer, shape):
         self.top.shapes(self.layers[layer]).insert(shape)

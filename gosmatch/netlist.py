@@ -21,6 +21,15 @@ class Transistor:
 
 
 @dataclass(frozen=True)
+class ResistorElement:
+    name: str
+    device: object
+    a: str
+    b: str
+    body: str
+
+
+@dataclass(frozen=True)
 class Instance:
     name: str
     circuit: "Circuit"
@@ -43,6 +52,7 @@ class Circuit:
         if len(set(names)) != len(names):
             raise NetlistError(f"{name}: a port is listed twice in {names}")
         self.transistors = []
+        self.resistors = []
         self.groups = []
         self.instances = []
 
@@ -51,7 +61,8 @@ class Circuit:
         return [p.name for p in self.ports]
 
     def _free(self, name):
-        if any(t.name == name for t in self.transistors) or any(i.name == name for i in self.instances):
+        taken = [t.name for t in self.transistors] + [r.name for r in self.resistors] + [i.name for i in self.instances]
+        if name in taken:
             raise NetlistError(f"{self.name}: {name} is added twice")
 
     def add(self, name, device, drain, gate, source, body):
@@ -59,6 +70,13 @@ class Circuit:
         transistor = Transistor(name, device, drain, gate, source, body)
         self.transistors.append(transistor)
         return transistor
+
+    def add_resistor(self, name, device, a, b, body):
+        """A poly resistor between a and b over the body net."""
+        self._free(name)
+        element = ResistorElement(name, device, a, b, body)
+        self.resistors.append(element)
+        return element
 
     def match(self, group, dummy, instances):
         """Name a matched group for the layout check: its dummy net and its instances.
@@ -99,8 +117,8 @@ class Circuit:
         return instance
 
     def device_count(self):
-        """Transistors in the cell, counted through every instance."""
-        return len(self.transistors) + sum(i.circuit.device_count() for i in self.instances)
+        """Transistors and resistors in the cell, counted through every instance."""
+        return len(self.transistors) + len(self.resistors) + sum(i.circuit.device_count() for i in self.instances)
 
     def subcircuits(self):
         """The cells instantiated below this one, each once, deepest first."""
@@ -114,6 +132,7 @@ class Circuit:
     def nets(self):
         found = []
         terminals = [(t.drain, t.gate, t.source, t.body) for t in self.transistors]
+        terminals += [(r.a, r.b, r.body) for r in self.resistors]
         for nets in terminals + [i.nets for i in self.instances]:
             for net in nets:
                 if net not in found:
@@ -144,6 +163,8 @@ class Circuit:
             for name in _instance_names(t):
                 lines.append(f"{name} {t.drain} {t.gate} {t.source} {t.body} "
                              f"{d.spice_model} W={d.w:.3f} L={d.l:.3f}")
+        for r in self.resistors:
+            lines.append(f"X{r.name} {r.a} {r.b} {r.body} {r.device.spice_model} L={r.device.length:.3f}")
         for instance in self.instances:
             lines.append(f"X{instance.name} {' '.join(instance.nets)} {instance.circuit.name}")
 

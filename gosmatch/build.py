@@ -3,7 +3,7 @@
 import time
 from pathlib import Path
 
-from .cells import CELLS
+from .library import CELLS
 from .devices import DeviceCache
 
 

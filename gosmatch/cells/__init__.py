@@ -3,8 +3,11 @@
 from . import bitcell, tcam, tcam_tile, tile8t
 from .matched import Mirror, Pair
 
+# the differential pair is also the input pair of the sense amplifier
+SENSE_PAIR = Pair("gm_pair_nfet", "nfet_01v8", 1.0, 0.5, fingers=2, rows=1)
+
 PRIMITIVES = [
-    Pair("gm_pair_nfet", "nfet_01v8", 1.0, 0.5, fingers=2, rows=1),
+    SENSE_PAIR,
     Pair("gm_pair_nfet_cq", "nfet_01v8", 1.0, 0.5, fingers=2, rows=2),
     Mirror("gm_mirror_pfet_1x4", "pfet_01v8", 1.0, 0.5, diode=1, outputs=(4,)),
 ]

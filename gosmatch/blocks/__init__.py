@@ -1,0 +1,1 @@
+"""Periphery blocks of the TCAM tile"""

@@ -1,0 +1,127 @@
+"""Matchline reference: switched resistor divider with MOS capacitance"""
+
+import klayout.db as db
+
+from ..channels import Channels
+from ..devices import Device, Resistor
+from ..layout import CONTACT, IMPLANT_ENCLOSURE, WELL_ENCLOSURE, CellLayout, box, centred
+from ..netlist import Circuit, Port
+
+NAME = "gm_vref"
+PORTS = [Port("EN", "in"), Port("VREF", "out"), Port("VDD", "inout"), Port("VSS", "inout")]
+
+# about 250 kOhm a leg at tt; the ratio, not the value, sets VREF
+LEG = Resistor(8.1, 4)
+ROLES = {
+    "cap": Device("nfet_01v8", 12.0, 10.0, gate="top"),
+    "header": Device("pfet_01v8", 2.0, 0.15, gate="bottom"),
+    "footer": Device("nfet_01v8", 1.0, 0.15, gate="top"),
+    "inverter_n": Device("nfet_01v8", 0.42, 0.15, gate="top"),
+    "inverter_p": Device("pfet_01v8", 0.84, 0.15, gate="bottom"),
+}
+CAPACITORS = ("MC1", "MC2", "MC3")
+
+
+def describe():
+    circuit = Circuit(NAME, PORTS)
+    circuit.add("MIP", ROLES["inverter_p"], "ENB", "EN", "VDD", "VDD")
+    circuit.add("MIN", ROLES["inverter_n"], "ENB", "EN", "VSS", "VSS")
+    circuit.add("MH", ROLES["header"], "RT", "ENB", "VDD", "VDD")
+    circuit.add_resistor("RA", LEG, "RT", "VREF", "VSS")
+    circuit.add_resistor("RB", LEG, "VREF", "RBOT", "VSS")
+    circuit.add("MF", ROLES["footer"], "RBOT", "EN", "VSS", "VSS")
+    for name in CAPACITORS:
+        circuit.add(name, ROLES["cap"], "VSS", "VREF", "VSS", "VSS")
+    return circuit
+
+
+def devices():
+    return list(ROLES.values()) + [LEG]
+
+
+# floorplan (nm): channel 0, the nfet row (capacitors, footer, inverter), channel 1, the resistors and
+# the pfet row, channel 2
+N_BOTTOM = 0
+P_BOTTOM = 14600
+CHANNEL_0 = {"VSS": -1300, "RBOT": -660, "ENB": -660}
+CHANNEL_1 = {"VREF": 13000, "EN": 13000, "RBOT": 13640, "RT": 13640, "ENB": 13640}
+CHANNEL_2 = {"ENB": 17400, "RT": 18040, "VDD": 18680}
+X = {"MC1": 0, "MC2": 11600, "MC3": 23200, "MF": 29400, "inverter": 30700, "MH": 32000, "RB": 2000,
+     "RA": 6700, "ptap": -6300, "ptap2": 17400, "ptap3": 32000, "ntap": 33100}
+RISERS = {"RBOT": -1100, "RT": 9000, "ENB": 31500}
+HEAD_CONTACT = 300   # mcon centre above the lower end of a resistor head
+
+
+def draw(paths):
+    cell = CellLayout(NAME)
+    routes = Channels(cell)
+    for channel, tracks in enumerate((CHANNEL_0, CHANNEL_1, CHANNEL_2)):
+        for net, y in tracks.items():
+            routes.track(channel, net, y)
+
+    def place(name, role, bottom, mirror=False):
+        return cell.place(name, paths[ROLES[role]], X[name if name in X else "inverter"], diff_bottom=bottom,
+                          mirror=mirror)
+
+    # capacitors: both columns on VSS, the gate on VREF
+    for name in CAPACITORS:
+        cap = place(name, "cap", N_BOTTOM)
+        for column in cap.terminals.sd_met1:
+            routes.column(0, "VSS", column, "down")
+        routes.gate(1, "VREF", cap.pad("top"))
+
+    # footer and enable inverter
+    footer = place("MF", "footer", N_BOTTOM)
+    for column, net in zip(footer.terminals.sd_met1, ("VSS", "RBOT")):
+        routes.column(0, net, column, "down")
+    routes.gate(1, "EN", footer.pad("top"))
+    inverter_n = place("MIN", "inverter_n", N_BOTTOM)
+    for column, net in zip(inverter_n.terminals.sd_met1, ("VSS", "ENB")):
+        routes.column(0, net, column, "down")
+    routes.gate(1, "EN", inverter_n.pad("top"))
+    inverter_p = place("MIP", "inverter_p", P_BOTTOM)
+    for column, net in zip(inverter_p.terminals.sd_met1, ("VDD", "ENB")):
+        routes.column(2, net, column, "up")
+    routes.gate(1, "EN", inverter_p.pad("bottom"))
+
+    # header
+    header = place("MH", "header", P_BOTTOM)
+    for column, net in zip(header.terminals.sd_met1, ("RT", "VDD")):
+        routes.column(2, net, column, "up")
+    routes.gate(1, "ENB", header.pad("bottom"))
+
+    # divider legs, their heads down to channel 1
+    for name, nets in (("RB", ("RBOT", "VREF")), ("RA", ("VREF", "RT"))):
+        heads = cell.place_resistor(paths[LEG], X[name], P_BOTTOM)
+        for head, net in zip(heads, nets):
+            x, y = head.center().x, head.bottom + HEAD_CONTACT
+            cell.rect("mcon", centred(x, y, CONTACT, CONTACT))
+            cell.rect("met1", centred(x, y, 260, 290))
+            routes.point(1, net, x, y)
+
+    # implants, the well over the pfet row, and the taps
+    n_top = N_BOTTOM + round(ROLES["footer"].w * 1000)
+    cell.rect("nsdm", box(X["MC3"] + 5290, N_BOTTOM, X["inverter"] + 365, n_top)
+              .enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
+    p_top = P_BOTTOM + round(ROLES["header"].w * 1000)
+    cell.rect("psdm", box(X["inverter"] - 365, P_BOTTOM, X["MH"] + 365, p_top)
+              .enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
+    cell.rect("nwell", box(X["inverter"] - 900, P_BOTTOM - 900, X["ntap"] + 500, p_top + WELL_ENCLOSURE + 200))
+    for kind, x, y, channel, net in (("ptap", X["ptap"], N_BOTTOM + 500, 0, "VSS"),
+                                     ("ptap", X["ptap2"], N_BOTTOM + 500, 0, "VSS"),
+                                     ("ptap", X["ptap3"], N_BOTTOM + 500, 0, "VSS"),
+                                     ("ntap", X["ntap"], P_BOTTOM + 500, 2, "VDD")):
+        cell.tap(x, y, kind)
+        cell.rect("met1", db.Box(x - 145, y - 145, x + 145, y + 145))
+        routes.point(channel, net, x, y)
+
+    routes.riser("RBOT", RISERS["RBOT"], [0, 1])
+    routes.riser("RT", RISERS["RT"], [1, 2])
+    routes.riser("ENB", RISERS["ENB"], [0, 1, 2])
+    routes.draw()
+
+    cell.label("EN", "met2", routes.shape(1, "EN"))
+    cell.label("VREF", "met2", routes.shape(1, "VREF"))
+    cell.label("VDD", "met2", routes.shape(2, "VDD"))
+    cell.label("VSS", "met2", routes.shape(0, "VSS"))
+    return cell

@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CELLS ?=
-BENCHES := snm write read_snm compare
+BENCHES := snm write read_snm compare offset vref kickback
 DATASHEETS := gm_tcam_cell gm_bitcell8t
 
 .PHONY: all cells benches lock test check-matching signoff study datasheet clean

@@ -1,4 +1,4 @@
-"""Butterfly, write-trip and compare measurements"""
+"""Butterfly, write-trip, compare and sense-amplifier measurements"""
 
 import argparse
 import bisect
@@ -279,8 +279,214 @@ def report_compare(folder, data=None):
     return figures
 
 
+# sense amplifier: a decision needs one output ahead of the other by half the supply
+DECIDED = 0.5
+
+
+def decision(hit, miss, supply):
+    """'hit' or 'miss' as the amplifier decided, or None when neither output leads by half the supply."""
+    if hit - miss >= DECIDED * supply:
+        return "hit"
+    if miss - hit >= DECIDED * supply:
+        return "miss"
+    return None
+
+
+def bisection(trials, hits, misses, supplies):
+    """Offset and final bracket (V) from the runs of a bisection over ML - VREF.
+
+    The first two runs are the ends of the range and must decide a miss and a hit. Each later run
+    must sit in the middle of the bracket left by the runs before it.
+    """
+    runs = list(zip(trials, hits, misses, supplies))
+    if len(runs) < 3:
+        raise MeasureError(f"the search holds {len(runs)} runs, and needs both ends of the range and one more")
+    decisions = []
+    for number, (trial, hit, miss, supply) in enumerate(runs):
+        if supply <= 0:
+            raise MeasureError(f"run {number} reads a supply of {supply:.4f} V")
+        found = decision(hit, miss, supply)
+        if found is None:
+            raise MeasureError(f"run {number} at {trial * 1e3:+.4f} mV is undecided (HIT {hit:.4f} V, "
+                               f"MISS {miss:.4f} V)")
+        decisions.append(found)
+
+    # check that the decision flips inside the range
+    low, high = trials[0], trials[1]
+    if low >= high:
+        raise MeasureError(f"the range runs from {low * 1e3:+.4f} to {high * 1e3:+.4f} mV, not upwards")
+    if decisions[0] != "miss" or decisions[1] != "hit":
+        raise MeasureError(f"the amplifier never flips between {low * 1e3:+.4f} and {high * 1e3:+.4f} mV "
+                           f"(it decides a {decisions[0]} at the low end and a {decisions[1]} at the high end)")
+
+    # replay the halving
+    tolerance = 1e-6 * (high - low)
+    for number in range(2, len(runs)):
+        middle = (low + high) / 2
+        if abs(trials[number] - middle) > tolerance:
+            raise MeasureError(f"run {number} is at {trials[number] * 1e3:+.4f} mV, not at the middle "
+                               f"{middle * 1e3:+.4f} mV of the bracket")
+        if decisions[number] == "hit":
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2, high - low
+
+
+def report_offset(folder, data=None):
+    """Print the input offset in mV, with its sign, and the width of the final bracket."""
+    table = read_named(Path(folder) / "offset.txt", ["trial", "hit", "miss", "supply"])
+    offset, bracket = bisection(table["trial"], table["hit"], table["miss"], table["supply"])
+    figures = {"offset_mv": f"{offset * 1e3:.4f}", "offset_bracket_mv": f"{bracket * 1e3:.4f}"}
+    _print(figures, data)
+    return figures
+
+
+# wake-up of the reference: VREF within 1 % of its final value, and settled at the end of the run
+SETTLED = 0.01
+STILL = 0.001
+
+
+def vref(table, ac):
+    """Level, wake-up time after EN rises, and the capacitance and source resistance on VREF."""
+    times, supply, enable, level = table["time"], table["v(vdd)"], table["v(en)"], table["v(vref)"]
+    vdd = supply[0]
+    if vdd <= 0:
+        raise MeasureError(f"the supply starts at {vdd:.4f} V")
+    wake = first_crossing(times, enable, 0.5 * vdd, times[0], times[-1], rising=True)
+    if wake is None or wake == times[0]:
+        raise MeasureError("EN does not rise through half VDD during the run")
+
+    # check that VREF has settled over the last tenth of the run
+    final = level[-1]
+    if final <= 0:
+        raise MeasureError(f"VREF ends the run at {final:.4f} V")
+    tail = [value for time, value in zip(times, level) if time >= times[-1] - 0.1 * (times[-1] - wake)]
+    if max(tail) - min(tail) > STILL * final:
+        raise MeasureError(f"VREF still moves by {(max(tail) - min(tail)) * 1e3:.3f} mV over the last tenth "
+                           f"of the run, so it has not settled")
+
+    # find the last time VREF lies outside the band around its final value
+    settled = wake
+    for time, value in zip(times, level):
+        if time > wake and abs(value - final) > SETTLED * final:
+            settled = time
+    frequency, conductance, susceptance = ac["ac_frequency"][0], ac["ac_conductance"][0], ac["ac_susceptance"][0]
+    if frequency <= 0 or conductance <= 0 or susceptance <= 0:
+        raise MeasureError(f"the AC run gives f = {frequency:g} Hz, G = {conductance:g} S and B = "
+                           f"{susceptance:g} S, which is no resistance in parallel with a capacitance")
+    return {
+        "vref_mv": f"{final * 1e3:.2f}",
+        "vref_ratio_pct": f"{final / vdd * 100:.3f}",
+        "vref_settle_ns": f"{(settled - wake) * 1e9:.1f}",
+        "vref_cap_pf": f"{susceptance / (2 * math.pi * frequency) * 1e12:.4f}",
+        "vref_source_kohm": f"{1 / conductance * 1e-3:.2f}",
+    }
+
+
+def report_vref(folder, data=None):
+    folder = Path(folder)
+    table = read_named(folder / "vref.txt", ["time", "v(vdd)", "v(en)", "v(vref)"])
+    ac = read_point(folder / "vref_ac.txt", ["ac_frequency", "ac_conductance", "ac_susceptance"])
+    figures = vref(table, ac)
+    _print(figures, data)
+    return figures
+
+
+def read_point(path, names):
+    """The named values of a wrdata file that holds one point."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: expected a header and one line of values, found {len(lines)} lines")
+    header, values = lines
+    if len(values) != len(header):
+        raise MeasureError(f"{path}: the line of values has {len(values)} words for {len(header)} names")
+    try:
+        point = {name: [float(value)] for name, value in zip(header, values)}
+    except ValueError:
+        raise MeasureError(f"{path}: the line of values is not numeric: {' '.join(values)}") from None
+    missing = [name for name in names if name not in point]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    if not all(math.isfinite(point[name][0]) for name in names):
+        raise MeasureError(f"{path}: a value is not finite")
+    return point
+
+
+# kickback: the dip runs from the start of the SAE edge to its fall, decisions are read just before the fall
+SAE_START = 0.1
+SAE_READ = 0.9
+
+
+def _passes(times, values, level, after, rising):
+    """Times after the given one at which values pass level in one direction, from sample to sample."""
+    found = []
+    for index in range(1, len(times)):
+        before, now = values[index - 1], values[index]
+        if times[index] <= after or not ((before < level <= now) if rising else (before >= level > now)):
+            continue
+        found.append(times[index - 1] + (times[index] - times[index - 1]) * (level - before) / (now - before))
+    return found
+
+
+def kickback(table, expected):
+    """VREF dip of each search, sense errors against the expected decisions, and the slowest decision."""
+    times, supply, enable, level = table["time"], table["v(vdd)"], table["v(sae)"], table["v(vref)"]
+    vdd = supply[0]
+    if vdd <= 0:
+        raise MeasureError(f"the supply starts at {vdd:.4f} V")
+    amplifiers = len(expected[0])
+    if any(len(pattern) != amplifiers or set(pattern) - set("HM") for pattern in expected):
+        raise MeasureError(f"expected decisions {' '.join(expected)} must be strings of H and M of one length")
+
+    # find each SAE pulse from the samples at which it passes the start level and falls past the read level
+    pulses = []
+    for start in _passes(times, enable, SAE_START * vdd, times[0], rising=True):
+        edge = first_crossing(times, enable, 0.5 * vdd, start, times[-1], rising=True)
+        read = next(iter(_passes(times, enable, SAE_READ * vdd, edge, rising=False)), None) if edge else None
+        if read is None:
+            raise MeasureError(f"the SAE pulse that starts at {start * 1e9:.4f} ns does not rise and fall "
+                               f"before the run ends")
+        pulses.append((start, edge, read))
+    if len(pulses) != len(expected):
+        raise MeasureError(f"the run has {len(pulses)} SAE pulses for {len(expected)} expected searches")
+
+    figures, dips, errors, delays = {}, [], 0, []
+    for number, ((start, edge, read), pattern) in enumerate(zip(pulses, expected), start=1):
+        before = value_at(times, level, start)
+        inside = [value for t, value in zip(times, level) if start < t < read]
+        dip = before - min(inside + [value_at(times, level, read)])
+        dips.append(dip)
+        figures[f"dip_{number}_mv"] = f"{dip * 1e3:.2f}"
+        for index, want in enumerate(pattern):
+            hit, miss = table[f"v(hit{index})"], table[f"v(miss{index})"]
+            found = decision(value_at(times, hit, read), value_at(times, miss, read), vdd)
+            winner = hit if want == "H" else miss
+            rise = first_crossing(times, winner, 0.5 * vdd, edge, read, rising=True)
+            if found != {"H": "hit", "M": "miss"}[want] or rise is None:
+                errors += 1
+                rise = read
+            delays.append(rise - edge)
+    figures["vref_dip_mv"] = f"{max(dips) * 1e3:.2f}"
+    figures["sense_errors"] = str(errors)
+    figures["sense_delay_ns"] = f"{max(delays) * 1e9:.4f}"
+    return figures
+
+
+def report_kickback(folder, expected, data=None):
+    amplifiers = len(expected[0]) if expected else 0
+    names = ["time", "v(vdd)", "v(sae)", "v(vref)"]
+    names += [f"v({output}{index})" for output in ("hit", "miss") for index in range(amplifiers)]
+    figures = kickback(read_named(Path(folder) / "kickback.txt", names), expected)
+    _print(figures, data)
+    return figures
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m gosmatch.measure", description="Measure butterfly, write-trip and compare data of a bench run.")
+    parser = argparse.ArgumentParser(prog="python -m gosmatch.measure", description="Measure the data of a bench run.")
     commands = parser.add_subparsers(dest="command", required=True)
     butterflies = commands.add_parser("snm", help="static noise margin of each named butterfly (NAME_q.txt and NAME_qb.txt)")
     butterflies.add_argument("folder")
@@ -292,7 +498,14 @@ def main(argv=None):
     writes.add_argument("names", nargs="+")
     searches = commands.add_parser("compare", help="discharge times, hold levels and word droop from compare.txt")
     searches.add_argument("folder")
-    for command in (butterflies, writes, searches):
+    offsets = commands.add_parser("offset", help="input offset of the sense amplifier from the bisection in offset.txt")
+    offsets.add_argument("folder")
+    references = commands.add_parser("vref", help="level, wake-up and capacitance of VREF from vref.txt and vref_ac.txt")
+    references.add_argument("folder")
+    kicks = commands.add_parser("kickback", help="VREF dip, sense errors and delay from kickback.txt")
+    kicks.add_argument("folder")
+    kicks.add_argument("expected", nargs="+", help="decisions of each search, H or M for each amplifier")
+    for command in (butterflies, writes, searches, offsets, references, kicks):
         command.add_argument("--data", help="also write the figures' values, in printed order, on one line of this file")
     options = parser.parse_args(argv)
     try:
@@ -300,8 +513,14 @@ def main(argv=None):
             report_snm(options.folder, options.names, options.against, options.data, options.worst)
         elif options.command == "write":
             report_write(options.folder, options.names, options.data)
-        else:
+        elif options.command == "compare":
             report_compare(options.folder, options.data)
+        elif options.command == "offset":
+            report_offset(options.folder, options.data)
+        elif options.command == "vref":
+            report_vref(options.folder, options.data)
+        else:
+            report_kickback(options.folder, options.expected, options.data)
     except MeasureError as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1

@@ -7,6 +7,7 @@ from ..channels import RISER, RISER_REACH, Channels
 from ..devices import Device
 from ..layout import CellLayout, IMPLANT_ENCLOSURE, WELL_ENCLOSURE, box
 from ..netlist import Circuit, Port
+from ..tiler import unit_labels
 
 NAME = "gm_sense_amp"
 
@@ -67,8 +68,9 @@ def devices():
     return list(ROLES.values()) + PAIR.devices()
 
 
-# floorplan (nm): the pair at the origin, then channel 0, the nfet row, channel 1, the pfet row and
-# channel 2; x is given for the left half, and each track names the left net of a mirrored pair
+# floorplan (nm): the pair at the origin, then channel 0 with its VSS track over the top of the pair's
+# ring, the nfet row, channel 1, the pfet row and channel 2; x is given for the left half, and each
+# track names the left net of a mirrored pair
 N_BOTTOM = 4400
 P_BOTTOM = 11000
 CHANNEL_0 = {"VSS": 2645, "S": 3285, "DA": 3285, "HIT": 3285, "SETB": 3285, "SX": 3285, "HITB": 3925,
@@ -81,7 +83,6 @@ X = {"tail": 500, "latch": 2000, "reset_out": 3400, "reset_drain": 500, "inverte
 RISERS = {"S": 0, "DA": 1200, "HITB": 3000, "HIT": 3800, "SETB": 5600, "MATCH": 8200}
 PORT_EDGE = 9000   # left end of the ML and VREF tracks
 WELL_BELOW = 900   # the generator draws the well 0.5 um past a pfet's gate pad
-PAIR_TRACKS = {"DA": 1400, "DB": -1400, "S": -2680, "GA": 2040, "GB": -2040}
 
 
 def _mirrored(net):
@@ -94,13 +95,14 @@ def _mirrored(net):
 
 def draw(paths):
     cell = CellLayout(NAME)
-    pair = cell.insert(PAIR.draw(paths))
-    ring = pair.bbox().enlarged(-125, -125)
+    pair = PAIR.draw(paths)
+    pair_y = {net: point.y for net, (_, point) in unit_labels(pair).items()}
+    ring = cell.insert(pair).bbox().enlarged(-IMPLANT_ENCLOSURE, -IMPLANT_ENCLOSURE)
     routes = Channels(cell)
 
     # pair tracks that the amplifier reaches, and the tracks of the three channels
     for net in ("DA", "DB", "S"):
-        routes.track("pair", net, PAIR_TRACKS[net], fixed=True)
+        routes.track("pair", net, pair_y[net], fixed=True)
     for channel, tracks in enumerate((CHANNEL_0, CHANNEL_1, CHANNEL_2)):
         for net, y in tracks.items():
             routes.track(channel, net, y)
@@ -126,13 +128,12 @@ def draw(paths):
 
     # carry the DA riser down over the pair as far as the DB riser reaches, so that each latch drain
     # crosses the other's track and the same pair wiring
-    y_low = PAIR_TRACKS["DB"] - RISER_REACH
     x = -RISERS["DA"]
-    cell.rect("met3", box(x - RISER // 2, y_low, x + RISER - RISER // 2, PAIR_TRACKS["DA"]))
+    cell.rect("met3", box(x - RISER // 2, pair_y["DB"] - RISER_REACH, x + RISER - RISER // 2, pair_y["DA"]))
 
     # inputs: the pair's gate tracks carried out to the left edge
     for net, track in (("ML", "GA"), ("VREF", "GB")):
-        y = PAIR_TRACKS[track]
+        y = pair_y[track]
         cell.label(net, "met2", cell.rect("met2", box(-PORT_EDGE, y - 160, ring.left, y + 160)))
 
     cell.label("SAE", "met2", routes.shape(1, "SAE"))
@@ -236,12 +237,3 @@ def _draw_nand(cell, routes, side, place, outward):
         routes.column(0, stack if number == 1 else "VSS", outer, "down")
         routes.gate(1, gate, pull_down.pad("top"))
 
-
-def _bridge(cell, device, side):
-    """Join the gate pads of a two-finger device on one side in li1; return a pad box at its middle."""
-    pad = device.pad(side)
-    centre = device.diff.center().x
-    left = min(pad.left, 2 * centre - pad.right)
-    right = max(pad.right, 2 * centre - pad.left)
-    cell.rect("li1", box(left, pad.bottom, right, pad.top))
-    return box(centre - 165, pad.bottom, centre + 165, pad.top)

@@ -2,7 +2,7 @@
 
 import pytest
 
-from gosmatch.devices import Device, DeviceCache, DeviceError
+from gosmatch.devices import Device, DeviceCache, DeviceError, Resistor
 
 from conftest import have_magic
 
@@ -95,3 +95,38 @@ def test_magic_that_writes_nothing_fails_clearly(tmp_path):
     cache = DeviceCache(tmp_path, magic="true")
     with pytest.raises(DeviceError, match="wrote no GDS"):
         cache.ensure([Device("nfet_01v8", 0.84, 0.15)])
+
+
+def test_resistor_length_counts_the_turns():
+    leg = Resistor(8.1, 4)
+    print(f"{leg.cell_name}: {leg.length} um")
+    assert leg.length == pytest.approx(4 * 8.1 + 3 * 0.53)
+    assert Resistor(10.0).length == pytest.approx(10.0)
+    assert leg.parameters()["snake"] == "1" and Resistor(10.0).parameters()["snake"] == "0"
+    assert leg.spice_model == "sky130_fd_pr__res_xhigh_po_0p35"
+
+
+@pytest.mark.parametrize("kwargs, phrase", [
+    ({"leg": 0.495}, "below the minimum"),
+    ({"leg": 28.005}, "above the maximum"),
+    ({"leg": 8.102}, "grid"),
+    ({"leg": "8"}, "not a number"),
+    ({"leg": 8.1, "legs": 0}, "legs = 0"),
+    ({"leg": 8.1, "legs": 17}, "legs = 17"),
+    ({"leg": 8.1, "legs": 2.0}, "legs = 2.0"),
+    ({"leg": 8.1, "kit": "nokit"}, "not installed"),
+])
+def test_bad_resistor_is_refused(kwargs, phrase):
+    with pytest.raises(DeviceError) as error:
+        Resistor(**kwargs)
+    print(error.value)
+    assert phrase in str(error.value)
+
+
+def test_resistor_edges_are_accepted():
+    Resistor(0.5, 1)
+    Resistor(28.0, 16)
+
+
+def test_resistor_and_device_names_differ():
+    assert Resistor(8.1, 4).cell_name != Resistor(8.1, 3).cell_name != Resistor(8.2, 4).cell_name

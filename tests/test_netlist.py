@@ -4,7 +4,7 @@ import pytest
 
 from conftest import CASES
 from gosmatch.check.matching import read_schematic
-from gosmatch.devices import Device
+from gosmatch.devices import Device, Resistor
 from gosmatch.netlist import Circuit, NetlistError
 
 
@@ -57,3 +57,30 @@ def test_group_is_matched_once():
     circuit.match("pair", "VSS", ["A", "B"])
     with pytest.raises(NetlistError, match="matched twice"):
         circuit.match("pair", "VSS", ["DUM"])
+
+
+def test_resistor_line_gives_the_extracted_length():
+    circuit = Circuit("gm_test_divider", ["TOP", "MID", "VSS"])
+    circuit.add_resistor("RA", Resistor(8.1, 4), "TOP", "MID", "VSS")
+    text = circuit.spice()
+    print(text)
+    assert "XRA TOP MID VSS sky130_fd_pr__res_xhigh_po_0p35 L=33.990" in text
+    assert circuit.device_count() == 1
+    assert circuit.nets() == ["TOP", "MID", "VSS"]
+
+
+def test_resistor_name_is_taken_once():
+    circuit = Circuit("gm_test_divider", ["TOP", "MID", "VSS"])
+    circuit.add_resistor("RA", Resistor(8.1, 4), "TOP", "MID", "VSS")
+    with pytest.raises(NetlistError, match="RA is added twice"):
+        circuit.add("RA", Device("nfet_01v8", 0.42, 0.15), "TOP", "MID", "VSS", "VSS")
+
+
+def test_port_on_a_resistor_only_is_connected():
+    circuit = Circuit("gm_test_divider", ["TOP", "MID", "BOTTOM"])
+    circuit.add_resistor("RA", Resistor(8.1, 4), "TOP", "MID", "BOTTOM")
+    circuit.check()
+    loose = Circuit("gm_test_divider", ["TOP", "MID", "LOOSE"])
+    loose.add_resistor("RA", Resistor(8.1, 4), "TOP", "MID", "TOP")
+    with pytest.raises(NetlistError, match="LOOSE"):
+        loose.check()

@@ -159,9 +159,11 @@ First review
      - In part. The compare bench searches a word of eight extracted
        ``gm_tcam_cell`` on the first search after a rewrite that turns D from
        1 to 0, and ``compare_droop`` holds its ML 100 mV above VDD/2 at
-       ff_hot. The VREF divider (reference) and the sense amplifier
-       (sense_amplifier) are not built yet, so the VREF dip waits for them
-       and for the tile's pattern and power benches.
+       ff_hot. The kickback bench fires eight extracted ``gm_sense_amp`` on
+       one extracted ``gm_vref`` at every corner, and ``vref_kickback`` holds
+       the VREF dip under 30 mV, with ``vref_capacitance`` holding at least
+       1.5 pF on VREF. The dip in the tile's own searches waits for its
+       pattern and power benches.
    * - 10
      - The energy budget counted only the lines, 16 fJ per bit. The replica,
        amplifiers, clocks and divider add about 14 fJ per bit, for about

@@ -13,6 +13,8 @@ Each cell is described once, as devices and the nets between them. From that des
 | `gm_tile8t_4x2` | 4 rows by 2 columns of `gm_bitcell8t`, every other row mirrored | WL[0] to WL[3], RWL[0] to RWL[3], BL[0], BL[1], BLB[0], BLB[1], RBL[0], RBL[1], VDD, VSS |
 | `gm_tcam_cell` | two latches of the storage cell and two compare stacks (NOR TCAM cell) | WL, BLX, BLBX, BLY, BLBY, SL, SLB, ML, VDD, VSS |
 | `gm_tcam_2x2` | 2 rows by 2 columns of `gm_tcam_cell`, the second row mirrored | WL[0], WL[1], ML[0], ML[1], the bit and search lines of both columns, VDD, VSS |
+| `gm_sense_amp` | StrongARM matchline sense amplifier with a NAND SR latch on MATCH | ML, VREF, SAE, HIT, MISS, MATCH, VDD, VSS |
+| `gm_vref` | VREF = VDD/2 from a switched divider of two poly resistors of about 250 kOhm, with MOS capacitance on VREF | EN, VREF, VDD, VSS |
 
 | Device | Type | W (um) | L (um) | Gate | Drain, source |
 |---|---|---|---|---|---|
@@ -127,6 +129,11 @@ The storage cells are characterised by xschem testbenches in `xschem/`, which `m
 | `write` | `xschem/tb_write.sch` | `gm_tcam_cell` | `write_x_bl_trip_mv`, `write_x_blb_trip_mv`, `write_y_bl_trip_mv`, `write_y_blb_trip_mv`, `write_margin_mv` |
 | `read_snm` | `xschem/tb_read_snm.sch` | `gm_bitcell8t`, `gm_bitcell6t` | `hold_snm_mv`, `read8_snm_mv`, `read6_snm_mv`, `read8_change_pct`, `read6_change_pct`, `read8_current_ua` |
 | `compare` | `xschem/tb_compare.sch` | `gm_tcam_cell` | `discharge_worst_ns`, `hold_lowest_pct`, `word_over_vref_mv` and the figure of each case |
+| `offset` | `xschem/tb_offset.sch` | `gm_sense_amp` | `offset_mv`, the input offset by bisection |
+| `vref` | `xschem/tb_vref.sch` | `gm_vref` | `vref_ratio_pct`, `vref_settle_ns`, `vref_cap_pf` |
+| `kickback` | `xschem/tb_kickback.sch` | eight `gm_sense_amp` on one `gm_vref` | `vref_dip_mv`, `sense_errors`, `sense_delay_ns` |
+
+The sense amplifier, the reference and their benches are described in `doc/sense_amp.md`.
 
 A butterfly is traced by driving Q, and then QB, from 0 V to VDD in 1 mV steps through a forcing resistor and reading the other node. The static noise margin (SNM) is the side of the largest square inside each lobe, found as half the largest gap between the two curves along Q + QB at one value of Q - QB, and the smaller lobe is reported. A closed lobe gives a negative side.
 

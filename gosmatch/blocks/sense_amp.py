@@ -14,7 +14,7 @@ NAME = "gm_sense_amp"
 PORTS = [Port("ML", "in"), Port("VREF", "in"), Port("SAE", "in"), Port("HIT", "out"), Port("MISS", "out"),
          Port("MATCH", "out"), Port("VDD", "inout"), Port("VSS", "inout")]
 
-# one finger of each role (W, L in um, fingers)
+# device of each role
 ROLES = {
     "tail": Device("nfet_01v8", 2.0, 0.15, gate="top"),
     "latch_n": Device("nfet_01v8", 1.0, 0.15, gate="top"),
@@ -109,8 +109,20 @@ def draw(paths):
             if _mirrored(net) not in tracks:
                 routes.track(channel, _mirrored(net), y)
 
+    placed = []
     for name, sign in (("left", -1), ("right", 1)):
-        _draw_half(cell, routes, paths, HALVES[name], sign)
+        placed += _draw_half(cell, routes, paths, HALVES[name], sign)
+
+    # implants over each row, and the well over the pfet row, its gate pads and the well taps
+    for model, implant in (("nfet_01v8", "nsdm"), ("pfet_01v8", "psdm")):
+        row = db.Box()
+        for device, role in placed:
+            if ROLES[role].model == model:
+                row += device.diff
+        cell.rect(implant, row.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
+        if model == "pfet_01v8":
+            edge = X["tap"] + 500
+            cell.rect("nwell", box(-edge, row.bottom - WELL_BELOW, edge, row.top + WELL_ENCLOSURE + 200))
 
     # pair ring onto the VSS track
     y_vss = CHANNEL_0["VSS"]
@@ -151,8 +163,12 @@ def _draw_half(cell, routes, paths, side, sign):
     def at(x):
         return sign * x
 
+    placed = []
+
     def place(name, role, x, bottom):
-        return cell.place(name, paths[ROLES[role]], at(x), diff_bottom=bottom, mirror=mirror)
+        device = cell.place(name, paths[ROLES[role]], at(x), diff_bottom=bottom, mirror=mirror)
+        placed.append((device, role))
+        return device
 
     def outward(device):
         """Source/drain columns from the centre of the amplifier outwards."""
@@ -203,14 +219,8 @@ def _draw_half(cell, routes, paths, side, sign):
     inverter(f"{inverters}2", side["buffer"], side["latch_in"], X["inverter2"])
     _draw_nand(cell, routes, side, place, outward)
 
-    # implants over each row, the well over the pfet row and its gate pads
     n_top = N_BOTTOM + round(max(d.w for d in ROLES.values() if d.model == "nfet_01v8") * 1000)
     p_top = P_BOTTOM + round(max(d.w for d in ROLES.values() if d.model == "pfet_01v8") * 1000)
-    edge = X["nand2"] + 365
-    cell.rect("nsdm", box(-edge, N_BOTTOM, edge, n_top).enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
-    cell.rect("psdm", box(-edge, P_BOTTOM, edge, p_top).enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
-    edge = X["tap"] + 500
-    cell.rect("nwell", box(-edge, P_BOTTOM - WELL_BELOW, edge, p_top + WELL_ENCLOSURE + 200))
 
     # substrate and well taps at the outer edge
     x = at(X["tap"])
@@ -219,6 +229,7 @@ def _draw_half(cell, routes, paths, side, sign):
         cell.tap(x, y, kind)
         cell.rect("met1", db.Box(x - 145, y - 145, x + 145, y + 145))
         routes.point(channel, net, x, y)
+    return placed
 
 
 def _draw_nand(cell, routes, side, place, outward):

@@ -50,6 +50,8 @@ X = {"MC1": 0, "MC2": 11600, "MC3": 23200, "MF": 29400, "inverter": 30700, "MH":
      "RA": 6700, "ptap": -6300, "ptap2": 17400, "ptap3": 32000, "ntap": 33100}
 RISERS = {"RBOT": -1100, "RT": 9000, "ENB": 31500}
 HEAD_CONTACT = 300   # mcon centre above the lower end of a resistor head
+WELL_BELOW = 900     # the generator draws the well 0.5 um past a pfet's gate pad
+WELL_SIDE = 535
 
 
 def draw(paths):
@@ -59,33 +61,32 @@ def draw(paths):
         for net, y in tracks.items():
             routes.track(channel, net, y)
 
-    def place(name, role, bottom, mirror=False):
-        return cell.place(name, paths[ROLES[role]], X[name if name in X else "inverter"], diff_bottom=bottom,
-                          mirror=mirror)
+    def place(name, role, x, bottom):
+        return cell.place(name, paths[ROLES[role]], x, diff_bottom=bottom)
 
     # capacitors: both columns on VSS, the gate on VREF
     for name in CAPACITORS:
-        cap = place(name, "cap", N_BOTTOM)
+        cap = place(name, "cap", X[name], N_BOTTOM)
         for column in cap.terminals.sd_met1:
             routes.column(0, "VSS", column, "down")
         routes.gate(1, "VREF", cap.pad("top"))
 
     # footer and enable inverter
-    footer = place("MF", "footer", N_BOTTOM)
+    footer = place("MF", "footer", X["MF"], N_BOTTOM)
     for column, net in zip(footer.terminals.sd_met1, ("VSS", "RBOT")):
         routes.column(0, net, column, "down")
     routes.gate(1, "EN", footer.pad("top"))
-    inverter_n = place("MIN", "inverter_n", N_BOTTOM)
+    inverter_n = place("MIN", "inverter_n", X["inverter"], N_BOTTOM)
     for column, net in zip(inverter_n.terminals.sd_met1, ("VSS", "ENB")):
         routes.column(0, net, column, "down")
     routes.gate(1, "EN", inverter_n.pad("top"))
-    inverter_p = place("MIP", "inverter_p", P_BOTTOM)
+    inverter_p = place("MIP", "inverter_p", X["inverter"], P_BOTTOM)
     for column, net in zip(inverter_p.terminals.sd_met1, ("VDD", "ENB")):
         routes.column(2, net, column, "up")
     routes.gate(1, "EN", inverter_p.pad("bottom"))
 
     # header
-    header = place("MH", "header", P_BOTTOM)
+    header = place("MH", "header", X["MH"], P_BOTTOM)
     for column, net in zip(header.terminals.sd_met1, ("RT", "VDD")):
         routes.column(2, net, column, "up")
     routes.gate(1, "ENB", header.pad("bottom"))
@@ -99,14 +100,13 @@ def draw(paths):
             cell.rect("met1", centred(x, y, 260, 290))
             routes.point(1, net, x, y)
 
-    # implants, the well over the pfet row, and the taps
-    n_top = N_BOTTOM + round(ROLES["footer"].w * 1000)
-    cell.rect("nsdm", box(X["MC3"] + 5290, N_BOTTOM, X["inverter"] + 365, n_top)
-              .enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
-    p_top = P_BOTTOM + round(ROLES["header"].w * 1000)
-    cell.rect("psdm", box(X["inverter"] - 365, P_BOTTOM, X["MH"] + 365, p_top)
-              .enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
-    cell.rect("nwell", box(X["inverter"] - 900, P_BOTTOM - 900, X["ntap"] + 500, p_top + WELL_ENCLOSURE + 200))
+    # implants from the last capacitor to the inverter, the well over the pfet row, and the taps
+    row = db.Box(cap.diff.right, footer.diff.bottom, inverter_n.diff.right, footer.diff.top)
+    cell.rect("nsdm", row.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
+    row = inverter_p.diff + header.diff
+    cell.rect("psdm", row.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
+    cell.rect("nwell", box(row.left - WELL_SIDE, row.bottom - WELL_BELOW, X["ntap"] + 500,
+                           row.top + WELL_ENCLOSURE + 200))
     for kind, x, y, channel, net in (("ptap", X["ptap"], N_BOTTOM + 500, 0, "VSS"),
                                      ("ptap", X["ptap2"], N_BOTTOM + 500, 0, "VSS"),
                                      ("ptap", X["ptap3"], N_BOTTOM + 500, 0, "VSS"),

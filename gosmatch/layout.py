@@ -79,20 +79,25 @@ class Terminals:
         return Terminals(move(self.diff), sd_li1, sd_met1, pads, [move(b) for b in self.poly])
 
 
-def read_device(path):
-    """Read one device GDS and find its terminals; a missing or unreadable file is an error."""
+def _read_generated(path, kind):
+    """The layout and single top cell of one generated GDS; a missing or unreadable file is an error."""
     path = Path(path)
     if not path.is_file():
-        raise LayoutError(f"device GDS {path} is missing")
+        raise LayoutError(f"{kind} GDS {path} is missing")
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
-        raise LayoutError(f"device GDS {path} is unreadable: {error}") from None
+        raise LayoutError(f"{kind} GDS {path} is unreadable: {error}") from None
     tops = layout.top_cells()
     if len(tops) != 1:
-        raise LayoutError(f"device GDS {path} holds {len(tops)} top cells, not one")
-    top = tops[0]
+        raise LayoutError(f"{kind} GDS {path} holds {len(tops)} top cells, not one")
+    return layout, tops[0]
+
+
+def read_device(path):
+    """Read one device GDS and find its terminals; a missing or unreadable file is an error."""
+    layout, top = _read_generated(path, "device")
 
     def shapes(name):
         index = layout.find_layer(*LAYERS[name])
@@ -122,24 +127,14 @@ def read_device(path):
 
 def read_resistor(path):
     """Read one resistor GDS and find its two contact heads in li1."""
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"resistor GDS {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutError(f"resistor GDS {path} is unreadable: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LayoutError(f"resistor GDS {path} holds {len(tops)} top cells, not one")
+    layout, top = _read_generated(path, "resistor")
     index = layout.find_layer(*LAYERS["li1"])
     heads = [] if index is None else sorted(
-        (polygon.bbox() for polygon in db.Region(tops[0].begin_shapes_rec(index)).merged().each()),
+        (polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(index)).merged().each()),
         key=lambda b: (b.left, b.bottom))
     if len(heads) != 2:
         raise LayoutError(f"resistor GDS {path} has {len(heads)} contact heads in li1, not two")
-    return layout, tops[0], heads
+    return layout, top, heads
 
 
 @dataclass

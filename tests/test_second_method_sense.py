@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from gosmatch.measure import (MeasureError, decision, first_crossing, read_named, report_kickback, report_offset,
-                              report_vref)
+                              report_vref, value_at)
 
 from test_second_method import netlist_bench
 
@@ -122,8 +122,8 @@ def ramp_trip(folder):
         if edge is None or edge + 2.85e-9 > times[-1]:
             break
         read = edge + 2.85e-9
-        found = decision(first(table["v(hit)"], times, read), first(table["v(miss)"], times, read), vdd)
-        difference = first(table["v(ml)"], times, edge) - first(table["v(vref)"], times, edge)
+        found = decision(value_at(times, table["v(hit)"], read), value_at(times, table["v(miss)"], read), vdd)
+        difference = value_at(times, table["v(ml)"], edge) - value_at(times, table["v(vref)"], edge)
         if found == "miss" and first_hit is None:
             last_miss = difference
         elif found == "hit" and last_miss is not None and first_hit is None:
@@ -131,11 +131,6 @@ def ramp_trip(folder):
         time = edge + 0.8 * CYCLE
     assert last_miss is not None and first_hit is not None, "the ramp never crossed from a miss to a hit"
     return (last_miss + first_hit) / 2, first_hit - last_miss
-
-
-def first(values, times, time):
-    index = min(range(len(times)), key=lambda i: abs(times[i] - time))
-    return values[index]
 
 
 def test_offset_agrees_with_a_slow_ramp(benches, tmp_path, capsys):
@@ -220,8 +215,8 @@ def test_kickback_dip_agrees_with_the_charge_drawn(benches, tmp_path, capsys):
     start = first_crossing(times, sae, 0.1 * vdd, times[0], times[-1], rising=True)
     top = first_crossing(times, sae, 0.9 * vdd, start, times[-1], rising=True)
     # the charge the source gives up from the start of the SAE edge to its peak before the fall
-    given = [first(table["drawn"], times, t) for t in times if start <= t <= top + 1.9e-9]
-    dip = (max(given) - first(table["drawn"], times, start)) / capacitance
+    given = [value_at(times, table["drawn"], t) for t in times if start <= t <= top + 1.9e-9]
+    dip = (max(given) - value_at(times, table["drawn"], start)) / capacitance
     delays = [float(value) for value in re.findall(r"(?m)^delay_\d+_\d+\s+=\s+(\S+)", printed)]
     with capsys.disabled():
         print(f"\nfirst search: bench dip {float(figures['dip_1_mv']):.2f} mV, charge over C "

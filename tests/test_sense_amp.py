@@ -1,13 +1,16 @@
 """Sense amplifier and reference blocks"""
 
 import re
+import shutil
 
 import klayout.db as db
 import pytest
 
 from gosmatch.blocks import sense_amp, vref
 from gosmatch.cells import SENSE_PAIR
-from gosmatch.layout import LABEL_LAYERS, LAYERS, gds_labels
+from gosmatch.layout import LABEL_LAYERS, LAYERS, LayoutError, gds_labels, read_resistor
+
+from conftest import CASES
 
 
 
@@ -104,3 +107,26 @@ def test_symbol_lists_every_port(built):
     pins = re.findall(r"\{name=(\S+) dir=(\w+)\}", text)
     assert [p for p, _ in pins] == sense_amp.describe().port_names
     assert dict(pins)["SAE"] == "in" and dict(pins)["MATCH"] == "out"
+
+
+def test_missing_resistor_gds_is_an_error(tmp_path):
+    with pytest.raises(LayoutError, match="resistor GDS .* is missing"):
+        read_resistor(tmp_path / "absent.gds")
+
+
+def test_garbled_resistor_gds_is_an_error(tmp_path):
+    target = tmp_path / "resistor.gds"
+    shutil.copy(CASES / "garbled_device.bin", target)
+    with pytest.raises(LayoutError, match="unreadable"):
+        read_resistor(target)
+
+
+@pytest.mark.parametrize("heads", [1, 3])
+def test_resistor_without_two_heads_is_an_error(tmp_path, heads):
+    layout = db.Layout()
+    top = layout.create_cell("gm_test_resistor")
+    for index in range(heads):
+        top.shapes(layout.layer(*LAYERS["li1"])).insert(db.Box(index * 1000, 0, index * 1000 + 350, 2000))
+    layout.write(str(tmp_path / "resistor.gds"))
+    with pytest.raises(LayoutError, match=f"has {heads} contact heads"):
+        read_resistor(tmp_path / "resistor.gds")

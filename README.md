@@ -189,4 +189,6 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 The storage rows of the specification are judged on both latches of `gm_tcam_cell` after extraction, and the compare rows on the same extracted cell. In the CI run of 2026-12-22 at this landing, the smallest hold SNM was 582.1 mV (sf_cold, -40 C, 1.62 V; limit 300 mV), the smallest of the 160 mismatch samples was 584.2 mV (tt, 125 C, 1.62 V; limit 250 mV), and the smallest write margin was 382.7 mV (fs_hot, 125 C, 1.62 V; limit 150 mV). The slower one-bit miss took 0.261 ns at ss_hot (limit 0.5 ns), the lowest matched ML 5 ns after the search edge was 100.1% of VDD (fs_hot; limit 90%), and on the first search after a rewrite the word's ML drooped 227 mV and stayed 824 mV above VREF at ff_hot (limit 100 mV).
 
+The sense amplifier's offset rows are judged on 40 mismatch samples of the extracted `gm_sense_amp` at tt. In the CI run of 2026-12-23 at this landing, its offset sigma was 6.49 mV at 1.62 V and 7.24 mV at 1.98 V (limit 15 mV), mean plus and minus 3 sigma ran from -17.16 to +26.29 mV (limit 45 mV), and the VREF dip of eight amplifiers on one `gm_vref` was at most 27.98 mV (ff_hot; own limit 30 mV).
+
 CI runs `.ci/run`, which installs everything into a fresh virtual environment, runs `make`, `make test` and `make datasheet`, runs `signoff run signoff/tcam.toml` whole and prints `signoff/pending`.

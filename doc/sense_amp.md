@@ -98,4 +98,17 @@ The `kickback` bench fires SAE on eight amplifiers three times, every ML at VDD,
 | vref_kickback | kickback.vref_dip_mv | at most 30 mV | every corner |
 | kickback_errors | kickback.sense_errors | 0 | every corner |
 
-The planted fault `tests/faults/sense_pair_half_width.patch` draws input device A of the pair at half width in both views, and must fail `sense_offset_3sigma`. In a `signoff sim` run of 2026-12-23 on a patched copy, the mean offset moved to +65 mV at 1.62 V and +143 mV at 1.98 V, with a sigma of 13.7 and 15.3 mV.
+In the CI run of 2026-12-23 at this landing (`signoff run signoff/tcam.toml`, extracted cells), the figures were these.
+
+| Figure | tt | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| VREF (mV) | 898.58 | 809.06 | 988.24 | 988.87 | 807.97 | 809.15 |
+| VREF / VDD (%) | 49.921 | 49.942 | 49.911 | 49.943 | 49.875 | 49.948 |
+| wake-up (ns) | 1382.0 | 1546.7 | 1206.5 | 1217.6 | 1541.8 | 1135.6 |
+| capacitance on VREF (pF) | 2.7129 | 2.6133 | 2.7777 | 2.7196 | 2.7098 | 2.6046 |
+| VREF dip, worst search (mV) | 23.08 | 21.62 | 24.92 | 27.98 | 19.37 | 21.44 |
+| slowest decision of the kickback bench (ns) | 0.9238 | 1.7182 | 0.4971 | 0.5077 | 1.6824 | 1.7409 |
+
+The input offset over 40 samples at tt had a sigma of 6.49 mV and a mean of +3.04 mV at 1.62 V, and a sigma of 7.24 mV and a mean of +4.57 mV at 1.98 V, so mean plus and minus 3 sigma ran from -17.16 to +26.29 mV. The worst dip, 27.98 mV at ff_hot, leaves 2 mV below the 30 mV row, and every dip is largest in the search with every ML at VDD, in which the pair's common source falls furthest when SAE rises.
+
+The planted fault `tests/faults/sense_pair_half_width.patch` draws input device A of the pair at half width in both views, and must fail `sense_offset_3sigma`. In a `signoff sim` run of 2026-12-23 on a patched copy, the mean offset moved to +65 mV at 1.62 V and +143 mV at 1.98 V, with a sigma of 13.7 and 15.3 mV, and in the CI run the faults check caught it with mean plus 3 sigma at 189.49 mV at 1.98 V.

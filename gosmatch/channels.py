@@ -2,18 +2,15 @@
 
 from collections import defaultdict
 
-from .layout import (CONTACT, MET3_ENCLOSURE, VIA, VIA2, VIA2_END, VIA_END, VIA_ENCLOSURE, LayoutError,
-                     box, centred)
+from .layout import CONTACT, MET3_ENCLOSURE, VIA, VIA2, VIA2_END, VIA_ENCLOSURE, LayoutError, box, centred
 
 # routing geometry (nm)
 STUB = VIA + 2 * VIA_ENCLOSURE   # met1 stub, as wide as the via pad that it lands on
 TRACK = 320                      # met2 track height
-TRACK_PITCH = 640
 GATE_MET1 = (290, 230)           # met1 over a gate mcon, long across the stub
 MET2_SPACING = 140
 RISER = VIA2 + 2 * MET3_ENCLOSURE
 RISER_PITCH = 630
-TRACK_END = VIA // 2 + VIA_END   # met2 beyond the outermost via centre
 RISER_END = VIA2 // 2 + VIA2_END
 RISER_REACH = VIA2 // 2 + MET3_ENCLOSURE   # met3 beyond the via2 at each end of a riser
 
@@ -92,7 +89,7 @@ class Channels:
         self.cell.rect("met3", box(x - RISER // 2, min(ys) - RISER_REACH, x + RISER - RISER // 2,
                                    max(ys) + RISER_REACH))
         for channel in channels:
-            self.cell.rect("via2", centred(x, self.y(channel, net), VIA2, VIA2))
+            self.cell.via2(x, self.y(channel, net))
             self.ends[(channel, net)].append(x)
 
     def spans(self):
@@ -116,8 +113,7 @@ class Channels:
         spans = self.spans()
         for key, y in self.heights.items():
             for x in self.landings[key]:
-                self.cell.rect("via", centred(x, y, VIA, VIA))
-                self.cell.rect("met1", centred(x, y, VIA + 2 * VIA_ENCLOSURE, VIA + 2 * VIA_END))
+                self.cell.via(x, y, horizontal=False)
             if key in spans:
                 left, right = spans[key]
                 self.cell.rect("met2", box(left, y - TRACK // 2, right, y + TRACK // 2))

@@ -119,7 +119,6 @@ class Device:
 
 # the kit's extra-high poly resistor, drawn as a snake of equal legs
 RESISTOR = "res_xhigh_po_0p35"
-RESISTOR_WIDTH = 0.35
 LEG_MIN = 0.5
 TURN = 0.53  # length that Magic's extraction counts for each turn of a snake (um)
 LEGS_MAX = 16
@@ -132,14 +131,13 @@ class Resistor:
     leg: float
     legs: int = 1
     kit: str = "sky130A"
+    model = RESISTOR
 
     def __post_init__(self):
         _check_size(RESISTOR, "leg", self.leg, LEG_MIN, W_MAX)
         if isinstance(self.legs, bool) or not isinstance(self.legs, int) or not 1 <= self.legs <= LEGS_MAX:
             raise DeviceError(f"{RESISTOR}: legs = {self.legs!r} must be a whole number from 1 to {LEGS_MAX}")
         magicrc(self.kit)
-
-    model = RESISTOR
 
     @property
     def spice_model(self):

@@ -110,16 +110,10 @@ class Array:
             raise TileError(f"{self.name}: cell {unit.name} is empty")
         cell = CellLayout(self.name)
 
-        # copy the cell without its labels, so that a flat extraction sees each array net once
-        site = cell.layout.create_cell(f"{unit.name}_unlabelled")
-        site.copy_tree(unit.top)
-        for text_layer in LABEL_LAYERS.values():
-            site.shapes(cell.layers[text_layer]).clear()
-
-        # place every site
+        # place the cell without its labels at every site, so that a flat extraction sees each array net once
         places = {(row, column): self.placement(pitch, row, column) for row, column in self.sites()}
         for trans in places.values():
-            cell.top.insert(db.CellInstArray(site.cell_index(), trans))
+            cell.insert(unit, trans)
 
         # check how each port's shape joins across the sites
         shapes = {port: port_shape(unit, port, layer, point) for port, (layer, point) in labels.items()}

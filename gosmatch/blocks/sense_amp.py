@@ -73,7 +73,7 @@ def devices():
 # track names the left net of a mirrored pair
 N_BOTTOM = 4400
 P_BOTTOM = 11000
-CHANNEL_0 = {"VSS": 2645, "S": 3285, "DA": 3285, "HIT": 3285, "SETB": 3285, "SX": 3285, "HITB": 3925,
+CHANNEL_0 = {"S": 3285, "DA": 3285, "HIT": 3285, "SETB": 3285, "SX": 3285, "HITB": 3925,
              "MATCH": 3925}
 CHANNEL_1 = {"MATCH": 7100, "HITB": 7740, "SAE": 8380, "SETB": 8380, "MISSB": 9020, "MATCHB": 9660,
              "HIT": 10300}
@@ -85,12 +85,12 @@ PORT_EDGE = 9000   # left end of the ML and VREF tracks
 WELL_BELOW = 900   # the generator draws the well 0.5 um past a pfet's gate pad
 
 
+# each name of the left half and its mirror image in the right half
+MIRRORED = dict(zip(HALVES["left"].values(), HALVES["right"].values()))
+
+
 def _mirrored(net):
-    """The net of the right half that mirrors a net of the left half."""
-    pairs = {}
-    for left, right in zip(HALVES["left"].values(), HALVES["right"].values()):
-        pairs[left] = right
-    return pairs.get(net, net)
+    return MIRRORED.get(net, net)
 
 
 def draw(paths):
@@ -103,6 +103,7 @@ def draw(paths):
     # pair tracks that the amplifier reaches, and the tracks of the three channels
     for net in ("DA", "DB", "S"):
         routes.track("pair", net, pair_y[net], fixed=True)
+    routes.track(0, "VSS", pair_y["VSS"])
     for channel, tracks in enumerate((CHANNEL_0, CHANNEL_1, CHANNEL_2)):
         for net, y in tracks.items():
             routes.track(channel, net, y)
@@ -125,9 +126,8 @@ def draw(paths):
             cell.rect("nwell", box(-edge, row.bottom - WELL_BELOW, edge, row.top + WELL_ENCLOSURE + 200))
 
     # pair ring onto the VSS track
-    y_vss = CHANNEL_0["VSS"]
     for x in (-3800, -2600, 2600, 3800):
-        cell.via(x, y_vss, horizontal=True)
+        cell.via(x, pair_y["VSS"], horizontal=True)
         routes.reach(0, "VSS", x)
 
     # risers between the channels and the pair

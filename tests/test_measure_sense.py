@@ -338,3 +338,14 @@ def test_kickback_command_fails_on_a_garbled_file(tmp_path, capsys):
     path.write_text("\n".join(lines) + "\n")
     _, error = figures_of(tmp_path, capsys, "kickback", "HH", "MM", "HM", status=1)
     assert "line 101" in error
+
+
+@pytest.mark.parametrize("short, counted", [(0.0101, True), (0.0099, False)])
+def test_reference_band_just_past_one_percent(short, counted):
+    """VREF sits a little below its final level from EN until 2 us: outside the 1 % band it counts."""
+    table = charging(tau=1e-12)
+    table["v(vref)"] = [value * (1 - short) if WAKE < t < 2e-6 else value
+                        for t, value in zip(table["time"], table["v(vref)"])]
+    settle = float(vref(table, ac_point())["vref_settle_ns"])
+    print(f"{short * 100:.2f} % short until 2 us: wake-up {settle} ns")
+    assert settle == pytest.approx(2e-6 * 1e9 - WAKE * 1e9 - 2, abs=2.5) if counted else settle < 5

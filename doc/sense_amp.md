@@ -32,7 +32,7 @@ The input pair is the matched primitive itself, placed whole without its labels,
 
 ### Layout
 
-The amplifier is 17.90 x 16.76 um (as `make` printed it). The pair sits at the bottom. Above it are channel 0, the nfet row, channel 1, the pfet row and channel 2. Drains and sources reach the channel beside their row on met1, gates reach channel 1, each net runs along its channel on a met2 track, and met3 risers join the tracks of one net in different channels. The hit half on the left and the miss half on the right are mirror images, and so are their tracks and risers. The DA riser is carried down over the pair as far as the DB riser, so that each drain crosses the other's track and the same pair wiring. In channel 1, HITB and MISSB each have SAE on one side and a latch output (MATCH, MATCHB) on the other. The ports are met2 tracks: ML and VREF at the left edge, SAE in channel 1, VSS in channel 0 over the top of the pair's ring, and HIT, MISS, MATCH and VDD in channel 2.
+The amplifier is 17.90 x 16.76 um, as `make` printed it in the CI run of 2026-12-23 at this landing. The pair sits at the bottom. Above it are channel 0, the nfet row, channel 1, the pfet row and channel 2. Drains and sources reach the channel beside their row on met1, gates reach channel 1, each net runs along its channel on a met2 track, and met3 risers join the tracks of one net in different channels. The hit half on the left and the miss half on the right are mirror images, and so are their tracks and risers. The DA riser is carried down over the pair as far as the DB riser, so that each drain crosses the other's track and the same pair wiring. In channel 1, HITB and MISSB each have SAE on one side and a latch output (MATCH, MATCHB) on the other. The ports are met2 tracks: ML and VREF at the left edge, SAE in channel 1, VSS in channel 0 over the top of the pair's ring, and HIT, MISS, MATCH and VDD in channel 2.
 
 ### Sizing
 
@@ -46,7 +46,7 @@ A miss is decided by the VREF side of the pair alone, because the ML side is off
 | 4 x 1.0/0.5 a side | 1.0/0.15, 0.5/0.15 | 1.03 | 0.57 | 5.09 / 5.68 |
 | 2 x 1.0/0.5 a side | 2 x 2.0/0.3, 2 x 1.0/0.3 | 2.17 | 1.17 | not run |
 
-The first two lines are the amplifier as drawn now, and the third is the first drawing, with two-finger latch devices. The signed-off amplifier keeps the plan's pair. Its miss decision of about 1.5 ns at ss_hot is a large part of the 2.5 ns that the specification allows for search delay, and a wider pair is the first knob if the search path cannot absorb it. Wiring carries about 7 fF of each 15 to 20 fF latch node in the extraction, so a tighter layout is the second.
+The first two lines are the amplifier as drawn now, and the third is the first drawing, with two-finger latch devices. The signed-off amplifier keeps the plan's pair. Its miss decision of about 1.5 ns at ss_hot is a large part of the 2.5 ns that the specification allows for search delay, and a wider pair is the first knob if the search path cannot absorb it. In the netlist that `signoff extract` wrote on 2026-12-23, wiring alone put 5.7 fF on DB and 6.7 fF on MISSB, the nodes that a miss must discharge, so a tighter layout is the second.
 
 ## Reference
 
@@ -68,7 +68,7 @@ The first two lines are the amplifier as drawn now, and the third is the first d
 
 The plan asks for at least 1.5 pF. Three capacitors are drawn, because with two (1.81 pF at tt) the eight amplifiers dipped VREF by 34 mV at tt, 32 mV at ss_hot and 37 mV at ff_cold, above the 30 mV of the kickback row (`signoff sim` run of 2026-12-23). Scaled from the figures of three, a fourth would bring the worst dip near 21 mV but would stretch the wake-up at ss_hot to about 2.1 us, past the 2 us of the wake-up row. That was estimated, not run.
 
-The block is 40.23 x 27.24 um. The capacitors stand in the lower row with the footer and the inverter, and the two resistor snakes and the pfets stand above them. It is drawn with the same channel router as the amplifier.
+The block is 40.23 x 27.24 um, as `make` printed it in the same CI run. The capacitors stand in the lower row with the footer and the inverter, and the two resistor snakes and the pfets stand above them. It is drawn with the same channel router as the amplifier.
 
 ## Benches
 

@@ -9,9 +9,9 @@ from math import sqrt
 import klayout.db as db
 import pytest
 
-from cases.matching_layouts import MIRROR, OTHER, PAIR, PITCH, TRIO, draw
+from cases.matching_layouts import CONTACT, MIRROR, OTHER, PAIR, PITCH, TRIO, draw, ring_without_licon
 from conftest import CASES
-from gosmatch.check.matching import MatchError, check_matching, main
+from gosmatch.check.matching import RING_REACH_NM, MatchError, check_matching, main
 
 ABBA = "- A B B A -"
 SIDES = ("bottom", "top", "left", "right")
@@ -53,7 +53,7 @@ def test_clean_pair_passes(tmp_path, capsys):
         "pair members: DA 2 fingers, DB 2 fingers, W 1.000 um, L 0.500 um",
         "pair centroid: DA (3.5000, 0.0000) um, DB (3.5000, 0.0000) um, offset 0.0 nm (limit 5 nm)",
         "pair dummies: 1 row, a dummy at both ends of every row",
-        "pair ring: closed tap ring on VSS around 6 diffusions",
+        "pair ring: closed tap ring on VSS around 6 diffusions, 44 licons to li1 within 1.000 um of every point",
         "matching: PASS gm_pair_nfet",
     ]
 
@@ -64,7 +64,7 @@ def test_clean_mirror_passes(tmp_path, capsys):
     status, lines, _ = run(capsys, gds, "matching_mirror.spice")
     assert status == 0
     assert lines[0] == "mirror members: IN 1 finger, OUT 4 fingers, W 1.000 um, L 0.500 um"
-    assert "mirror ring: closed tap ring on VDD around 7 diffusions" in lines
+    assert any(line.startswith("mirror ring: closed tap ring on VDD around 7 diffusions,") for line in lines)
     assert lines[-1] == "matching: PASS gm_mirror_pfet"
 
 
@@ -73,7 +73,7 @@ def test_clean_cross_quad_passes(tmp_path, capsys):
     status, lines, _ = run(capsys, gds, "matching_quad.spice")
     assert status == 0
     assert "pair dummies: 2 rows, a dummy at both ends of every row" in lines
-    assert "pair ring: closed tap ring on VSS around 8 diffusions" in lines
+    assert any(line.startswith("pair ring: closed tap ring on VSS around 8 diffusions,") for line in lines)
     assert lines[-1] == "matching: PASS gm_quad_nfet"
 
 
@@ -227,6 +227,35 @@ def test_gap_in_the_li1_loop_alone_fails(tmp_path, capsys, side):
     status, lines, _ = run(capsys, pair(tmp_path, li1_gap=side))
     assert status == 1
     assert failures(lines) == ["FAIL pair ring: li1 over the tap ring is not a closed loop"]
+
+
+def test_ring_without_licon_fails(tmp_path, capsys):
+    status, lines, _ = run(capsys, ring_without_licon(tmp_path / "pair.gds"))
+    assert status == 1
+    assert failures(lines) == ["FAIL pair ring: no licon joins the tap ring to li1",
+                               "FAIL pair ring: ring net is unlabelled, body net is VSS"]
+
+
+def test_ring_joined_at_one_licon_fails(tmp_path, capsys):
+    # one licon labels the tap, so only the reach rule can see the bare loop
+    status, lines, _ = run(capsys, pair(tmp_path, licons="one"))
+    assert status == 1
+    [line] = failures(lines)
+    assert line == ("FAIL pair ring: the tap ring lies more than 1.000 um in x or y from every licon to li1 "
+                    "in the box (-1.3100, -1.4300) to (8.3100, 2.0000) um")
+
+
+@pytest.mark.parametrize("extra, passed", [(0, True), (5, False)])
+def test_licon_reach_limit(tmp_path, capsys, extra, passed):
+    # five licons across the bottom side, their edges 2 x reach apart plus extra
+    pitch = CONTACT + 2 * RING_REACH_NM + extra
+    offsets = [k * pitch for k in range(-2, 3)]
+    status, lines, _ = run(capsys, pair(tmp_path, bottom_licons=offsets))
+    assert status == (0 if passed else 1)
+    if not passed:
+        [line] = failures(lines)
+        assert line.startswith("FAIL pair ring: the tap ring lies more than 1.000 um in x or y")
+        assert line.endswith("and in 3 more places")
 
 
 def test_missing_ring_fails(tmp_path, capsys):

@@ -161,3 +161,26 @@ def test_built_primitive_passes_the_matching_check(built, name):
     print("\n".join(result.lines))
     assert result.passed and not result.problems
     assert any("offset 0.0 nm" in line for line in result.lines)
+
+
+def test_built_pair_without_bottom_ring_licons_fails(built, tmp_path):
+    root, gds = built
+    layout = db.Layout()
+    layout.read(str(gds["gm_pair_nfet"]))
+    top = layout.top_cell()
+    ring = merged(layout, top, "tap")[0].bbox()
+
+    # drop the licons of the ring's bottom side
+    licons = top.shapes(layout.layer(*LAYERS["licon"]))
+    bottom = [s for s in licons.each() if s.bbox().top <= ring.bottom + 290]
+    print(f"dropping {len(bottom)} licons below y = {ring.bottom + 290} nm")
+    assert bottom
+    for shape in bottom:
+        licons.erase(shape)
+    thinned = tmp_path / "gm_pair_nfet.gds"
+    layout.write(str(thinned))
+
+    result = check_matching(thinned, root / "spice" / "gm_pair_nfet.spice")
+    print("\n".join(result.lines))
+    assert len(result.problems) == 1
+    assert result.problems[0].startswith("pair ring: the tap ring lies more than 1.000 um in x or y")

@@ -14,6 +14,7 @@ import klayout.db as db
 from ..layout import LAYERS
 
 LIMIT_NM = 5
+RING_REACH_NM = 1000  # farthest point of a ring from a licon that joins its tap to li1
 
 # wiring from the contact up, each layer joined to the next
 STACK = ("licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3")
@@ -310,6 +311,7 @@ class Traced:
         self.diff = diff
         self.tap = flat("tap")
         self.li1 = flat("li1")
+        self.licon = flat("licon")
 
     def where(self, point):
         return f"({float(point.x * self.dbu):.4f}, {float(point.y * self.dbu):.4f}) um"
@@ -532,9 +534,29 @@ class GroupCheck:
             self.fail("ring", "no closed tap ring around the group")
             return
         passed = True
-        if _enclosing(traced.li1 & db.Region(ring), diffusions) is None:
+        loop = db.Region(ring)
+        if _enclosing(traced.li1 & loop, diffusions) is None:
             self.fail("ring", "li1 over the tap ring is not a closed loop")
             passed = False
+
+        # every stretch of the loop must lie near a licon from its tap to li1
+        joins = (traced.licon & loop & traced.li1).merged()
+        reach = Fraction(RING_REACH_NM, 1000) / traced.dbu
+        if joins.is_empty():
+            self.fail("ring", "no licon joins the tap ring to li1")
+            passed = False
+        else:
+            reached = db.Region([p.bbox().enlarged(int(reach), int(reach)) for p in joins.each()])
+            bare = (loop - reached).merged()
+            if not bare.is_empty():
+                first = min(bare.each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
+                box = first.bbox()
+                low, high = (traced.where(corner).removesuffix(" um") for corner in (box.p1, box.p2))
+                more = bare.count() - 1
+                self.fail("ring", f"the tap ring lies more than {self.um(reach, 3)} um in x or y from every "
+                                  f"licon to li1 in the box {low} to {high} um"
+                                  + (f" and in {more} more places" if more else ""))
+                passed = False
 
         # compare the ring's label with the body of every instance
         net = traced.label_of("tap", ring)
@@ -546,7 +568,8 @@ class GroupCheck:
             self.fail("ring", f"ring net is {net or 'unlabelled'}, body net is {bodies[0]}")
             passed = False
         if passed:
-            self.note("ring", f"closed tap ring on {net} around {plural(diffusions.count(), 'diffusion')}")
+            self.note("ring", f"closed tap ring on {net} around {plural(diffusions.count(), 'diffusion')}, "
+                              f"{plural(joins.count(), 'licon')} to li1 within {self.um(reach, 3)} um of every point")
 
 
 def check_matching(gds, schematic, cell=None):

@@ -94,8 +94,13 @@ class Builder:
             if key not in dropped:
                 self.label(net, *places[key])
 
-    def ring(self, net, kind, tap_gap, li1_gap):
-        """A closed tap ring with licons and an li1 loop, labelled at a corner."""
+    def ring(self, net, kind, tap_gap, li1_gap, licons="all", bottom_licons=None):
+        """A closed tap ring with licons and an li1 loop, labelled at a corner.
+
+        licons is "all", "one" (the first licon of the bottom side alone) or
+        "none". bottom_licons replaces the bottom side's licons by licons at
+        these x offsets (nm) from the middle of the side.
+        """
         inner = self.top.bbox().enlarged(RING_MARGIN, RING_MARGIN)
         outer = inner.enlarged(RING_WIDTH, RING_WIDTH)
         sides = {
@@ -110,15 +115,21 @@ class Builder:
                     self.shape(self.top, layer, piece)
 
         # place licons along each side, clear of the middle where a gap may be cut
+        places = []
         for side, box in sides.items():
             long = box.width() if side in ("bottom", "top") else box.height()
+            if side == "bottom" and bottom_licons is not None:
+                places += [(box.center().x + offset, box.center().y) for offset in bottom_licons]
+                continue
             for offset in range(RING_WIDTH // 2, long // 2 - CONTACT, 500):
                 for sign in (-1, 1):
                     if side in ("bottom", "top"):
-                        x, y = box.center().x + sign * (long // 2 - offset), box.center().y
+                        places.append((box.center().x + sign * (long // 2 - offset), box.center().y))
                     else:
-                        x, y = box.center().x, box.center().y + sign * (long // 2 - offset)
-                    self.shape(self.top, "licon", centred(x, y, CONTACT, CONTACT))
+                        places.append((box.center().x, box.center().y + sign * (long // 2 - offset)))
+        keep = {"all": places, "one": places[:1], "none": []}[licons]
+        for x, y in keep:
+            self.shape(self.top, "licon", centred(x, y, CONTACT, CONTACT))
 
         # add the implant, and the well around an n tap
         ring = db.Region(outer) - db.Region(inner)
@@ -131,13 +142,15 @@ class Builder:
 
 
 def draw(path, rows, roles, cell="gm_pair_nfet", ring="VSS", kind="ptap", moves=None, sizes=None,
-         dropped=(), tap_gap=None, li1_gap=None, rotate=False, no_ring=False):
+         dropped=(), tap_gap=None, li1_gap=None, rotate=False, no_ring=False, licons="all",
+         bottom_licons=None):
     """Write a cell of finger rows to path and return path.
 
     rows lists the rows from the bottom up, one letter of roles a slot, "." for
     an empty slot. moves and sizes are keyed by (row, slot) and give (dx, dy)
     and (w, l) in nm. dropped holds (row, slot, "gate" | "left" | "right")
-    labels to leave out. tap_gap and li1_gap name the ring side to cut.
+    labels to leave out. tap_gap and li1_gap name the ring side to cut, and
+    licons and bottom_licons thin out the ring's licons (see Builder.ring).
     """
     moves, sizes = moves or {}, sizes or {}
     builder = Builder(cell)
@@ -150,8 +163,13 @@ def draw(path, rows, roles, cell="gm_pair_nfet", ring="VSS", kind="ptap", moves=
             labels = {key for r, s, key in dropped if (r, s) == (row, slot)}
             builder.finger(roles[letter], slot * PITCH + dx, row * ROW_PITCH + dy, w, l, labels)
     if not no_ring:
-        builder.ring(ring, kind, tap_gap, li1_gap)
+        builder.ring(ring, kind, tap_gap, li1_gap, licons, bottom_licons)
     if rotate:
         builder.top.transform(db.Trans(db.Trans.R90))
     builder.layout.write(str(path))
     return path
+
+
+def ring_without_licon(path):
+    """The ABBA pair in a ring whose tap and li1 loops are closed and joined by no licon."""
+    return draw(path, ["- A B B A -"], PAIR, licons="none")

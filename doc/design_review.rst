@@ -2,35 +2,48 @@ Design review
 =============
 
 The plan for the TCAM tile went through a review before any design work
-started, and a second review later read the plan and the specification once
-more. Both worked from the documents alone. Each finding is a concrete failing
-case computed from the plan's own figures. The plan carries every fix of the
-first review without easing any limit of the specification. The second
-review's cases were each checked against the plan by reasoning, held, and
-became rules that bind their parts when those are built. Two budget claims of
-the first review were simulated on the schematic-level latch with ngspice 45 and
-the kit's combined model library, as recorded in the plan's measured facts of
-the kit: the write trip point (383 mV at its worst corner, fs, 125 C, 1.62 V)
-and the hold SNM (582 mV at its worst corner, sf, -40 C, 1.62 V). Nothing else
-was simulated for either review, and this project has not repeated those two
-runs yet.
+started. A second review later read the plan and the specification once more,
+and a third review read the periphery before its work items were filed. All
+three worked from the documents alone, by reading and hand calculation, and
+each finding is a concrete failing case computed from the plan's own figures.
+The plan carries every fix without easing any limit of the specification. The
+second and third reviews' cases were each checked against the plan by
+reasoning, held, and became rules that bind their parts when those are built.
 
-Use the tables below to find the test or run that covers a finding. Most
-findings concern parts that are not built yet, and the row names the part
-that will bring its test.
+Two budget claims of the first review were simulated on the schematic-level
+latch with ngspice 45 and the kit's combined model library, as recorded in the
+plan's measured facts of the kit: the write trip point (383 mV at its worst
+corner, fs, 125 C, 1.62 V) and the hold SNM (582 mV at its worst corner, sf,
+-40 C, 1.62 V). The CACE datasheet of ``gm_tcam_cell`` repeats both on the
+schematic cell over the whole grid, and in the CI run of d80fa1b on
+2026-12-23 it gave 382.7 mV and 582.1 mV at the same corners. Nothing else of
+the reviews was simulated.
 
-Status at this landing
-----------------------
+Use the tables below to find the test or run that covers a finding. A finding
+whose part is not built yet names the part that will bring its test.
 
-The first landing contains the device layer (the Magic device generators and
-the device cache), the assembly layer in klayout.db, the netlist writer and
-two cells, ``gm_bitcell8t`` (the decoupled-read 8T cell) and ``gm_bitcell6t``
-(the 6T reference). CI runs ``signoff run signoff/tcam.toml``, and drc, lvs
-and pex pass for both cells. No testbench exists yet.
+Status
+------
 
-Nothing in the tables is covered except the part of finding 1 that concerns
-this CI run. Every other finding waits for the part named in its row, and its
-test lands with that part.
+The tree holds the device layer (the Magic device generators, the device
+cache and the resistor snake), the assembly layer in klayout.db with its
+channel router, the netlist writer and the tiler. Its cells are the storage
+cells ``gm_bitcell8t`` and ``gm_bitcell6t``, the array ``gm_tile8t_4x2``, the
+TCAM cell ``gm_tcam_cell`` and its ``gm_tcam_2x2``, the matched primitives
+``gm_pair_nfet``, ``gm_pair_nfet_cq`` and ``gm_mirror_pfet_1x4`` with the
+matching check, and the blocks ``gm_sense_amp`` and ``gm_vref``. The benches
+are ``snm``, ``write``, ``read_snm``, ``compare``, ``offset``, ``vref`` and
+``kickback``, with CACE datasheets of the storage benches and the read SNM
+study.
+
+CI runs ``signoff run signoff/tcam.toml`` whole. In the CI run of d80fa1b on
+2026-12-23, drc, lvs and pex passed for every cell, every binding
+specification row of the built parts passed on the extracted cells, the
+three planted faults were caught, and the run ended ``SIGNOFF OPEN`` with only
+the rows of the tile failing, each on ``signoff/pending``. The stretch row on
+the TCAM cell's area was missed, at 24.551 um2 against 20 um2. The whole CI
+job took 1151 s on two cores (``taskset -c 0,1``). The precharge, keeper, replica and sense enable, the
+logic cells, the write and search paths and the tile are not built yet.
 
 First review
 ------------
@@ -54,11 +67,11 @@ First review
        every corner, a coverage bench at tt and ss_hot, a keeper bench and a
        power bench, each with its own run-time cap. The CI run-time table is
        rebuilt from the first timed run of the extracted tile.
-     - Partly covered. CI is timed on two cores (``taskset -c 0,1``) at this
-       landing, but it runs only drc, lvs and pex of the two cells, because
-       no testbench exists yet. The bench run time is not covered until the
-       tile benches land with the tile (tile_8x8) and the trimmed tile after
-       it, and CI is timed again at each landing that adds a bench.
+     - In part. CI is timed on two cores (``taskset -c 0,1``) at every
+       landing, 1151 s in the CI run of d80fa1b with the cell, sense
+       amplifier and reference benches. The tile benches, whose run time the
+       finding is about, land with the tile (tile_8x8) and the trimmed tile
+       after it, and CI is timed again then.
    * - 2
      - A compare stack conducts only while its latch holds 1, so one stored
        value turns on at most 8 of the 16 stacks of a word. A stack that is
@@ -109,9 +122,11 @@ First review
        resets in every precharge and is labelled in the top cell. The latch
        delay measured in the same run is added. Errors are counted from MATCH
        at the end of each cycle.
-     - Not built yet. The labelled outputs come with the sense amplifier
-       (sense_amplifier), and the pattern and coverage benches that feed
-       ``search_delay`` come with the tile (tile_8x8).
+     - In part. ``gm_sense_amp`` has the outputs to time, HIT and MISS,
+       which are low while SAE is low and rise on the decision, so they
+       reset in every precharge. Labelling them as SAO[w] in the top cell,
+       and the pattern and coverage benches that feed ``search_delay``, come
+       with the tile (tile_8x8).
    * - 6
      - With inputs taken straight from the pins, the bit lines at ff_cold
        move to the next cycle's data 40 to 60 ps after CLK falls, while WL[3]
@@ -133,9 +148,11 @@ First review
      - major
      - The matching check tells the members of a group apart by drain net,
        traced to the port labels.
-     - Not built yet. The matching check (matching_check) and the current
-       mirror (current_mirror) bring a test on a mirror with its diode finger
-       at one end, which must fail.
+     - Covered. The matching check tells members apart by drain net, and
+       ``tests/test_matching.py`` draws a 1:4 mirror with its diode finger at
+       one end (D O O O O), which fails the centroid rule with an offset of
+       3500 nm between IN and OUT. ``make check-matching`` passes
+       ``gm_mirror_pfet_1x4`` (O O D O O) in CI.
    * - 8
      - A matched ML droops about 0.13 mV/ns at ff_hot, or 26 mV over a 200 ns
        pattern, with the keeper or without it, so no tile bench shows whether
@@ -151,7 +168,8 @@ First review
      - The budgets took 0.5 fF for the gate-source capacitance of the sense
        input pair, but it is about 5.6 fF, and eight amplifiers firing dip a
        0.5 pF VREF by 41 to 64 mV. With stack midpoints of 1.3 fF, a matched
-       ML droops by 0.32 V at 1.98 V on the first search after a rewrite.
+       ML droops by 0.32 VDD (0.64 V at 1.98 V) on the first search after a
+       rewrite, to about 0.68 VDD.
      - minor
      - VREF carries at least 1.5 pF, which keeps the dip near 20 mV, and the
        dip is carried in the weak-miss margin. The droop budget uses 1.3 fF
@@ -172,16 +190,18 @@ First review
      - The budget counts the periphery, and the divider is raised to
        250 kOhm per leg. The ``search_energy`` stretch row keeps its 15 fJ
        and carries this breakdown as its analysis.
-     - Not built yet. The power bench comes with the tile (tile_8x8) and the
-       divider (reference), and feeds ``search_energy``.
+     - In part. ``gm_vref`` has two legs of 250.5 kOhm at tt (4 legs of
+       8.1 um of ``res_xhigh_po_0p35``). The power bench that feeds
+       ``search_energy`` comes with the tile (tile_8x8).
 
 Second review
 -------------
 
-The second review found three cases in the timing of the tile periphery. The
-first one follows from the input registers added for finding 6. The parts for
-all three are not built yet, and each case is listed on the open-items list under
-the row named in its status.
+The second review found three cases in the timing of the tile periphery,
+numbered 11 to 13 as in the plan's design review (Design review of the TCAM
+tile plan, Second review). The first one follows from the input registers
+added for finding 6. The parts for all three are not built yet, and each case
+is listed on the open-items list under the row named in its status.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +211,7 @@ the row named in its status.
      - Failing case
      - Rule
      - Status
-   * - 1
+   * - 11
      - ``WL[w] = CLK & WE & (WADDR == w)`` is decoded from the registered WE
        and WADDR. For a clock-to-output delay after CLK rises, those
        registers still hold the previous cycle, so the word line of the last
@@ -206,7 +226,7 @@ the row named in its status.
      - Not built yet. Belongs to the input registers of the tile (tile_8x8)
        and the write path. Open row
        ``gosmatch:case:wordline_reopens_at_clock_rise``.
-   * - 2
+   * - 12
      - EVAL is CLK delayed by two gate delays and gated by the registered WE.
        When a write follows a search, the WE register still reads 0 at the
        rising edge, and EVAL can pulse for its clock-to-output delay. The
@@ -223,7 +243,7 @@ the row named in its status.
        search-line drivers, and the replica and sense enable
        (replica_matchline). Open row
        ``gosmatch:case:eval_pulse_before_we_settles``.
-   * - 3
+   * - 13
      - If CLK stops high during a write, precharge is off and EVAL is low,
        and the replica ML floats. Its two enabled stacks leak about
        2 x 207 pA at ff_hot into 22 fF, which is about 19 mV/us, and the ML
@@ -235,3 +255,79 @@ the row named in its status.
      - Not built yet. Belongs to the replica (replica_matchline) and the
        keeper (matchline_keeper). Open row
        ``gosmatch:case:replica_fires_in_stopped_write``.
+
+Third review
+------------
+
+The third review read the periphery once more before its work items were
+filed, from the plan, the specification and the drafted items, by reading and
+hand calculation. It is numbered 14 to 17 as in the plan's design review
+(Design review of the TCAM tile plan, Third review). Four cases held when
+checked, and each fix is in the plan and in the work item that builds the
+part. Only finding 16 is partly covered so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - A flip-flop with D high, its clock on CLK and its reset on CLK leaves
+       reset exactly at the edge that should capture. At a corner where the
+       reset path is slower than the clock path, Q stays low, so CLKD, every
+       word line, EVAL and SAE stay low for that cycle.
+     - serious
+     - CLKD starts from a replica of the flip-flop's slave stage, with its
+       input tied high and its storage node reset while CLK is low. It opens
+       and leaves reset on the same edge, so there is no capture to miss.
+     - Not built yet. The logic cells bring ``gm_dff_replica`` and the flop
+       bench, whose row holds the replica's rise within 20 % of the
+       flip-flop's clock-to-Q at every corner. The write path then shows CLKD
+       in every cycle of its bench.
+   * - 15
+     - The unused stacks of the replica matchline have their top gates on the
+       column search lines and their bottom gates off, so their midpoints
+       start near VSS in the first search and after a long idle. On the SL
+       edge they share charge with the replica ML. Eight midpoints of the
+       drawn cell pulled a word's ML down 227 mV at ff_hot in the compare
+       bench, so seven pull about 200 mV, and SAE moves with the recent keys.
+       With the plan's 1.3 fF midpoints the pull reaches a fifth of VDD,
+       below a detector near 0.8 VDD, and SAE fires on the SL edge.
+     - serious
+     - The unused replica stacks have their top gate tied to VSS and their
+       bottom gate on, and each column search line carries eight gates. The
+       weak-miss search is the first search of its deck, from the operating
+       point.
+     - Not built yet. The search path (replica_matchline) brings the
+       ``sense_window`` rows at every corner, with the weak miss as the first
+       search of its deck.
+   * - 16
+     - The CI time table had no line for the flop, write-path and
+       sense-window benches. Coverage is 32 cycles (160 ns, not 110), a
+       bisection that restarts ngspice costs about a second a step, and a
+       20 us hold with the clock stopped, at a picosecond step, would run for
+       an hour.
+     - serious
+     - The CI table carries every bench, bisections run inside one ngspice
+       session, the stopped clock is a 50 ns write with the replica ML forced
+       low, and long holds have benches of their own.
+     - In part. The ``offset`` bench runs its 14 bisection steps inside one
+       ngspice session with ``alterparam`` and ``reset``, and every closing
+       note gives the CI wall time under ``taskset -c 0,1`` (1151 s for
+       d80fa1b). The flop, write-path and sense-window benches, and the
+       stopped-clock write, come with their parts.
+   * - 17
+     - The keeper adds an inverter input and a pfet drain to each ML, about
+       2 fF or 8 % of 22 fF by estimate. A weak miss that just meets its
+       margin at SAE in a deck without them falls about 70 mV less in the
+       tile, and no tile bench has a six-sigma weak stack.
+     - serious
+     - The keeper is built before the replica and SAE, and the
+       ``sense_window`` deck carries every keeper, enabled.
+     - Not built yet. The keeper (matchline_keeper) comes first, and the
+       search path (replica_matchline) brings the ``sense_window`` rows with
+       every keeper on.

@@ -22,4 +22,4 @@ CACE netlists each template with the kit's xschemrc and adds only the templates 
 
 ## Differences from the project's figures
 
-`spiceinit` sets `ngbehavior=hsa`, as the kit and the sign-off runs do. This moves the tt, 27 C, 1.8 V figures by up to 0.02 mV from a plain ngspice run of `build/benches`, for example 704.95 mV against 704.97 mV of hold SNM of `gm_tcam_cell` in the CACE run of the CI run of 2026-12-22 at this landing and a plain ngspice run of the same day.
+`spiceinit` sets `ngbehavior=hsa`, as the kit and the sign-off runs do. This moves the tt, 27 C, 1.8 V figures by up to 0.02 mV from a plain ngspice run of `build/benches`, for example 704.95 mV against 704.97 mV of hold SNM of `gm_tcam_cell` in the CACE run of the CI run of d80fa1b on 2026-12-23 and a plain ngspice run of the same day.

@@ -32,7 +32,7 @@ The input pair is the matched primitive itself, placed whole without its labels,
 
 ### Layout
 
-The amplifier is 17.90 x 16.76 um, as `make` printed it in the CI run of 2026-12-23 at this landing. The pair sits at the bottom. Above it are channel 0, the nfet row, channel 1, the pfet row and channel 2. Drains and sources reach the channel beside their row on met1, gates reach channel 1, each net runs along its channel on a met2 track, and met3 risers join the tracks of one net in different channels. The hit half on the left and the miss half on the right are mirror images, and so are their tracks and risers. The DA riser is carried down over the pair as far as the DB riser, so that each drain crosses the other's track and the same pair wiring. In channel 1, HITB and MISSB each have SAE on one side and a latch output (MATCH, MATCHB) on the other. The ports are met2 tracks: ML and VREF at the left edge, SAE in channel 1, VSS in channel 0 over the top of the pair's ring, and HIT, MISS, MATCH and VDD in channel 2.
+The amplifier is 17.90 x 16.76 um, as `make` printed it in the CI run of d80fa1b on 2026-12-23. The pair sits at the bottom. Above it are channel 0, the nfet row, channel 1, the pfet row and channel 2. Drains and sources reach the channel beside their row on met1, gates reach channel 1, each net runs along its channel on a met2 track, and met3 risers join the tracks of one net in different channels. The hit half on the left and the miss half on the right are mirror images, and so are their tracks and risers. The DA riser is carried down over the pair as far as the DB riser, so that each drain crosses the other's track and the same pair wiring. In channel 1, HITB and MISSB each have SAE on one side and a latch output (MATCH, MATCHB) on the other. The ports are met2 tracks: ML and VREF at the left edge, SAE in channel 1, VSS in channel 0 over the top of the pair's ring, and HIT, MISS, MATCH and VDD in channel 2.
 
 ### Sizing
 
@@ -98,7 +98,7 @@ The `kickback` bench fires SAE on eight amplifiers three times, every ML at VDD,
 | vref_kickback | kickback.vref_dip_mv | at most 30 mV | every corner |
 | kickback_errors | kickback.sense_errors | 0 | every corner |
 
-In the CI run of 2026-12-23 at this landing (`signoff run signoff/tcam.toml`, extracted cells), the figures were these.
+In the CI run of d80fa1b on 2026-12-23 (`signoff run signoff/tcam.toml`, extracted cells), the figures were these.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -111,4 +111,4 @@ In the CI run of 2026-12-23 at this landing (`signoff run signoff/tcam.toml`, ex
 
 The input offset over 40 samples at tt had a sigma of 6.49 mV and a mean of +3.04 mV at 1.62 V, and a sigma of 7.24 mV and a mean of +4.57 mV at 1.98 V, so mean plus and minus 3 sigma ran from -17.16 to +26.29 mV. The worst dip, 27.98 mV at ff_hot, leaves 2 mV below the 30 mV row, and every dip is largest in the search with every ML at VDD, in which the pair's common source falls furthest when SAE rises.
 
-The planted fault `tests/faults/sense_pair_half_width.patch` draws input device A of the pair at half width in both views, and must fail `sense_offset_3sigma`. In a `signoff sim` run of 2026-12-23 on a patched copy, the mean offset moved to +65 mV at 1.62 V and +143 mV at 1.98 V, with a sigma of 13.7 and 15.3 mV, and in the CI run the faults check caught it with mean plus 3 sigma at 189.49 mV at 1.98 V.
+The planted fault `tests/faults/sense_pair_half_width.patch` draws input device A of the pair at half width in both views, and must fail `sense_offset_3sigma`. In a `signoff sim` run of 2026-12-23 on a patched copy, the mean offset moved to +65 mV at 1.62 V and +143 mV at 1.98 V, with a sigma of 13.7 and 15.3 mV, and in the CI run of d80fa1b the faults check caught it with mean plus 3 sigma at 189.49 mV at 1.98 V.

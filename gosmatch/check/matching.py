@@ -555,7 +555,7 @@ class GroupCheck:
                 more = bare.count() - 1
                 self.fail("ring", f"the tap ring lies more than {self.um(reach, 3)} um in x or y from every "
                                   f"licon to li1 in the box {low} to {high} um"
-                                  + (f" and in {more} more places" if more else ""))
+                                  + (f" and in {plural(more, 'more place')}" if more else ""))
                 passed = False
 
         # compare the ring's label with the body of every instance

@@ -16,7 +16,7 @@ A group is named in the subcircuit by a match line, which `Circuit.match(group, 
 | dummies | in every row of member gates, the nearest gate beyond each end is on the dummy net, has the members' W and L, and lies no farther from its member than the widest member spacing in the row plus 5 nm |
 | ring | one tap polygon, and the li1 over it, each enclose all the group's diffusions in a hole, every point of the tap loop lies within 1 um in x and in y of a licon that joins the tap to that li1, and the ring's label is the body net of the group |
 
-The licon part of the ring rule keeps a ring from passing on its loops alone. A ring whose tap and li1 are both closed but joined by no licon, or by one licon at a corner, is not a guard ring, and the check names the box of the ring that is out of reach. The 1 um reach leaves room for the rings that `gosmatch.cells.ring` draws. On the three primitives built on 2026-12-23, the check's own geometry run by hand with smaller reaches found the farthest point of each ring 0.52 to 0.64 um from a licon, at a corner.
+The licon part of the ring rule keeps a ring from passing on its loops alone. A ring whose tap and li1 are both closed but joined by no licon, or by one licon at a corner, is not a guard ring, and the check names the box of the ring that is out of reach. The 1 um reach leaves room for the rings that `gosmatch.cells.ring` draws. A scratch script that applied the check's reach rule with smaller reaches to the three primitives built on 2026-12-23, and is not committed, found the farthest point of each ring 0.52 to 0.64 um from a licon, at a corner.
 
 The check prints one line for each rule and group, with `FAIL` in front of a failed rule, and ends with `matching: PASS CELL` or `matching: FAIL CELL (N problems)`. Rows are numbered from the bottom for vertical poly, and from the left for horizontal poly, where the ends are called bottom and top. A missing or unreadable input, a gate whose nets reach no label, or a net with two labels stops the check with `matching: error:` and exit status 1.
 

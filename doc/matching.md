@@ -21,3 +21,5 @@ The licon part of the ring rule keeps a ring from passing on its loops alone. A 
 The check prints one line for each rule and group, with `FAIL` in front of a failed rule, and ends with `matching: PASS CELL` or `matching: FAIL CELL (N problems)`. Rows are numbered from the bottom for vertical poly, and from the left for horizontal poly, where the ends are called bottom and top. A missing or unreadable input, a gate whose nets reach no label, or a net with two labels stops the check with `matching: error:` and exit status 1.
 
 `tests/test_matching.py` runs the check on synthetic layouts drawn by `tests/cases/matching_layouts.py`, among them the ring without licon (`ring_without_licon`), a ring joined by one licon, and licons spaced just inside and just past the 1 um reach. `tests/test_primitives.py` runs it on every built primitive, and on `gm_pair_nfet` with the licons of its ring's bottom side removed, which must fail.
+
+Three planted faults in `tests/faults/` patch a copy of the generators, and the faults check of `signoff run signoff/tcam.toml` requires `make check-matching` to fail on each. `dropped_dummy.patch` leaves out a dummy finger, `opened_ring.patch` opens the ring at a corner, and `sparse_ring_licons.patch` keeps the licon rows of the top and bottom sides only, so that only the reach part of the ring rule can see it.

@@ -11,7 +11,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, columns):
+def read_table(path, columns, least=3):
     """The columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
@@ -34,7 +34,7 @@ def read_table(path, columns):
             raise MeasureError(f"{path}: line {number} holds a value that is not finite")
         for column, value in zip(table, values):
             column.append(value)
-    if len(rows) < 3:
+    if len(rows) < least:
         raise MeasureError(f"{path}: only {len(rows)} data rows")
     return table
 
@@ -172,7 +172,7 @@ def conducts(stored, key):
     return bool(slb and d1 or sl and d0)
 
 
-def read_named(path, names):
+def read_named(path, names, least=3):
     """The columns of a wrdata file by the names in its header line."""
     path = Path(path)
     if not path.is_file():
@@ -180,7 +180,7 @@ def read_named(path, names):
     header = next((line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()), None)
     if not header:
         raise MeasureError(f"{path}: empty data file")
-    table = dict(zip(header, read_table(path, len(header))))
+    table = dict(zip(header, read_table(path, len(header), least)))
     missing = [name for name in names if name not in table]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
@@ -395,24 +395,10 @@ def report_vref(folder, data=None):
 
 def read_point(path, names):
     """The named values of a wrdata file that holds one point."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such data file")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) != 2:
-        raise MeasureError(f"{path}: expected a header and one line of values, found {len(lines)} lines")
-    header, values = lines
-    if len(values) != len(header):
-        raise MeasureError(f"{path}: the line of values has {len(values)} words for {len(header)} names")
-    try:
-        point = {name: [float(value)] for name, value in zip(header, values)}
-    except ValueError:
-        raise MeasureError(f"{path}: the line of values is not numeric: {' '.join(values)}") from None
-    missing = [name for name in names if name not in point]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    if not all(math.isfinite(point[name][0]) for name in names):
-        raise MeasureError(f"{path}: a value is not finite")
+    point = read_named(path, names, least=1)
+    rows = len(point[names[0]])
+    if rows != 1:
+        raise MeasureError(f"{path}: expected one line of values, found {rows}")
     return point
 
 

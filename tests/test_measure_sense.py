@@ -201,7 +201,7 @@ def test_reference_command_fails_on_a_missing_file(tmp_path, capsys, name):
     assert "no such data file" in error
 
 
-@pytest.mark.parametrize("garble, phrase", [("nan", "not finite"), ("", "words for"), ("abc", "not numeric")])
+@pytest.mark.parametrize("garble, phrase", [("nan", "not finite"), ("", "values, expected"), ("abc", "not numeric")])
 def test_reference_command_fails_on_a_garbled_ac_file(tmp_path, capsys, garble, phrase):
     write_reference(tmp_path, charging(), ac_point())
     path = tmp_path / "vref_ac.txt"
@@ -210,6 +210,15 @@ def test_reference_command_fails_on_a_garbled_ac_file(tmp_path, capsys, garble, 
     path.write_text(header + "\n" + " ".join(words) + "\n")
     _, error = figures_of(tmp_path, capsys, "vref", status=1)
     assert phrase in error
+
+
+def test_reference_command_fails_on_two_ac_points(tmp_path, capsys):
+    write_reference(tmp_path, charging(), ac_point())
+    path = tmp_path / "vref_ac.txt"
+    header, values = path.read_text().splitlines()
+    path.write_text("\n".join([header, values, values]) + "\n")
+    _, error = figures_of(tmp_path, capsys, "vref", status=1)
+    assert "expected one line of values, found 2" in error
 
 
 # kickback

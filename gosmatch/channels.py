@@ -8,6 +8,7 @@ from .layout import CONTACT, MET3_ENCLOSURE, VIA, VIA2, VIA2_END, VIA_ENCLOSURE,
 STUB = VIA + 2 * VIA_ENCLOSURE   # met1 stub, as wide as the via pad that it lands on
 TRACK = 320                      # met2 track height
 GATE_MET1 = (290, 230)           # met1 over a gate mcon, long across the stub
+TAP_MET1 = 290                   # met1 pad over a tap's mcon
 MET2_SPACING = 140
 RISER = VIA2 + 2 * MET3_ENCLOSURE
 RISER_PITCH = 630
@@ -64,6 +65,12 @@ class Channels:
 
     def point(self, channel, net, x, y):
         """A met1 stub from any met1 shape at (x, y) to the net's track."""
+        self._stub(channel, net, x, y)
+
+    def tap(self, channel, net, x, y, kind):
+        """A substrate or well tap at (x, y) with a met1 pad over its mcon, stubbed to the net's track."""
+        self.cell.tap(x, y, kind)
+        self.cell.rect("met1", centred(x, y, TAP_MET1, TAP_MET1))
         self._stub(channel, net, x, y)
 
     def _stub(self, channel, net, x, start):

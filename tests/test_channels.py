@@ -95,3 +95,17 @@ def test_gate_stub_gets_its_contact():
     mcon = shapes(cell, "mcon")
     assert len(mcon) == 1 and mcon[0].center() == db.Point(0, 2085)
     assert len(shapes(cell, "via")) == 1
+
+
+def test_tap_lands_on_its_track():
+    cell = CellLayout("gm_test_channels")
+    routes = Channels(cell)
+    routes.track(2, "VDD", 3000)
+    routes.tap(2, "VDD", 500, 1000, "ntap")
+    routes.draw()
+    met1 = shapes(cell, "met1")
+    print("met1", met1)
+    assert len(met1) == 1
+    assert met1[0].bottom == 1000 - 145 and met1[0].top >= 3000 - TRACK // 2
+    assert len(shapes(cell, "tap")) == 1 and len(shapes(cell, "nwell")) == 1
+    assert len(shapes(cell, "via")) == 1

@@ -226,9 +226,7 @@ def _draw_half(cell, routes, paths, side, sign):
     x = at(X["tap"])
     for kind, y, channel, net in (("ptap", (N_BOTTOM + n_top) // 2, 0, "VSS"),
                                   ("ntap", (P_BOTTOM + p_top) // 2, 2, "VDD")):
-        cell.tap(x, y, kind)
-        cell.rect("met1", db.Box(x - 145, y - 145, x + 145, y + 145))
-        routes.point(channel, net, x, y)
+        routes.tap(channel, net, x, y, kind)
     return placed
 
 

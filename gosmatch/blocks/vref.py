@@ -111,9 +111,7 @@ def draw(paths):
                                      ("ptap", X["ptap2"], N_BOTTOM + 500, 0, "VSS"),
                                      ("ptap", X["ptap3"], N_BOTTOM + 500, 0, "VSS"),
                                      ("ntap", X["ntap"], P_BOTTOM + 500, 2, "VDD")):
-        cell.tap(x, y, kind)
-        cell.rect("met1", db.Box(x - 145, y - 145, x + 145, y + 145))
-        routes.point(channel, net, x, y)
+        routes.tap(channel, net, x, y, kind)
 
     routes.riser("RBOT", RISERS["RBOT"], [0, 1])
     routes.riser("RT", RISERS["RT"], [1, 2])

@@ -190,8 +190,10 @@ First review
      - The budget counts the periphery, and the divider is raised to
        250 kOhm per leg. The ``search_energy`` stretch row keeps its 15 fJ
        and carries this breakdown as its analysis.
-     - In part. ``gm_vref`` has two legs of 250.5 kOhm at tt (4 legs of
-       8.1 um of ``res_xhigh_po_0p35``). The power bench that feeds
+     - In part. Each leg of ``gm_vref`` is a snake of four 8.1 um legs of
+       ``res_xhigh_po_0p35``, and the ``vref`` bench gave a source
+       resistance of 125.87 kOhm at tt in the CI run of 1f0d02a, which is
+       two legs of about 250 kOhm in parallel. The power bench that feeds
        ``search_energy`` comes with the tile (tile_8x8).
 
 Second review

@@ -1,15 +1,45 @@
 # gosmatch
 
-PYTHON ?= python3
 CELLS ?=
 BENCHES := snm write read_snm compare offset vref kickback
 DATASHEETS := gm_tcam_cell gm_bitcell8t
 
-.PHONY: all cells benches lock test check-matching signoff study datasheet clean
+# the virtual environment that every Python step runs from, made by PYTHON3 from pyproject.toml
+PYTHON3 ?= python3.11
+VENV ?= .venv
+EXTRAS := test,cace
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/.installed
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+# the packages that pyproject.toml names for gosmatch and its EXTRAS, for the install line
+REQUIRES = $$($(PYTHON3) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+    print(", ".join(p["dependencies"] + [d for e in "$(EXTRAS)".split(",") for d in p["optional-dependencies"][e]]))')
+
+# xschem and pip need a home; give them one inside build/ when the caller has none
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+endif
+
+.PHONY: all venv cells benches lock test check-matching signoff study datasheet clean
 
 all: cells benches
 
-cells:
+venv: $(INSTALLED)
+
+# make the environment when it is missing, fill it again when pyproject.toml is newer;
+# the stamp is written last, so a failed install is tried again by the next make
+$(INSTALLED): pyproject.toml
+	@command -v $(PYTHON3) >/dev/null 2>&1 || { \
+	    echo "make: $(PYTHON3) is not on PATH; the set-up needs Python 3.11 with venv and tkinter" >&2; exit 1; }
+	@echo "make: installing gosmatch and $(REQUIRES) into $(VENV) (pip install -e '.[$(EXTRAS)]')"
+	@test -x $(PYTHON) || $(PYTHON3) -m venv $(VENV) || { \
+	    echo "make: $(PYTHON3) -m venv $(VENV) failed" >&2; exit 1; }
+	@$(PYTHON) -m pip install --quiet -e '.[$(EXTRAS)]' || { \
+	    echo "make: pip install -e '.[$(EXTRAS)]' into $(VENV) failed; $(VENV) is kept and the next make tries again" >&2; exit 1; }
+	@touch $@
+
+cells: $(INSTALLED)
 	$(PYTHON) -m gosmatch build $(CELLS)
 
 # netlist the xschem testbenches into plain ngspice decks
@@ -24,7 +54,8 @@ benches: cells
 	    if grep 'IS MISSING' build/benches/$$bench.spice; then echo "xschem found no symbol for the instances above in $$bench" >&2; exit 1; fi; \
 	done
 
-test:
+test: $(INSTALLED)
+	@mkdir -p "$$HOME/.xschem"
 	$(PYTHON) -m pytest -v tests
 
 # centroid, dummy and ring check of every matched primitive, from its GDS and schematic
@@ -39,7 +70,7 @@ check-matching: cells
 signoff: all
 	signoff run signoff/tcam.toml
 
-# read SNM study on the extracted cells; needs the study extra (matplotlib)
+# read SNM study on the extracted cells; matplotlib comes with the test extra
 study: all
 	signoff sim signoff/tcam.toml read_snm
 	$(PYTHON) -m gosmatch.study build/signoff/tcam.sim.read_snm/spec/read_snm doc/studies \

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 TOOLS_SCRIPT = Path(__file__).parents[1] / ".ci" / "tools"
-TOOLS = ("python3.11", "magic", "netgen", "klayout", "ngspice", "xschem", "signoff", "make")
+TOOLS = ("python3.11", "magic", "netgen", "klayout", "ngspice", "xschem", "signoff", "make", "git")
 
 
 def run_tools(path, pdk_root=None):

@@ -6,28 +6,22 @@ Each cell is described once, as devices and the nets between them. From that des
 
 ## Set-up
 
-The machine must already have Magic, netgen, KLayout, ngspice, xschem, the `signoff` command, the sky130A kit under `PDK_ROOT`, and Python 3.11 with tkinter. Install the package into a virtual environment, with the extras for the tests and the datasheets:
+The machine must already have Magic, netgen, KLayout, ngspice, xschem, git, GNU make, the `signoff` command, the sky130A kit under `PDK_ROOT` (`/opt/pdk` if unset), and Python 3.11 with venv and tkinter as `python3.11` on `PATH`. Nothing else is installed by hand. From a fresh clone, two commands do the rest:
 
 ```
-python3.11 -m venv .venv
-.venv/bin/pip install -e '.[test,cace]'
-source .venv/bin/activate
+make          # sets up .venv, then builds every cell and testbench deck from source into build/
+make test     # runs the tests from .venv
 ```
 
-Then the two commands build and test everything:
+`make` first makes the virtual environment `.venv` with `python3.11 -m venv` and fills it with `pip install -e '.[test,cace]'`, which installs gosmatch with klayout and the test and CACE extras of `pyproject.toml` (pytest, matplotlib, pyyaml, cace). It prints one line that names these packages while it installs them, and it fills `.venv` again whenever `pyproject.toml` is newer than the last install. Every Python step of the Makefile runs from `.venv`, so you need not activate it; run `source .venv/bin/activate` to use gosmatch from your own shell. When an install fails, `.venv` is kept and the next `make` tries again.
 
-```
-make          # builds every cell and testbench deck from source into build/
-make test     # runs the tests
-```
-
-`make` writes `build/gds/CELL.gds`, `build/spice/CELL.spice` and `build/xschem/CELL.sym` for every cell, caches each device variant as `build/devices/*.gds`, keyed by its parameters, and netlists every testbench into `build/benches/`. `python -m gosmatch build CELL ...` builds only the cells you name and prints one line per cell.
+`make` then writes `build/gds/CELL.gds`, `build/spice/CELL.spice` and `build/xschem/CELL.sym` for every cell, caches each device variant as `build/devices/*.gds`, keyed by its parameters, and netlists every testbench into `build/benches/`. `make cells CELLS="CELL ..."` builds only the cells you name and prints one line per cell.
 
 | Target | What it does |
 |---|---|
 | `make check-matching` | checks the centroid, dummies and guard ring of every matched primitive (`doc/matching.md`) |
 | `make datasheet` | runs the storage benches with CACE over every corner, temperature and supply (`cace/README.md`) |
-| `make study` | runs the read SNM study on the extracted cells and writes `doc/studies/read_snm.md` (needs the `study` extra) |
+| `make study` | runs the read SNM study on the extracted cells and writes `doc/studies/read_snm.md` |
 | `make signoff` | builds everything and runs `signoff run signoff/tcam.toml` |
 
 ## Cells
@@ -54,6 +48,7 @@ In `gm_tcam_cell`, key 1 drives SL high, key 0 drives SLB high and a masked bit 
 The testbenches are xschem schematics in `xschem/` (`snm`, `write`, `read_snm`, `compare`, `offset`, `vref` and `kickback`), which `make` netlists into ngspice decks at tt, 1.8 V and 27 C. Run a deck on the schematic cells and turn its output into figures with `gosmatch.measure`, or let signoff run it on the extracted cells at a corner of the specification:
 
 ```
+source .venv/bin/activate
 cd build/benches && ngspice -b compare.spice && python -m gosmatch.measure compare .
 signoff sim signoff/tcam.toml compare --corner ss_hot
 ```
@@ -70,4 +65,4 @@ signoff run signoff/tcam.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-items list in `signoff/pending`, which holds every figure, part, fault and view that is not met yet. The specification is `signoff/tcam.limits.toml`, a locked copy that the project never edits, and `make lock` copies it into place. The figures of the last CI run are in `doc/benches.md` and `doc/sense_amp.md`, and `doc/design_review.rst` lists the findings of the plan's reviews with the test or run that covers each.
 
-CI runs `.ci/run`. It checks the tools, installs everything into a fresh virtual environment, runs `make`, `make test`, `make check-matching` and `make datasheet`, runs `signoff run signoff/tcam.toml` whole and prints `signoff/pending`.
+CI runs `.ci/run`. It checks the tools, runs `make` and `make test` on a fresh clone of HEAD with an empty HOME and prints the time of each, then removes `.venv` and `build` and runs `make`, `make test`, `make check-matching` and `make datasheet`, runs `signoff run signoff/tcam.toml` whole and prints `signoff/pending`.

@@ -10,7 +10,7 @@
 
 ## Running
 
-Install the `cace` extra, activate the environment so that `python3` finds gosmatch, and run `make datasheet`. The target builds the cells, writes the templates, and then runs CACE on one datasheet after the other with two ngspice runs at a time, checking each run with `check_run.py`. It fails when CACE reports an error or a missed limit, and also when a parameter's table is missing or does not hold every point.
+Run `make datasheet`; `make` has already installed the `cace` extra into `.venv`, and the Makefile runs CACE from there with `.venv/bin` first on `PATH`, so that `python3` finds gosmatch. The target builds the cells, writes the templates, and then runs CACE on one datasheet after the other with two ngspice runs at a time, checking each run with `check_run.py`. It fails when CACE reports an error or a missed limit, and also when a parameter's table is missing or does not hold every point.
 
 The tables land in `build/cace/runs/CELL/RUN_*/`, with `summary.md` for the whole datasheet and `parameters/NAME/simulation_summary.csv` for each parameter. Only the latest run of each datasheet is kept.
 

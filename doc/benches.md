@@ -16,9 +16,10 @@ The cells are characterised by xschem testbenches in `xschem/`, which `make` net
 
 ## Running a bench
 
-Each deck leaves its curves as text files in the folder that ngspice runs in, and `gosmatch.measure` turns them into figures. Run the decks from `build/benches`, since they include the cells from `../spice`. On the schematic cells, at the deck's own tt point:
+Each deck leaves its curves as text files in the folder that ngspice runs in, and `gosmatch.measure` turns them into figures. Run the decks from `build/benches`, since they include the cells from `../spice`, in a shell where `source .venv/bin/activate` has put the environment that `make` filled on `PATH`. On the schematic cells, at the deck's own tt point:
 
 ```
+source .venv/bin/activate
 cd build/benches
 ngspice -b snm.spice && python -m gosmatch.measure snm . hold_x hold_y --worst hold
 ngspice -b write.spice && python -m gosmatch.measure write . write_x write_y
@@ -50,7 +51,7 @@ In plain ngspice runs of the netlisted decks on 2026-12-22, the schematic `gm_tc
 
 ## Read SNM study
 
-The `read_snm` bench traces three butterflies of `gm_bitcell8t` and `gm_bitcell6t`: hold, the 8T read with RWL high and RBL at VDD, and the 6T read with WL high and both bit lines at VDD. `make study` runs it on the extracted cells at every corner and writes `doc/studies/read_snm.md` with its figure. It needs `pip install -e '.[study]'` for matplotlib.
+The `read_snm` bench traces three butterflies of `gm_bitcell8t` and `gm_bitcell6t`: hold, the 8T read with RWL high and RBL at VDD, and the 6T read with WL high and both bit lines at VDD. `make study` runs it on the extracted cells at every corner and writes `doc/studies/read_snm.md` with its figure. It uses matplotlib, which `make` installs into `.venv` with the test extra.
 
 ## Compare bench
 

@@ -1,9 +1,9 @@
 # Matching check
 
-`gosmatch.check.matching` checks the matched groups of a layout cell, such as a differential pair or a current mirror, from the GDS and the cell's SPICE subcircuit alone. Run it on one cell, or on every primitive in `gosmatch.cells.PRIMITIVES` after `make`:
+`gosmatch.check.matching` checks the matched groups of a layout cell, such as a differential pair or a current mirror, from the GDS and the cell's SPICE subcircuit alone. Run it on one cell from the environment that `make` filled, or on every primitive in `gosmatch.cells.PRIMITIVES` after `make`:
 
 ```
-python -m gosmatch.check.matching build/gds/CELL.gds build/spice/CELL.spice [--cell CELL]
+.venv/bin/python -m gosmatch.check.matching build/gds/CELL.gds build/spice/CELL.spice [--cell CELL]
 make check-matching
 ```
 

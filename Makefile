@@ -35,7 +35,7 @@ $(INSTALLED): pyproject.toml
 	@echo "make: installing gosmatch and $(REQUIRES) into $(VENV) (pip install -e '.[$(EXTRAS)]')"
 	@test -x $(PYTHON) || $(PYTHON3) -m venv $(VENV) || { \
 	    echo "make: $(PYTHON3) -m venv $(VENV) failed" >&2; exit 1; }
-	@$(PYTHON) -m pip install --quiet -e '.[$(EXTRAS)]' || { \
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[$(EXTRAS)]' || { \
 	    echo "make: pip install -e '.[$(EXTRAS)]' into $(VENV) failed; $(VENV) is kept and the next make tries again" >&2; exit 1; }
 	@touch $@
 

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).parents[1]
+INSTALL = "python -m pip install --quiet --disable-pip-version-check -e .[test,cace]"
 
 # stands in for python3.11: makes a venv whose python only logs, and runs -c with the real one
 FAKE_PYTHON3 = """#!/bin/sh
@@ -72,7 +73,7 @@ def test_fresh_venv_is_made_and_filled(tmp_path):
             "cace==2.13.0 into .venv (pip install -e '.[test,cace]')") in output
     made = calls(log)
     assert "python3.11 -m venv .venv" in made
-    assert made[-1] == "python -m pip install --quiet -e .[test,cace]"
+    assert made[-1] == INSTALL
     assert (folder / ".venv/.installed").is_file()
 
 
@@ -97,7 +98,7 @@ def test_newer_pyproject_fills_the_venv_again(tmp_path):
     assert "make: installing gosmatch" in output
     again = calls(log)
     assert not any("-m venv" in line for line in again)
-    assert again[-1] == "python -m pip install --quiet -e .[test,cace]"
+    assert again[-1] == INSTALL
 
 
 def test_failed_install_keeps_the_venv_and_is_tried_again(tmp_path):
@@ -113,7 +114,7 @@ def test_failed_install_keeps_the_venv_and_is_tried_again(tmp_path):
     assert status == 0
     again = calls(log)
     assert not any("-m venv" in line for line in again)
-    assert again[-1] == "python -m pip install --quiet -e .[test,cace]"
+    assert again[-1] == INSTALL
     assert (folder / ".venv/.installed").is_file()
 
 
@@ -138,7 +139,7 @@ def test_steps_run_from_the_venv_after_it_is_filled(tmp_path):
     status, output = make(folder, tools, "cells")
     assert status == 0
     made = calls(log)
-    assert made[-2:] == ["python -m pip install --quiet -e .[test,cace]", "python -m gosmatch build"]
+    assert made[-2:] == [INSTALL, "python -m gosmatch build"]
     status, output = make(folder, tools, "test")
     assert status == 0
     assert calls(log) == ["python -m pytest -v tests"]

@@ -32,7 +32,9 @@ venv: $(INSTALLED)
 $(INSTALLED): pyproject.toml
 	@command -v $(PYTHON3) >/dev/null 2>&1 || { \
 	    echo "make: $(PYTHON3) is not on PATH; the set-up needs Python 3.11 with venv and tkinter" >&2; exit 1; }
-	@echo "make: installing gosmatch and $(REQUIRES) into $(VENV) (pip install -e '.[$(EXTRAS)]')"
+	@packages=$(REQUIRES) || { \
+	    echo "make: pyproject.toml does not name the packages of gosmatch and its $(EXTRAS) extras" >&2; exit 1; }; \
+	echo "make: installing gosmatch and $$packages into $(VENV) (pip install -e '.[$(EXTRAS)]')"
 	@test -x $(PYTHON) || $(PYTHON3) -m venv $(VENV) || { \
 	    echo "make: $(PYTHON3) -m venv $(VENV) failed" >&2; exit 1; }
 	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[$(EXTRAS)]' || { \

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).parents[1]
 INSTALL = "python -m pip install --quiet --disable-pip-version-check -e .[test,cace]"
 
@@ -124,6 +126,16 @@ def test_failed_venv_fails(tmp_path):
     assert status != 0
     assert "make: python3.11 -m venv .venv failed" in output
     assert not (folder / ".venv/.installed").exists()
+
+
+@pytest.mark.parametrize("text", ["[project\nname = ", "[project]\nname = 'gosmatch'\n"])
+def test_garbled_pyproject_fails(tmp_path, text):
+    folder, tools, log = project(tmp_path)
+    (folder / "pyproject.toml").write_text(text)
+    status, output = make(folder, tools, "venv")
+    assert status != 0
+    assert "make: pyproject.toml does not name the packages of gosmatch and its test,cace extras" in output
+    assert not (folder / ".venv").exists()
 
 
 def test_missing_python_fails(tmp_path):

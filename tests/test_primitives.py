@@ -73,6 +73,35 @@ def test_pair_refuses_three_rows():
         Pair("gm_pair_test", rows=3)
 
 
+def test_pair_with_drains_below_takes_both_drains_under_the_row():
+    routes, straps = Pair("gm_pair_test", drains="below").routes()
+    print(routes)
+    assert {net for net, (side, _) in routes.items() if side == "down"} == {"DA", "DB", "S"}
+    assert {net for net, (side, _) in routes.items() if side == "up"} == {"GA", "GB"}
+    assert straps == {}
+
+
+@pytest.mark.parametrize("drains, rows, message", [("above", 1, "must be one of split, below"),
+                                                   ("below", 2, "needs one row")])
+def test_pair_refuses_bad_drain_routes(drains, rows, message):
+    with pytest.raises(DeviceError, match=message):
+        Pair("gm_pair_test", rows=rows, drains=drains)
+
+
+def test_sense_pair_tracks_lie_on_their_sides(built):
+    """The amplifier's pair brings DA, DB and S out below its row and its gates above it."""
+    _, gds = built
+    layout = db.Layout()
+    layout.read(str(gds["gm_pair_nfet"]))
+    top = layout.top_cell()
+    heights = {}
+    for name in ("met2.label",):
+        for shape in top.shapes(layout.layer(*LAYERS[name])).each():
+            heights[shape.text.string] = shape.text.y
+    print(heights)
+    assert max(heights[net] for net in ("DA", "DB", "S")) < 0 < min(heights[net] for net in ("GA", "GB"))
+
+
 @pytest.mark.parametrize("diode, outputs, message", [
     (1, (), "at least one output"),
     (0, (4,), "at least 1"),

@@ -16,12 +16,21 @@ RING_KINDS = {"nfet_01v8": "ptap", "pfet_01v8": "ntap"}
 DIFF_SPACING = 270
 STUB = 230              # met1 stub width over a source/drain column or a gate pad
 GATE_PAD = (230, 290)   # met1 over the gate mcon
+SHORT_GATE_PAD = (290, 230)   # the same, short in y, where the columns stand too close beside the pad
+MET1_SPACING = 140
 TRACK = 320             # met2 track height
 TRACK_GAP = 900         # diffusion edge to the first track centre
 TRACK_PITCH = 640
 STRAP_PITCH = 460
 RING_CLEARANCE = 300    # device, via pad or strap to the ring's inner edge
 ROW_GAP = 640           # between the tracks of two rows
+
+# pair tracks above and below the row: split takes the drains to opposite sides, and below takes both
+# drains and the source to one side for a block that wires them beside the pair
+DRAIN_ROUTES = {
+    "split": {"DA": ("up", 1), "GA": ("up", 2), "DB": ("down", 1), "GB": ("down", 2), "S": ("down", 3)},
+    "below": {"GA": ("up", 1), "GB": ("up", 2), "DA": ("down", 1), "DB": ("down", 2), "S": ("down", 3)},
+}
 
 
 @dataclass(frozen=True)
@@ -93,10 +102,15 @@ class Pair(_UnitFingers):
     l: float = 0.5
     fingers: int = 2
     rows: int = 1
+    drains: str = "split"
 
     def __post_init__(self):
         if self.rows not in (1, 2):
             raise DeviceError(f"{self.name}: rows = {self.rows!r} must be 1 (ABBA) or 2 (cross-quad)")
+        if self.drains not in DRAIN_ROUTES:
+            raise DeviceError(f"{self.name}: drains = {self.drains!r} must be one of {', '.join(DRAIN_ROUTES)}")
+        if self.drains != "split" and self.rows != 1:
+            raise DeviceError(f"{self.name}: drains = {self.drains!r} needs one row, and the cross-quad has two")
         if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 2 \
                 or self.fingers % 2:
             raise DeviceError(f"{self.name}: fingers = {self.fingers!r} per side must be an even "
@@ -132,7 +146,7 @@ class Pair(_UnitFingers):
         return _describe(self.name, ports, self.unit(), self.fingers_by_row(), self.rail, "pair")
 
     def routes(self):
-        routes = {"DA": ("up", 1), "GA": ("up", 2), "DB": ("down", 1), "GB": ("down", 2), "S": ("down", 3)}
+        routes = dict(DRAIN_ROUTES[self.drains])
         straps = {"DA": "left", "GA": "left", "DB": "right", "GB": "right", "S": "both"}
         return routes, straps if self.rows == 2 else {}
 
@@ -284,11 +298,19 @@ def _draw(name, unit, paths, rows, routes, straps, rail, labels):
                     tracks.setdefault((centre, net), y)
             side, y = _destination(finger.gate, routes, rail, side_out, centre, inner, track_y)
             gate = device.pad("top" if side == "up" else "bottom").center()
-            cell.mcon(gate.x, gate.y, met1=GATE_PAD)
+            beside = min(abs(c.center().x - gate.x) - c.width() // 2 for c in columns) - GATE_PAD[0] // 2
+            cell.mcon(gate.x, gate.y, met1=GATE_PAD if beside >= MET1_SPACING else SHORT_GATE_PAD)
             cell.rect("met1", box(gate.x - STUB // 2, gate.y, gate.x + STUB // 2, y))
             if finger.gate in routes and routes[finger.gate][0] != "ring":
                 _via(cell, gate.x, y)
                 tracks.setdefault((centre, finger.gate), y)
+
+            # fill a dummy's three stubs into one block, since on a short finger the gate stub
+            # stands closer than the met1 spacing to both column stubs
+            if finger.drain == finger.gate == finger.source:
+                ends = [column.top if side == "up" else column.bottom for column in columns]
+                cell.rect("met1", box(min(c.left for c in columns), min(ends) if side == "up" else max(ends),
+                                      max(c.right for c in columns), y))
 
             # fill between a diode's gate and drain vias, which would leave a met1 notch
             if finger.gate == finger.drain:

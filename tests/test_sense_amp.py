@@ -43,7 +43,8 @@ def test_halves_are_mirror_images():
     left, right = sense_amp.HALVES["left"], sense_amp.HALVES["right"]
     twin = dict(zip(left.values(), right.values()))
     devices = {t.name: t for t in circuit.transistors}
-    halves = [name for name in devices if not name.startswith(("MTB", "MN2", "MP2", "MR2", "MR4", "MIM", "NR"))]
+    halves = [name for name in devices
+              if not name.startswith(("MTB", "MN2", "MP2", "MR2", "MR4", "MKB", "MIM", "NR"))]
     print(f"hit half: {halves}")
     assert len(halves) * 2 == len(devices)
     for name in halves:
@@ -53,6 +54,27 @@ def test_halves_are_mirror_images():
         nets = [twin.get(net, net) for net in (device.drain, device.gate, device.source, device.body)]
         assert device.device == other.device
         assert nets == [other.drain, other.gate, other.source, other.body], name
+
+
+def test_kick_devices_hang_on_the_inputs():
+    """Each input carries one device whose channel SAE opens, with both its diffusions on that input."""
+    kicks = {t.name: t for t in sense_amp.describe().transistors if t.name.startswith("MK")}
+    print(kicks)
+    assert sorted(kicks) == ["MKA", "MKB"]
+    for name, net in (("MKA", "ML"), ("MKB", "VREF")):
+        kick = kicks[name]
+        assert (kick.drain, kick.gate, kick.source, kick.body) == (net, "SAE", net, "VSS")
+        assert kick.device == sense_amp.ROLES["kick"]
+
+
+def test_amplifier_fits_two_word_pitches(built):
+    """Two amplifiers side by side serve two words of the tile, so the block is at most 2 x 6.495 um tall."""
+    _, gds = built
+    layout = db.Layout()
+    layout.read(str(gds["gm_sense_amp"]))
+    width, height = layout.top_cell().dbbox().width(), layout.top_cell().dbbox().height()
+    print(f"gm_sense_amp: {width:.2f} x {height:.2f} um")
+    assert height <= 2 * 6.495
 
 
 def test_input_pair_is_the_matched_primitive():

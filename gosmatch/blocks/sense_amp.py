@@ -3,9 +3,10 @@
 import klayout.db as db
 
 from ..cells import SENSE_PAIR as PAIR
+from ..cells.ring import RING_WIDTH
 from ..channels import RISER, RISER_REACH, Channels
 from ..devices import Device
-from ..layout import CellLayout, IMPLANT_ENCLOSURE, WELL_ENCLOSURE, box
+from ..layout import IMPLANT_ENCLOSURE, WELL_ENCLOSURE, CellLayout, box
 from ..netlist import Circuit, Port
 from ..tiler import unit_labels
 
@@ -16,10 +17,11 @@ PORTS = [Port("ML", "in"), Port("VREF", "in"), Port("SAE", "in"), Port("HIT", "o
 
 # device of each role
 ROLES = {
-    "tail": Device("nfet_01v8", 2.0, 0.15, gate="top"),
+    "tail": Device("nfet_01v8", 1.0, 0.15, gate="top"),
     "latch_n": Device("nfet_01v8", 1.0, 0.15, gate="top"),
     "latch_p": Device("pfet_01v8", 0.5, 0.15, gate="bottom"),
     "reset": Device("pfet_01v8", 0.42, 0.15, gate="bottom"),
+    "kick": Device("nfet_01v8", 1.8, 1.0, gate="bottom"),
     "inverter_n": Device("nfet_01v8", 0.42, 0.15, gate="top"),
     "inverter_p": Device("pfet_01v8", 0.84, 0.15, gate="bottom"),
     "nand_n": Device("nfet_01v8", 0.84, 0.15, gate="top"),
@@ -29,13 +31,16 @@ ROLES = {
 # the two halves of the amplifier: the left one decides a hit and sets MATCH, the right one decides a
 # miss and resets it
 HALVES = {
-    "left": {"out": "HITB", "other": "MISSB", "drain": "DA", "buffer": "HIT", "latch_in": "SETB",
+    "left": {"input": "ML", "out": "HITB", "other": "MISSB", "drain": "DA", "buffer": "HIT", "latch_in": "SETB",
              "nand_out": "MATCH", "nand_other": "MATCHB", "stack": "SX", "tail": "MTA", "latch_n": "MN1",
-             "latch_p": "MP1", "reset_out": "MR1", "reset_drain": "MR3", "inverters": "MIH", "nand": "NS"},
-    "right": {"out": "MISSB", "other": "HITB", "drain": "DB", "buffer": "MISS", "latch_in": "RSTB",
+             "latch_p": "MP1", "reset_out": "MR1", "reset_drain": "MR3", "kick": "MKA", "inverters": "MIH",
+             "nand": "NS"},
+    "right": {"input": "VREF", "out": "MISSB", "other": "HITB", "drain": "DB", "buffer": "MISS", "latch_in": "RSTB",
               "nand_out": "MATCHB", "nand_other": "MATCH", "stack": "RX", "tail": "MTB", "latch_n": "MN2",
-              "latch_p": "MP2", "reset_out": "MR2", "reset_drain": "MR4", "inverters": "MIM", "nand": "NR"},
+              "latch_p": "MP2", "reset_out": "MR2", "reset_drain": "MR4", "kick": "MKB", "inverters": "MIM",
+              "nand": "NR"},
 }
+TAILS = 2   # tail fingers a half
 
 
 def describe():
@@ -43,11 +48,16 @@ def describe():
     circuit.instantiate("PAIR", PAIR.describe(), ["DA", "DB", "ML", "VREF", "S", "VSS"])
     for side in HALVES.values():
         out, other = side["out"], side["other"]
-        circuit.add(side["tail"], ROLES["tail"], "S", "SAE", "VSS", "VSS")
+        for finger in range(1, TAILS + 1):
+            circuit.add(f"{side['tail']}{finger}", ROLES["tail"], "S", "SAE", "VSS", "VSS")
         circuit.add(side["latch_n"], ROLES["latch_n"], out, other, side["drain"], "VSS")
         circuit.add(side["latch_p"], ROLES["latch_p"], out, other, "VDD", "VDD")
         circuit.add(side["reset_out"], ROLES["reset"], out, "SAE", "VDD", "VDD")
         circuit.add(side["reset_drain"], ROLES["reset"], side["drain"], "SAE", "VDD", "VDD")
+
+        # the channel that forms under SAE gives back the charge that the input device draws from a
+        # floating matchline when the common source falls
+        circuit.add(side["kick"], ROLES["kick"], side["input"], "SAE", side["input"], "VSS")
 
         # two inverters give each output the same load whatever MATCH holds
         inverters = side["inverters"]
@@ -68,181 +78,218 @@ def devices():
     return list(ROLES.values()) + PAIR.devices()
 
 
-# floorplan (nm): the pair at the origin, then channel 0 with its VSS track over the top of the pair's
-# ring, the nfet row, channel 1, the pfet row and channel 2; x is given for the left half, and each
-# track names the left net of a mirrored pair
-N_BOTTOM = 4400
-P_BOTTOM = 11000
-CHANNEL_0 = {"S": 3285, "DA": 3285, "HIT": 3285, "SETB": 3285, "SX": 3285, "HITB": 3925,
-             "MATCH": 3925}
-CHANNEL_1 = {"MATCH": 7100, "HITB": 7740, "SAE": 8380, "SETB": 8380, "MISSB": 9020, "MATCHB": 9660,
-             "HIT": 10300}
-CHANNEL_2 = {"DA": 12400, "HITB": 12400, "HIT": 12400, "SETB": 12400, "MATCH": 12400, "VDD": 13040}
-X = {"tail": 500, "latch": 2000, "reset_out": 3400, "reset_drain": 500, "inverter1": 4400, "inverter2": 5400,
-     "nand1": 6400, "nand2": 7400, "tap": 8400}
-RISERS = {"S": 0, "DA": 1200, "HITB": 3000, "HIT": 3800, "SETB": 5600, "MATCH": 8200}
-PORT_EDGE = 9000   # left end of the ML and VREF tracks
-WELL_BELOW = 900   # the generator draws the well 0.5 um past a pfet's gate pad
+# Floorplan (nm). The pair stands at the origin with its gate tracks above it and its drain and source
+# tracks below. The latch core stands to its right, mirrored about a centre line CORE_GAP right of the
+# pair's ring, with the hit half on the left, in rows of channel 0, nfets, channel 1, pfets and channel
+# 2, and the SR latch follows on the right. The kick devices stand left of the pair under the input
+# tracks, and SAE reaches them in met3 across the pair. Channel 0 takes its S, DA and DB heights from the
+# pair's own tracks.
+CORE_GAP = 5070
+N_BOTTOM = -1780
+P_BOTTOM = 3180
+KICK_BOTTOM = 600
+LOCAL = -2260   # channel 0 height of the short nets that only join a riser
+CHANNEL_1 = {"SAE": -80, "HITB": 560, "MISSB": 1200, "HIT": 1840, "MISS": 2480,
+             "RSTB": -80, "SETB": 560, "MATCHB": 1200, "MATCH": 1840}
+CHANNEL_2 = {"HITB": 4580, "MISSB": 4580, "DA": 4580, "DB": 4580, "HIT": 4580, "MISS": 4580, "SETB": 4580,
+             "RSTB": 4580, "MATCH": 4580, "MATCHB": 4580, "VDD": 5220}
+BRIDGE = 700    # SAE bridge ends beyond the ring on the core's side and beyond the kick gate on the other
 
+# x from the core's centre line, for the hit half; the miss half is its mirror image
+CORE_X = {"latch": 700, "reset_out": 1700, "inverter1": 2700, "reset_drain": 3700, "tails": (1700, 3700)}
+RISERS = {"out": 405, "buffer": 2405, "drain": 3405}
 
-# each name of the left half and its mirror image in the right half
-MIRRORED = dict(zip(HALVES["left"].values(), HALVES["right"].values()))
-
-
-def _mirrored(net):
-    return MIRRORED.get(net, net)
+# x of the SR latch from the centre line: inverter2 of each half, then the NANDs
+LATCH_X = {"MIH2": 4700, "MIM2": 5700, "NS": (6700, 7700), "NR": (8700, 9700), "tap": 10700}
+LATCH_RISERS = {"SETB": 4995, "RSTB": 5995, "MATCH": 6995, "MATCHB": 8995}
+KICK_GAP = 600       # ring to the first kick diffusion
+KICK_PITCH = 2080
+PORT_GAP = 500       # last kick diffusion to the left end of the ML and VREF tracks
+WELL_BELOW = 900     # the generator draws the well 0.5 um past a pfet's gate pad
+WELL_SIDE = 400      # well past the outer pfet diffusions
+WELL_TAPS = (-1500, 1500)   # well taps above the VDD track, from the centre line
+WELL_TAP_Y = 5800
 
 
 def draw(paths):
     cell = CellLayout(NAME)
     pair = PAIR.draw(paths)
     pair_y = {net: point.y for net, (_, point) in unit_labels(pair).items()}
-    ring = cell.insert(pair).bbox().enlarged(-IMPLANT_ENCLOSURE, -IMPLANT_ENCLOSURE)
+    outer = cell.insert(pair).bbox().enlarged(-IMPLANT_ENCLOSURE, -IMPLANT_ENCLOSURE)
+    ring_y = outer.bottom + RING_WIDTH // 2
+    core = outer.right + CORE_GAP
     routes = Channels(cell)
 
-    # pair tracks that the amplifier reaches, and the tracks of the three channels
+    # channel 0 from the pair's own tracks, then channels 1 and 2 and the input and SAE tracks
     for net in ("DA", "DB", "S"):
-        routes.track("pair", net, pair_y[net], fixed=True)
-    routes.track(0, "VSS", pair_y["VSS"])
-    for channel, tracks in enumerate((CHANNEL_0, CHANNEL_1, CHANNEL_2)):
+        routes.track(0, net, pair_y[net])
+    routes.track(0, "VSS", ring_y)
+    for net in ("HITB", "MISSB", "HIT", "MISS", "SETB", "RSTB", "MATCH", "MATCHB"):
+        routes.track(0, net, LOCAL)
+    routes.track(0, "SX", pair_y["DA"])
+    routes.track(0, "RX", pair_y["DA"])
+    for channel, tracks in ((1, CHANNEL_1), (2, CHANNEL_2)):
         for net, y in tracks.items():
             routes.track(channel, net, y)
-            if _mirrored(net) not in tracks:
-                routes.track(channel, _mirrored(net), y)
+    routes.track("in", "ML", pair_y["GA"])
+    routes.track("in", "VREF", pair_y["GB"])
+    routes.track("kick", "SAE", CHANNEL_1["SAE"])
 
     placed = []
     for name, sign in (("left", -1), ("right", 1)):
-        placed += _draw_half(cell, routes, paths, HALVES[name], sign)
+        placed += _draw_half(cell, routes, paths, HALVES[name], sign, core)
+    placed += _draw_latch(cell, routes, paths, core)
+    kick_gate, port_edge = _draw_kicks(cell, routes, paths, outer)
 
-    # implants over each row, and the well over the pfet row, its gate pads and the well taps
-    for model, implant in (("nfet_01v8", "nsdm"), ("pfet_01v8", "psdm")):
-        row = db.Box()
-        for device, role in placed:
-            if ROLES[role].model == model:
-                row += device.diff
-        cell.rect(implant, row.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
-        if model == "pfet_01v8":
-            edge = X["tap"] + 500
-            cell.rect("nwell", box(-edge, row.bottom - WELL_BELOW, edge, row.top + WELL_ENCLOSURE + 200))
+    # implants over each row, and the well over the pfet row and its taps
+    rows = {}
+    for device, role in placed:
+        model = ROLES[role].model
+        rows[model] = rows.get(model, db.Box()) + device.diff
+    cell.rect("nsdm", rows["nfet_01v8"].enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
+    cell.rect("psdm", rows["pfet_01v8"].enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
+    p_row = rows["pfet_01v8"]
+    cell.rect("nwell", box(p_row.left - WELL_SIDE, p_row.bottom - WELL_BELOW, core + LATCH_X["tap"] + 500,
+                           p_row.top + WELL_ENCLOSURE + 200))
 
-    # pair ring onto the VSS track
-    for x in (-3800, -2600, 2600, 3800):
-        cell.via(x, pair_y["VSS"], horizontal=True)
+    # substrate and well taps
+    n_middle = N_BOTTOM + 500
+    p_middle = (p_row.bottom + p_row.top) // 2
+    routes.tap(0, "VSS", core + LATCH_X["tap"], n_middle, "ptap")
+    routes.tap(2, "VDD", core + LATCH_X["tap"], p_middle, "ntap")
+    for x in WELL_TAPS:
+        routes.tap(2, "VDD", core + x, WELL_TAP_Y, "ntap")
+        cell.rect("nwell", box(core + x - 500, p_row.top, core + x + 500, WELL_TAP_Y + 500))
+
+    # pair ring onto the VSS track, and the input tracks into the pair's gate tracks
+    for x in (-3200, -1600, 1600, 3200):
+        cell.via(x, ring_y, horizontal=True)
         routes.reach(0, "VSS", x)
+    for net in ("DA", "DB", "S"):
+        routes.reach(0, net, outer.right - 300)
+    routes.reach(0, "DA", core + RISERS["drain"])
+    routes.reach("in", "ML", port_edge)
+    routes.reach("in", "VREF", port_edge)
+    routes.reach("in", "ML", outer.left + 300)
+    routes.reach("in", "VREF", outer.left + 300)
 
-    # risers between the channels and the pair
-    routes.riser("S", RISERS["S"], ["pair", 0])
-    for net, channels in (("DA", ["pair", 0, 2]), ("HITB", [0, 1, 2]), ("HIT", [0, 1, 2]), ("SETB", [0, 1, 2]),
-                          ("MATCH", [0, 1, 2])):
-        routes.riser(net, -RISERS[net], channels)
-        routes.riser(_mirrored(net), RISERS[net], channels)
+    # risers of the core and the SR latch
+    for name, sign in (("left", -1), ("right", 1)):
+        side = HALVES[name]
+        routes.riser(side["out"], core + sign * RISERS["out"], [0, 1, 2])
+        routes.riser(side["buffer"], core + sign * RISERS["buffer"], [0, 1, 2])
+        routes.riser(side["drain"], core + sign * RISERS["drain"], [0, 2])
+    for net, x in LATCH_RISERS.items():
+        routes.riser(net, core + x, [0, 1, 2])
+    left, right = kick_gate + BRIDGE, outer.right + BRIDGE
+    routes.reach("kick", "SAE", left)
+    routes.reach(1, "SAE", right)
     routes.draw()
 
-    # carry the DA riser down over the pair as far as the DB riser reaches, so that each latch drain
-    # crosses the other's track and the same pair wiring
-    x = -RISERS["DA"]
-    cell.rect("met3", box(x - RISER // 2, pair_y["DB"] - RISER_REACH, x + RISER - RISER // 2, pair_y["DA"]))
+    # SAE bridge in met3 over the pair, from the core's SAE track to the kick devices' one
+    y = CHANNEL_1["SAE"]
+    for x in (left, right):
+        cell.via2(x, y)
+    cell.rect("met3", box(left - RISER_REACH, y - RISER // 2, right + RISER_REACH, y + RISER - RISER // 2))
 
-    # inputs: the pair's gate tracks carried out to the left edge
-    for net, track in (("ML", "GA"), ("VREF", "GB")):
-        y = pair_y[track]
-        cell.label(net, "met2", cell.rect("met2", box(-PORT_EDGE, y - 160, ring.left, y + 160)))
-
+    cell.label("ML", "met2", routes.shape("in", "ML"))
+    cell.label("VREF", "met2", routes.shape("in", "VREF"))
     cell.label("SAE", "met2", routes.shape(1, "SAE"))
     cell.label("VSS", "met2", routes.shape(0, "VSS"))
     cell.label("VDD", "met2", routes.shape(2, "VDD"))
     for net in ("HIT", "MISS", "MATCH"):
-        cell.label(net, "met2", routes.shape(2, net))
+        cell.label(net, "met2", routes.shape(1, net))
     return cell
 
 
-def _draw_half(cell, routes, paths, side, sign):
-    """One half of the amplifier; sign -1 draws the left half, +1 its mirror image on the right."""
-    mirror = sign > 0
+def _columns(device, sign):
+    """Source/drain columns from the centre of the core outwards."""
+    columns = device.terminals.sd_met1
+    return columns if sign > 0 else columns[::-1]
 
-    def at(x):
-        return sign * x
 
+def _draw_half(cell, routes, paths, side, sign, core):
+    """One half of the latch core; sign -1 draws the hit half, +1 its mirror image."""
     placed = []
 
     def place(name, role, x, bottom):
-        device = cell.place(name, paths[ROLES[role]], at(x), diff_bottom=bottom, mirror=mirror)
+        device = cell.place(name, paths[ROLES[role]], core + sign * x, diff_bottom=bottom, mirror=sign > 0)
         placed.append((device, role))
         return device
 
-    def outward(device):
-        """Source/drain columns from the centre of the amplifier outwards."""
-        columns = device.terminals.sd_met1
-        return columns if sign > 0 else columns[::-1]
+    def wire(device, channel, nets, side_out):
+        for column, net in zip(_columns(device, sign), nets):
+            routes.column(channel, net, column, side_out)
 
-    def inverter(name, gate, drain, x):
-        """An nfet and a pfet of one gate, drains inward, sources outward."""
-        nfet = place(f"{name}N", "inverter_n", x, N_BOTTOM)
-        inner, outer = outward(nfet)
-        routes.column(0, drain, inner, "down")
-        routes.column(0, "VSS", outer, "down")
-        routes.gate(1, gate, nfet.pad("top"))
-        pfet = place(f"{name}P", "inverter_p", x, P_BOTTOM)
-        inner, outer = outward(pfet)
-        routes.column(2, drain, inner, "up")
-        routes.column(2, "VDD", outer, "up")
-        routes.gate(1, gate, pfet.pad("bottom"))
+    out, other, drain, buffer = side["out"], side["other"], side["drain"], side["buffer"]
 
-    out, other, drain = side["out"], side["other"], side["drain"]
-
-    # tail finger, latch pair and the resets of the latch
-    tail = place(side["tail"], "tail", X["tail"], N_BOTTOM)
-    inner, outer = outward(tail)
-    routes.column(0, "S", inner, "down")
-    routes.column(0, "VSS", outer, "down")
-    routes.gate(1, "SAE", tail.pad("top"))
-
-    latch_n = place(side["latch_n"], "latch_n", X["latch"], N_BOTTOM)
-    for column, net in zip(outward(latch_n), (drain, out)):
-        routes.column(0, net, column, "down")
+    # latch pair, its resets and the tail fingers
+    latch_n = place(side["latch_n"], "latch_n", CORE_X["latch"], N_BOTTOM)
+    wire(latch_n, 0, (out, drain), "down")
     routes.gate(1, other, latch_n.pad("top"))
-    latch_p = place(side["latch_p"], "latch_p", X["latch"], P_BOTTOM)
-    for column, net in zip(outward(latch_p), ("VDD", out)):
-        routes.column(2, net, column, "up")
+    latch_p = place(side["latch_p"], "latch_p", CORE_X["latch"], P_BOTTOM)
+    wire(latch_p, 2, (out, "VDD"), "up")
     routes.gate(1, other, latch_p.pad("bottom"))
-
-    for name, net, x in ((side["reset_drain"], drain, X["reset_drain"]), (side["reset_out"], out, X["reset_out"])):
+    for name, net, x in ((side["reset_out"], out, CORE_X["reset_out"]),
+                         (side["reset_drain"], drain, CORE_X["reset_drain"])):
         reset = place(name, "reset", x, P_BOTTOM)
-        inner, outer = outward(reset)
-        routes.column(2, net, inner, "up")
-        routes.column(2, "VDD", outer, "up")
+        wire(reset, 2, (net, "VDD"), "up")
         routes.gate(1, "SAE", reset.pad("bottom"))
+    for finger, x in enumerate(CORE_X["tails"], 1):
+        tail = place(f"{side['tail']}{finger}", "tail", x, N_BOTTOM)
+        wire(tail, 0, ("S", "VSS"), "down")
+        routes.gate(1, "SAE", tail.pad("top"))
 
-    # output inverters and the NAND of the SR latch
-    inverters = side["inverters"]
-    inverter(f"{inverters}1", out, side["buffer"], X["inverter1"])
-    inverter(f"{inverters}2", side["buffer"], side["latch_in"], X["inverter2"])
-    _draw_nand(cell, routes, side, place, outward)
-
-    n_top = N_BOTTOM + round(max(d.w for d in ROLES.values() if d.model == "nfet_01v8") * 1000)
-    p_top = P_BOTTOM + round(max(d.w for d in ROLES.values() if d.model == "pfet_01v8") * 1000)
-
-    # substrate and well taps at the outer edge
-    x = at(X["tap"])
-    for kind, y, channel, net in (("ptap", (N_BOTTOM + n_top) // 2, 0, "VSS"),
-                                  ("ntap", (P_BOTTOM + p_top) // 2, 2, "VDD")):
-        routes.tap(channel, net, x, y, kind)
+    # first output inverter beside the latch
+    name = f"{side['inverters']}1"
+    nfet = place(f"{name}N", "inverter_n", CORE_X["inverter1"], N_BOTTOM)
+    wire(nfet, 0, (buffer, "VSS"), "down")
+    routes.gate(1, out, nfet.pad("top"))
+    pfet = place(f"{name}P", "inverter_p", CORE_X["inverter1"], P_BOTTOM)
+    wire(pfet, 2, (buffer, "VDD"), "up")
+    routes.gate(1, out, pfet.pad("bottom"))
     return placed
 
 
-def _draw_nand(cell, routes, side, place, outward):
-    """NAND of the SR latch: two pull-ups in parallel, two pull-downs in series."""
-    nand, output, stack = side["nand"], side["nand_out"], side["stack"]
-    for number, gate in ((1, side["latch_in"]), (2, side["nand_other"])):
-        pull_up = place(f"{nand}P{number}", "nand_p", X[f"nand{number}"], P_BOTTOM)
-        inner, outer = outward(pull_up)
-        routes.column(2, output, inner, "up")
-        routes.column(2, "VDD", outer, "up")
-        routes.gate(1, gate, pull_up.pad("bottom"))
+def _draw_latch(cell, routes, paths, core):
+    """Second inverters and the two NANDs of the SR latch, right of the core, left to right."""
+    placed = []
 
-        pull_down = place(f"{nand}N{number}", "nand_n", X[f"nand{number}"], N_BOTTOM)
-        inner, outer = outward(pull_down)
-        routes.column(0, output if number == 1 else stack, inner, "down")
-        routes.column(0, stack if number == 1 else "VSS", outer, "down")
-        routes.gate(1, gate, pull_down.pad("top"))
+    def pair_of(name, n_role, p_role, x, n_nets, p_nets, gate):
+        nfet = cell.place(f"{name}N", paths[ROLES[n_role]], core + x, diff_bottom=N_BOTTOM)
+        pfet = cell.place(f"{name}P", paths[ROLES[p_role]], core + x, diff_bottom=P_BOTTOM)
+        for column, net in zip(nfet.terminals.sd_met1, n_nets):
+            routes.column(0, net, column, "down")
+        for column, net in zip(pfet.terminals.sd_met1, p_nets):
+            routes.column(2, net, column, "up")
+        routes.gate(1, gate, nfet.pad("top"))
+        routes.gate(1, gate, pfet.pad("bottom"))
+        placed.extend([(nfet, n_role), (pfet, p_role)])
 
+    for side in HALVES.values():
+        inverter = f"{side['inverters']}2"
+        pair_of(inverter, "inverter_n", "inverter_p", LATCH_X[inverter], ("VSS", side["latch_in"]),
+                ("VDD", side["latch_in"]), side["buffer"])
+    for side in HALVES.values():
+        nand, output, stack = side["nand"], side["nand_out"], side["stack"]
+        first, second = LATCH_X[nand]
+        pair_of(f"{nand}1", "nand_n", "nand_p", first, (stack, output), ("VDD", output), side["latch_in"])
+        pair_of(f"{nand}2", "nand_n", "nand_p", second, (stack, "VSS"), (output, "VDD"), side["nand_other"])
+    return placed
+
+
+def _draw_kicks(cell, routes, paths, outer):
+    """The kick devices under the ML and VREF tracks left of the pair, ML's nearest, gates down to their
+    SAE track. Return the x of the nearest gate and of the left end of the input tracks."""
+    kicks, gates = db.Box(), []
+    half = (ROLES["kick"].l * 1000 + 2 * 290) // 2
+    for number, side in enumerate(HALVES.values()):
+        x = round(outer.left - KICK_GAP - half - number * KICK_PITCH)
+        device = cell.place(side["kick"], paths[ROLES["kick"]], x, diff_bottom=KICK_BOTTOM)
+        for column in device.terminals.sd_met1:
+            routes.column("in", side["input"], column, "up")
+        routes.gate("kick", "SAE", device.pad("bottom"))
+        kicks += device.diff
+        gates.append(device.pad("bottom").center().x)
+    cell.rect("nsdm", kicks.enlarged(IMPLANT_ENCLOSURE, IMPLANT_ENCLOSURE))
+    return gates[0], kicks.left - PORT_GAP

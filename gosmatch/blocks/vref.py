@@ -10,10 +10,10 @@ from ..netlist import Circuit, Port
 NAME = "gm_vref"
 PORTS = [Port("EN", "in"), Port("VREF", "out"), Port("VDD", "inout"), Port("VSS", "inout")]
 
-# about 250 kOhm a leg at tt; the ratio, not the value, sets VREF
-LEG = Resistor(8.1, 4)
+# about 200 kOhm a leg at tt; the ratio, not the value, sets VREF
+LEG = Resistor(6.4, 4)
 ROLES = {
-    "cap": Device("nfet_01v8", 12.0, 10.0, gate="top"),
+    "cap": Device("nfet_01v8", 12.0, 13.4, gate="top"),
     "header": Device("pfet_01v8", 2.0, 0.15, gate="bottom"),
     "footer": Device("nfet_01v8", 1.0, 0.15, gate="top"),
     "inverter_n": Device("nfet_01v8", 0.42, 0.15, gate="top"),
@@ -46,9 +46,9 @@ P_BOTTOM = 14600
 CHANNEL_0 = {"VSS": -1300, "RBOT": -660, "ENB": -660}
 CHANNEL_1 = {"VREF": 13000, "EN": 13000, "RBOT": 13640, "RT": 13640, "ENB": 13640}
 CHANNEL_2 = {"ENB": 17400, "RT": 18040, "VDD": 18680}
-X = {"MC1": 0, "MC2": 11600, "MC3": 23200, "MF": 29400, "inverter": 30700, "MH": 32000, "RB": 2000,
-     "RA": 6700, "ptap": -6300, "ptap2": 17400, "ptap3": 32000, "ntap": 33100}
-RISERS = {"RBOT": -1100, "RT": 9000, "ENB": 31500}
+X = {"MC1": 0, "MC2": 15000, "MC3": 30000, "MF": 37900, "inverter": 39200, "MH": 40500, "RB": 2000,
+     "RA": 6700, "ptap": -8000, "ptap2": 22500, "ptap3": 40500, "ntap": 41600}
+RISERS = {"RBOT": -1100, "RT": 9000, "ENB": 40000}
 HEAD_CONTACT = 300   # mcon centre above the lower end of a resistor head
 WELL_BELOW = 900     # the generator draws the well 0.5 um past a pfet's gate pad
 WELL_SIDE = 535

@@ -4,7 +4,7 @@ from . import bitcell, tcam, tcam_tile, tile8t
 from .matched import Mirror, Pair
 
 # the differential pair is also the input pair of the sense amplifier
-SENSE_PAIR = Pair("gm_pair_nfet", "nfet_01v8", 1.0, 0.5, fingers=2, rows=1)
+SENSE_PAIR = Pair("gm_pair_nfet", "nfet_01v8", 5.0, 0.2, fingers=2, rows=1, drains="below")
 
 PRIMITIVES = [
     SENSE_PAIR,

@@ -418,17 +418,8 @@ def _passes(times, values, level, after, rising):
     return found
 
 
-def kickback(table, expected):
-    """VREF dip of each search, sense errors against the expected decisions, and the slowest decision."""
-    times, supply, enable, level = table["time"], table["v(vdd)"], table["v(sae)"], table["v(vref)"]
-    vdd = supply[0]
-    if vdd <= 0:
-        raise MeasureError(f"the supply starts at {vdd:.4f} V")
-    amplifiers = len(expected[0])
-    if any(len(pattern) != amplifiers or set(pattern) - set("HM") for pattern in expected):
-        raise MeasureError(f"expected decisions {' '.join(expected)} must be strings of H and M of one length")
-
-    # find each SAE pulse from the samples at which it passes the start level and falls past the read level
+def _pulses(times, enable, vdd):
+    """Each SAE pulse as (start, edge, read): where it passes the start level, half VDD, and the read level falling."""
     pulses = []
     for start in _passes(times, enable, SAE_START * vdd, times[0], rising=True):
         edge = first_crossing(times, enable, 0.5 * vdd, start, times[-1], rising=True)
@@ -437,6 +428,37 @@ def kickback(table, expected):
             raise MeasureError(f"the SAE pulse that starts at {start * 1e9:.4f} ns does not rise and fall "
                                f"before the run ends")
         pulses.append((start, edge, read))
+    return pulses
+
+
+def _decisions(table, pattern, edge, read, vdd):
+    """(wrong, delay) of each amplifier in one SAE pulse. A wrong decision, or a right one whose output
+    never rises through half VDD before the read, is wrong and takes the whole pulse as its delay."""
+    times, found = table["time"], []
+    for index, want in enumerate(pattern):
+        hit, miss = table[f"v(hit{index})"], table[f"v(miss{index})"]
+        decided = decision(value_at(times, hit, read), value_at(times, miss, read), vdd)
+        winner = hit if want == "H" else miss
+        rise = first_crossing(times, winner, 0.5 * vdd, edge, read, rising=True)
+        wrong = decided != {"H": "hit", "M": "miss"}[want] or rise is None
+        found.append((wrong, (read if wrong else rise) - edge))
+    return found
+
+
+def _check_patterns(expected):
+    amplifiers = len(expected[0]) if expected else 0
+    if not amplifiers or any(len(pattern) != amplifiers or set(pattern) - set("HM") for pattern in expected):
+        raise MeasureError(f"expected decisions {' '.join(expected)} must be strings of H and M of one length")
+
+
+def kickback(table, expected):
+    """VREF dip of each search, sense errors against the expected decisions, and the slowest decision."""
+    times, supply, level = table["time"], table["v(vdd)"], table["v(vref)"]
+    vdd = supply[0]
+    if vdd <= 0:
+        raise MeasureError(f"the supply starts at {vdd:.4f} V")
+    _check_patterns(expected)
+    pulses = _pulses(times, table["v(sae)"], vdd)
     if len(pulses) != len(expected):
         raise MeasureError(f"the run has {len(pulses)} SAE pulses for {len(expected)} expected searches")
 
@@ -447,15 +469,9 @@ def kickback(table, expected):
         dip = before - min(inside + [value_at(times, level, read)])
         dips.append(dip)
         figures[f"dip_{number}_mv"] = f"{dip * 1e3:.2f}"
-        for index, want in enumerate(pattern):
-            hit, miss = table[f"v(hit{index})"], table[f"v(miss{index})"]
-            found = decision(value_at(times, hit, read), value_at(times, miss, read), vdd)
-            winner = hit if want == "H" else miss
-            rise = first_crossing(times, winner, 0.5 * vdd, edge, read, rising=True)
-            if found != {"H": "hit", "M": "miss"}[want] or rise is None:
-                errors += 1
-                rise = read
-            delays.append(rise - edge)
+        for wrong, delay in _decisions(table, pattern, edge, read, vdd):
+            errors += wrong
+            delays.append(delay)
     figures["vref_dip_mv"] = f"{max(dips) * 1e3:.2f}"
     figures["sense_errors"] = str(errors)
     figures["sense_delay_ns"] = f"{max(delays) * 1e9:.4f}"
@@ -467,6 +483,49 @@ def report_kickback(folder, expected, data=None):
     names = ["time", "v(vdd)", "v(sae)", "v(vref)"]
     names += [f"v({output}{index})" for output in ("hit", "miss") for index in range(amplifiers)]
     figures = kickback(read_named(Path(folder) / "kickback.txt", names), expected)
+    _print(figures, data)
+    return figures
+
+
+# sense bench: amplifier 0 misses and the other seven match, each ML floating on its bench capacitor
+SENSE_PATTERN = "MHHHHHHH"
+SAE_QUIET = 0.01
+SENSE_RUNS = {"decision": "sense_miss.txt", "decision_weak": "sense_weak.txt"}
+
+
+def sense(runs, trip):
+    """Decision time of amplifier 0 in each run, wrong decisions of all eight, ML0 - VREF just before
+    the SAE edge, and the floating-matchline trip from the bisection."""
+    figures, errors = {}, 0
+    for name, table in runs.items():
+        times, vdd = table["time"], table["v(vdd)"][0]
+        if vdd <= 0:
+            raise MeasureError(f"the {name} run's supply starts at {vdd:.4f} V")
+        pulses = _pulses(times, table["v(sae)"], vdd)
+        if len(pulses) != 1:
+            raise MeasureError(f"the {name} run has {len(pulses)} SAE pulses, not one")
+        start, edge, read = pulses[0]
+        found = _decisions(table, SENSE_PATTERN, edge, read, vdd)
+        errors += sum(wrong for wrong, _ in found)
+        figures[f"{name}_ns"] = f"{found[0][1] * 1e9:.4f}"
+        # read the level before the SAE edge couples into ML0
+        quiet = first_crossing(times, table["v(sae)"], SAE_QUIET * vdd, times[0], edge, rising=True)
+        level = value_at(times, table["v(ml0)"], quiet) - value_at(times, table["v(vref)"], quiet)
+        figures[f"{name}_level_mv"] = f"{level * 1e3:.2f}"
+    figures["decision_errors"] = str(errors)
+    offset, bracket = bisection(*trip)
+    figures["trip_mv"] = f"{offset * 1e3:.4f}"
+    figures["trip_bracket_mv"] = f"{bracket * 1e3:.4f}"
+    return figures
+
+
+def report_sense(folder, data=None):
+    folder = Path(folder)
+    names = ["time", "v(vdd)", "v(sae)", "v(vref)", "v(ml0)"]
+    names += [f"v({output}{index})" for output in ("hit", "miss") for index in range(len(SENSE_PATTERN))]
+    runs = {name: read_named(folder / file, names) for name, file in SENSE_RUNS.items()}
+    trip = read_named(folder / "sense_trip.txt", ["trial", "hit", "miss", "supply"])
+    figures = sense(runs, (trip["trial"], trip["hit"], trip["miss"], trip["supply"]))
     _print(figures, data)
     return figures
 
@@ -491,7 +550,9 @@ def main(argv=None):
     kicks = commands.add_parser("kickback", help="VREF dip, sense errors and delay from kickback.txt")
     kicks.add_argument("folder")
     kicks.add_argument("expected", nargs="+", help="decisions of each search, H or M for each amplifier")
-    for command in (butterflies, writes, searches, offsets, references, kicks):
+    senses = commands.add_parser("sense", help="decision times and floating-matchline trip from sense_*.txt")
+    senses.add_argument("folder")
+    for command in (butterflies, writes, searches, offsets, references, kicks, senses):
         command.add_argument("--data", help="also write the figures' values, in printed order, on one line of this file")
     options = parser.parse_args(argv)
     try:
@@ -505,6 +566,8 @@ def main(argv=None):
             report_offset(options.folder, options.data)
         elif options.command == "vref":
             report_vref(options.folder, options.data)
+        elif options.command == "sense":
+            report_sense(options.folder, options.data)
         else:
             report_kickback(options.folder, options.expected, options.data)
     except MeasureError as error:

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from gosmatch.measure import MeasureError, bisection, decision, kickback, main, vref
+from gosmatch.measure import SENSE_RUNS, MeasureError, bisection, decision, kickback, main, sense, vref
 
 VDD = 1.8
 
@@ -358,3 +358,133 @@ def test_reference_band_just_past_one_percent(short, counted):
     settle = float(vref(table, ac_point())["vref_settle_ns"])
     print(f"{short * 100:.2f} % short until 2 us: wake-up {settle} ns")
     assert settle == pytest.approx(2e-6 * 1e9 - WAKE * 1e9 - 2, abs=2.5) if counted else settle < 5
+
+
+# sense bench: one SAE pulse a run, amplifier 0 misses and the other seven match
+
+SENSE_START = 0.5e-9
+
+
+def sense_run(delays=None, wrong=(), level=-0.045, width=2e-9, stop=2.6e-9, pulses=1, step=5e-12):
+    """Eight amplifiers on one VREF: each decides after its delay (ns from the SAE edge), those in wrong
+    decide the other way, and ML0 sits at level from VREF until SAE starts."""
+    delays = delays or {}
+    times = [index * step for index in range(round(stop / step) + 1)]
+    starts = [SENSE_START + number * (width + 0.2e-9) for number in range(pulses)]
+
+    def sae(t):
+        for start in starts:
+            if start <= t < start + 50e-12:
+                return VDD * (t - start) / 50e-12
+            if start + 50e-12 <= t < start + width:
+                return VDD
+            if start + width <= t < start + width + 50e-12:
+                return VDD * (1 - (t - start - width) / 50e-12)
+        return 0.0
+
+    table = {"time": times, "v(vdd)": [VDD] * len(times), "v(sae)": [sae(t) for t in times],
+             "v(vref)": [0.9] * len(times), "v(ml0)": [0.9 + level if t < SENSE_START + 20e-12 else 0.5 for t in times]}
+    edge = SENSE_START + 25e-12
+    for index in range(8):
+        delay = delays.get(index, 0.2) * 1e-9
+        winner_hit = (index != 0) != (index in wrong)
+        rising = [min(VDD, max(0.0, (t - edge - delay) / 100e-12 * VDD + VDD / 2)) if t < starts[0] + width + 50e-12
+                  else 0.0 for t in times]
+        table[f"v(hit{index})"] = rising if winner_hit else [0.0] * len(times)
+        table[f"v(miss{index})"] = [0.0] * len(times) if winner_hit else rising
+    return table
+
+
+def trip_runs(trip=0.012):
+    return ideal_search(trip, low=-0.16, high=0.16)
+
+
+def test_sense_figures_match_hand_values():
+    runs = {"decision": sense_run({0: 0.45}, level=-0.55), "decision_weak": sense_run({0: 0.5})}
+    figures = sense(runs, trip_runs())
+    print(figures)
+    assert float(figures["decision_ns"]) == pytest.approx(0.45, abs=0.002)
+    assert float(figures["decision_weak_ns"]) == pytest.approx(0.5, abs=0.002)
+    assert float(figures["decision_level_mv"]) == pytest.approx(-550, abs=0.01)
+    assert float(figures["decision_weak_level_mv"]) == pytest.approx(-45, abs=0.01)
+    assert figures["decision_errors"] == "0"
+    assert float(figures["trip_mv"]) == pytest.approx(12, abs=float(figures["trip_bracket_mv"]))
+
+
+@pytest.mark.parametrize("delays, expected", [({0: 0.3, 5: 0.6}, 0.3), ({0: 0.6, 5: 0.3}, 0.6)])
+def test_sense_times_amplifier_zero_not_the_slowest(delays, expected):
+    runs = {"decision": sense_run(delays), "decision_weak": sense_run()}
+    assert float(sense(runs, trip_runs())["decision_ns"]) == pytest.approx(expected, abs=0.002)
+
+
+@pytest.mark.parametrize("wrong", [{0}, {3}, {0, 7}])
+def test_sense_counts_each_wrong_decision(wrong):
+    runs = {"decision": sense_run(wrong=wrong), "decision_weak": sense_run(wrong=wrong)}
+    figures = sense(runs, trip_runs())
+    assert figures["decision_errors"] == str(2 * len(wrong))
+    if 0 in wrong:
+        # a wrong decision of amplifier 0 takes the whole window, from the SAE edge to SAE falling
+        assert float(figures["decision_ns"]) == pytest.approx(2.0 + 0.005 - 0.025, abs=0.001)
+
+
+@pytest.mark.parametrize("delay, counted", [(1.95, False), (2.05, True)])
+def test_sense_decision_just_past_the_pulse_is_an_error(delay, counted):
+    runs = {"decision": sense_run({0: delay}), "decision_weak": sense_run()}
+    figures = sense(runs, trip_runs())
+    print(delay, figures["decision_ns"], figures["decision_errors"])
+    assert figures["decision_errors"] == ("1" if counted else "0")
+
+
+def test_sense_needs_one_pulse_a_run():
+    runs = {"decision": sense_run(pulses=2, stop=5e-9), "decision_weak": sense_run()}
+    with pytest.raises(MeasureError, match="decision run has 2 SAE pulses, not one"):
+        sense(runs, trip_runs())
+
+
+def test_sense_trip_that_never_flips_is_an_error():
+    runs = {"decision": sense_run(), "decision_weak": sense_run()}
+    with pytest.raises(MeasureError, match="never flips"):
+        sense(runs, trip_runs(trip=0.161))
+
+
+def write_sense(folder, runs, trip):
+    for name, table in runs.items():
+        names = [key for key in table if key != "time"]
+        lines = [" ".join(["time", *names])]
+        lines += [" ".join(f"{table[key][index]:.9e}" for key in ["time", *names])
+                  for index in range(len(table["time"]))]
+        (folder / SENSE_RUNS[name]).write_text("\n".join(lines) + "\n")
+    write_offset(folder / "sense_trip.txt", *trip)
+
+
+def test_sense_command_reads_its_files(tmp_path, capsys):
+    write_sense(tmp_path, {"decision": sense_run(), "decision_weak": sense_run()}, trip_runs())
+    figures, _ = figures_of(tmp_path, capsys, "sense")
+    assert figures["decision_ns"] == pytest.approx(0.2, abs=0.002)
+    assert figures["trip_mv"] == pytest.approx(12, abs=0.1)
+
+
+@pytest.mark.parametrize("missing", ["sense_miss.txt", "sense_weak.txt", "sense_trip.txt"])
+def test_sense_command_fails_on_a_missing_file(tmp_path, capsys, missing):
+    write_sense(tmp_path, {"decision": sense_run(), "decision_weak": sense_run()}, trip_runs())
+    (tmp_path / missing).unlink()
+    _, error = figures_of(tmp_path, capsys, "sense", status=1)
+    assert "no such data file" in error
+
+
+def test_sense_command_fails_on_a_garbled_run(tmp_path, capsys):
+    write_sense(tmp_path, {"decision": sense_run(), "decision_weak": sense_run()}, trip_runs())
+    path = tmp_path / "sense_weak.txt"
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    _, error = figures_of(tmp_path, capsys, "sense", status=1)
+    assert "line 51 is not numeric" in error
+
+
+def test_sense_command_fails_without_ml0(tmp_path, capsys):
+    table = sense_run()
+    del table["v(ml0)"]
+    write_sense(tmp_path, {"decision": table, "decision_weak": sense_run()}, trip_runs())
+    _, error = figures_of(tmp_path, capsys, "sense", status=1)
+    assert "no column v(ml0)" in error

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from gosmatch.measure import (MeasureError, decision, first_crossing, read_named, report_kickback, report_offset,
-                              report_vref, value_at)
+                              report_sense, report_vref, value_at)
 
 from test_second_method import netlist_bench
 
@@ -37,7 +37,7 @@ def localised(deck):
 @pytest.fixture(scope="module")
 def benches(built):
     root, _ = built
-    return {name: netlist_bench(root, name) for name in ("offset", "vref", "kickback")}
+    return {name: netlist_bench(root, name) for name in ("offset", "vref", "kickback", "sense")}
 
 
 # offset: the bench's own bisection on an ideal comparator, then against a slow ramp
@@ -145,10 +145,10 @@ def test_offset_agrees_with_a_slow_ramp(benches, tmp_path, capsys):
 
 # reference: capacitance, source resistance and wake-up against the parts
 
-def parts_deck(length):
+def parts_deck(length, cap):
     """One capacitor of the reference at the VREF level, and one leg of the divider."""
     lines = ["* reference parts", f".lib {MODELS} tt", ".param vdd=1.8",
-             "VG G 0 dc {vdd/2} ac 1", "XC 0 G 0 0 sky130_fd_pr__nfet_01v8 W=12 L=10",
+             "VG G 0 dc {vdd/2} ac 1", f"XC 0 G 0 0 sky130_fd_pr__nfet_01v8 W={cap.w} L={cap.l}",
              "VR R 0 1", f"XR R 0 0 sky130_fd_pr__res_xhigh_po_0p35 L={length}",
              ".control", "op", "let leg = -1 / i(vr)", 'echo "leg $&leg"',
              "ac lin 1 1meg 1meg", "let cap = -imag(i(vg)) / (2 * pi * 1e6)", 'echo "cap $&cap"',
@@ -157,10 +157,10 @@ def parts_deck(length):
 
 
 def test_reference_agrees_with_its_parts(benches, tmp_path, capsys):
-    from gosmatch.blocks.vref import CAPACITORS, LEG
+    from gosmatch.blocks.vref import CAPACITORS, LEG, ROLES
     run(localised(benches["vref"]), tmp_path, "vref")
     figures = {name: float(value) for name, value in report_vref(tmp_path).items()}
-    printed = run(parts_deck(LEG.length), tmp_path, "parts")
+    printed = run(parts_deck(LEG.length, ROLES["cap"]), tmp_path, "parts")
     leg = float(re.search(r"(?m)^leg (\S+)$", printed)[1])
     cap = float(re.search(r"(?m)^cap (\S+)$", printed)[1])
     capacitance = len(CAPACITORS) * cap
@@ -214,8 +214,10 @@ def test_kickback_dip_agrees_with_the_charge_drawn(benches, tmp_path, capsys):
     times, sae, vdd = table["time"], table["v(sae)"], table["v(vdd)"][0]
     start = first_crossing(times, sae, 0.1 * vdd, times[0], times[-1], rising=True)
     top = first_crossing(times, sae, 0.9 * vdd, start, times[-1], rising=True)
-    # the charge the source gives up from the start of the SAE edge to its peak before the fall
-    given = [value_at(times, table["drawn"], t) for t in times if start <= t <= top + 1.9e-9]
+    read = first_crossing(times, sae, 0.9 * vdd, top + 0.1e-9, times[-1], rising=False)
+    # the charge the source gives up from the start of the SAE edge to its peak before the bench reads,
+    # as SAE falls through 0.9 VDD, since the kick devices couple the start of the fall into VREF
+    given = [value_at(times, table["drawn"], t) for t in times if start <= t <= read]
     dip = (max(given) - value_at(times, table["drawn"], start)) / capacitance
     delays = [float(value) for value in re.findall(r"(?m)^delay_\d+_\d+\s+=\s+(\S+)", printed)]
     with capsys.disabled():
@@ -225,3 +227,46 @@ def test_kickback_dip_agrees_with_the_charge_drawn(benches, tmp_path, capsys):
     assert len(delays) == 24
     assert float(figures["dip_1_mv"]) == pytest.approx(dip * 1e3, rel=0.25)
     assert float(figures["sense_delay_ns"]) == pytest.approx(max(delays) * 1e9, abs=0.005)
+
+
+# sense: the bisection's trip against fresh single runs, and the decision times against ngspice's meas
+
+def single_run_deck(deck, dv):
+    """The sense bench as one run with ML0 floating dv from VREF, from a fresh start of ngspice."""
+    text = localised(deck)
+    text, count = re.subn(r"(?m)^\.param frac=.*$", f".param frac=0 follow=1 dv={dv:.6f} sae_width=4.5n", text)
+    assert count == 1, "the sense deck sets no frac, follow and dv"
+    control = "\n".join([".control", "tran 10p 4.7n", "meas tran vh find v(hit0) at=4.6n",
+                          "meas tran vm find v(miss0) at=4.6n", "meas tran vs find v(vdd) at=4.6n", ".endc"])
+    return re.sub(r"(?s)\.control.*\.endc", control, text)
+
+
+def meas_lines(run):
+    return "\n".join([f"meas tran delay_{run} trig v(sae) val=0.9 rise=1 targ v(miss0) val=0.9 rise=1",
+                      f"wrdata sense_{run}.txt"])
+
+
+def test_sense_trip_agrees_with_fresh_runs(benches, tmp_path, capsys):
+    text = localised(benches["sense"])
+    for run_name in ("miss", "weak"):
+        text = text.replace(f"wrdata sense_{run_name}.txt", meas_lines(run_name), 1)
+    printed = run(text, tmp_path, "sense")
+    figures = report_sense(tmp_path)
+    trip = float(figures["trip_mv"]) * 1e-3
+    delays = {name: float(re.search(rf"(?m)^delay_{name}\s+=\s+(\S+)", printed)[1]) for name in ("miss", "weak")}
+
+    found = {}
+    for step in (-0.001, 0.001):
+        folder = tmp_path / f"single_{step:+.3f}"
+        folder.mkdir()
+        single = run(single_run_deck(benches["sense"], trip + step), folder, "single")
+        levels = [float(re.search(rf"(?m)^{name}\s+=\s+(\S+)", single)[1]) for name in ("vh", "vm", "vs")]
+        found[step] = decision(*levels)
+    with capsys.disabled():
+        print(f"\nfloating trip {trip * 1e3:+.3f} mV by bisection; fresh runs 1 mV under and over decide "
+              f"{found[-0.001]} and {found[0.001]}; decisions {figures['decision_ns']} and "
+              f"{figures['decision_weak_ns']} ns, by meas {delays['miss'] * 1e9:.4f} and {delays['weak'] * 1e9:.4f} ns")
+    assert found == {-0.001: "miss", 0.001: "hit"}
+    assert float(figures["decision_ns"]) == pytest.approx(delays["miss"] * 1e9, abs=0.005)
+    assert float(figures["decision_weak_ns"]) == pytest.approx(delays["weak"] * 1e9, abs=0.005)
+    assert float(figures["decision_weak_level_mv"]) == pytest.approx(-45, abs=1)

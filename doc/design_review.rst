@@ -6,6 +6,8 @@ started. A second review later read the plan and the specification once more,
 and a third review read the periphery before its work items were filed. All
 three worked from the documents alone, by reading and hand calculation, and
 each finding is a concrete failing case computed from the plan's own figures.
+A fourth review measured the landed sense amplifier and reference by
+simulation, as its section below says.
 The plan carries every fix without easing any limit of the specification. The
 second and third reviews' cases were each checked against the plan by
 reasoning, held, and became rules that bind their parts when those are built.
@@ -15,9 +17,9 @@ latch with ngspice 45 and the kit's combined model library, as recorded in the
 plan's measured facts of the kit: the write trip point (383 mV at its worst
 corner, fs, 125 C, 1.62 V) and the hold SNM (582 mV at its worst corner, sf,
 -40 C, 1.62 V). The CACE datasheet of ``gm_tcam_cell`` repeats both on the
-schematic cell over the whole grid, and in the CI run of d80fa1b on
-2026-12-23 it gave 382.7 mV and 582.1 mV at the same corners. Nothing else of
-the reviews was simulated.
+schematic cell over the whole grid, and in the CI run of 15cbefa on
+2026-12-23 it gave 382.66 mV and 582.1 mV at the same corners. Nothing else of
+the first three reviews was simulated.
 
 Use the tables below to find the test or run that covers a finding. A finding
 whose part is not built yet names the part that will bring its test.
@@ -31,19 +33,20 @@ channel router, the netlist writer and the tiler. Its cells are the storage
 cells ``gm_bitcell8t`` and ``gm_bitcell6t``, the array ``gm_tile8t_4x2``, the
 TCAM cell ``gm_tcam_cell`` and its ``gm_tcam_2x2``, the matched primitives
 ``gm_pair_nfet``, ``gm_pair_nfet_cq`` and ``gm_mirror_pfet_1x4`` with the
-matching check, and the blocks ``gm_sense_amp`` and ``gm_vref``. The benches
-are ``snm``, ``write``, ``read_snm``, ``compare``, ``offset``, ``vref`` and
-``kickback``, with CACE datasheets of the storage benches and the read SNM
-study.
+matching check, and the blocks ``gm_sense_amp`` (redrawn for findings 18 to
+21) and ``gm_vref``. The benches are ``snm``, ``write``, ``read_snm``,
+``compare``, ``offset``, ``vref``, ``kickback`` and ``sense``, with CACE
+datasheets of the storage benches and the read SNM study.
 
-CI runs ``signoff run signoff/tcam.toml`` whole. In the CI run of d80fa1b on
+CI runs ``signoff run signoff/tcam.toml`` whole. In the CI run of 15cbefa on
 2026-12-23, drc, lvs and pex passed for every cell, every binding
-specification row of the built parts passed on the extracted cells, the
-three planted faults were caught, and the run ended ``SIGNOFF OPEN`` with only
-the rows of the tile failing, each on ``signoff/pending``. The stretch row on
-the TCAM cell's area was missed, at 24.551 um2 against 20 um2. The whole CI
-job took 1151 s on two cores (``taskset -c 0,1``). The precharge, keeper, replica and sense enable, the
-logic cells, the write and search paths and the tile are not built yet.
+specification row of the built parts passed on the extracted cells, the four
+planted faults were caught, and the run ended ``SIGNOFF OPEN`` with only the
+rows of the tile failing, each on ``signoff/pending``. The stretch row on the
+TCAM cell's area was missed, at 24.551 um2 against 20 um2. The whole CI job
+took 1266 s on two cores (``taskset -c 0,1``). The precharge, keeper, replica
+and sense enable, the logic cells, the write and search paths and the tile
+are not built yet.
 
 First review
 ------------
@@ -68,7 +71,7 @@ First review
        power bench, each with its own run-time cap. The CI run-time table is
        rebuilt from the first timed run of the extracted tile.
      - In part. CI is timed on two cores (``taskset -c 0,1``) at every
-       landing, 1151 s in the CI run of d80fa1b with the cell, sense
+       landing, 1266 s in the CI run of 15cbefa with the cell, sense
        amplifier and reference benches. The tile benches, whose run time the
        finding is about, land with the tile (tile_8x8) and the trimmed tile
        after it, and CI is timed again then.
@@ -180,8 +183,8 @@ First review
        ff_hot. The kickback bench fires eight extracted ``gm_sense_amp`` on
        one extracted ``gm_vref`` at every corner, and ``vref_kickback`` holds
        the VREF dip under 30 mV, with ``vref_capacitance`` holding at least
-       1.5 pF on VREF. The dip in the tile's own searches waits for its
-       pattern and power benches.
+       1.5 pF on VREF (3.48 to 3.71 pF since finding 19). The dip in the
+       tile's own searches waits for its pattern and power benches.
    * - 10
      - The energy budget counted only the lines, 16 fJ per bit. The replica,
        amplifiers, clocks and divider add about 14 fJ per bit, for about
@@ -190,10 +193,13 @@ First review
      - The budget counts the periphery, and the divider is raised to
        250 kOhm per leg. The ``search_energy`` stretch row keeps its 15 fJ
        and carries this breakdown as its analysis.
-     - In part. Each leg of ``gm_vref`` is a snake of four 8.1 um legs of
+     - In part. The legs were first drawn at about 250 kOhm. Finding 19
+       later lowered them with the larger capacitance, as its fix allows, so
+       each leg of ``gm_vref`` is now a snake of four 6.4 um legs of
        ``res_xhigh_po_0p35``, and the ``vref`` bench gave a source
-       resistance of 125.87 kOhm at tt in the CI run of 1f0d02a, which is
-       two legs of about 250 kOhm in parallel. The power bench that feeds
+       resistance of 100.79 kOhm at tt in the CI run of 15cbefa, which is
+       two legs of about 200 kOhm in parallel. The divider draws about
+       4.5 uA with EN high instead of 3.6 uA. The power bench that feeds
        ``search_energy`` comes with the tile (tile_8x8).
 
 Second review
@@ -317,10 +323,11 @@ part. Only finding 16 is partly covered so far.
      - The CI table carries every bench, bisections run inside one ngspice
        session, the stopped clock is a 50 ns write with the replica ML forced
        low, and long holds have benches of their own.
-     - In part. The ``offset`` bench runs its 14 bisection steps inside one
-       ngspice session with ``alterparam`` and ``reset``, and every closing
-       note gives the CI wall time under ``taskset -c 0,1`` (1151 s for
-       d80fa1b). The flop, write-path and sense-window benches, and the
+     - In part. The ``offset`` and ``sense`` benches run their 14
+       bisection steps inside one ngspice session with ``alterparam`` and
+       ``reset``, and every closing
+       note gives the CI wall time under ``taskset -c 0,1`` (1266 s for
+       15cbefa). The flop, write-path and sense-window benches, and the
        stopped-clock write, come with their parts.
    * - 17
      - The keeper adds an inverter input and a pfet drain to each ML, about
@@ -333,3 +340,83 @@ part. Only finding 16 is partly covered so far.
      - Not built yet. The keeper (matchline_keeper) comes first, and the
        search path (replica_matchline) brings the ``sense_window`` rows with
        every keeper on.
+
+Fourth review
+-------------
+
+The fourth review measured the landed sense amplifier and reference against
+the search-delay budget, by plain ngspice runs on the netlists that ``signoff
+run`` extracted at cc3474c, and it is numbered 18 to 21 as in the plan's
+design review (Design review of the TCAM tile plan, Fourth review). The
+amplifier was redrawn for all four findings, with the rows below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - With ML at 0.2 VDD at ss, 125 C and 1.62 V, the extracted amplifier
+       took 1.54 ns from SAE to MISS, against 0.44 ns on its schematic,
+       because wiring put 5.7 fF on DB and 6.5 fF on S. With the rest of the
+       budget, CLK to a valid match comes near 2.8 ns, past the 2.5 ns of
+       ``search_delay``.
+     - serious
+     - The decision may take at most 0.6 ns at ss_hot after extraction. The
+       amplifier is redrawn within two word pitches with its drains, common
+       source and latch nodes short, and the pair may trade length for width.
+     - Covered. ``gm_sense_amp`` is redrawn with a pair of 2 x 5.0/0.2 um a
+       side, 28.68 x 11.86 um, and the ``sense`` bench feeds the row
+       ``sense_decision`` with ML floating at 0.2 VDD and seven other
+       amplifiers matching on one ``gm_vref``: 0.4699 ns at ss_hot in the
+       CI run of 15cbefa. ``sense_decision_corners`` and
+       ``sense_decision_weak`` print the same decision and the one for ML
+       45 mV under VREF at every corner. The offset rows hold with a sigma
+       of 5.13 mV at 40 samples and 6.23 mV at 300 (``doc/sense_amp.md``).
+   * - 19
+     - The worst VREF dip of the kickback bench was 27.98 mV at ff_hot
+       against 30 mV, and 28.23 mV at sf, 125 C and 1.98 V, outside the
+       locked corners. A faster pair draws more charge.
+     - minor
+     - Capacitance is added with a lower divider resistance if the dip
+       passes 30 mV, so that the wake-up row still holds.
+     - Covered at the locked corners. The first drawing of the wider pair
+       dipped VREF by 29.83 mV at ff_hot, so the three capacitors of
+       ``gm_vref`` are now 12/13.4 um (3.48 to 3.71 pF) and the legs about
+       200 kOhm. In the CI run of 15cbefa the worst dip was 24.40 mV at
+       ff_hot and the slowest wake-up 1656.1 ns at ss_hot. The crossing at
+       sf, 125 C and 1.98 V was not run again, and it waits for the crossing
+       study (``gosmatch:study:corner_crossings``).
+   * - 20
+     - The ML floats on about 22 fF while SAE fires, and the ML device draws
+       its channel charge from ML alone when the common source falls. On the
+       extracted amplifier the decision flipped with ML 99.8 to 148.6 mV
+       above VREF over the six corners, which the offset bench, driving ML
+       from a source, cannot see.
+     - serious
+     - The amplifier carries a drawn compensation, and a row holds the trip
+       with ML floating on 22 fF within 30 mV of VREF at every corner. The
+       sense window and the search path's margins are judged by the
+       amplifiers' decisions on the real MLs.
+     - Covered for the amplifier. MKA and MKB, nfets of 1.8/1.0 um with
+       source and drain on ML and on VREF and gate on SAE, give the charge
+       back, and ``floating_ml_trip`` held the trip between -11.52 mV
+       (ff_hot) and +14.49 mV (sf_cold) in the CI run of 15cbefa. The
+       decision-based rows of the search path come with the search path
+       (replica_matchline).
+   * - 21
+     - At ss, -40 C and 1.62 V the extracted amplifier took 3.08 ns to
+       decide a miss, and the kickback bench made 12 wrong decisions with SAE
+       high for 2 ns, while the tile holds SAE high for about 1.3 ns at the
+       slow corners.
+     - serious
+     - The slowest decision is held at most 1.0 ns at every corner at both
+       -40 and 125 C, and ``kickback_errors`` is judged there too.
+     - Covered. ``sense_settle`` and ``kickback_errors_temps`` run the
+       kickback bench at every corner at -40 and 125 C. In the CI run of
+       15cbefa the slowest decision was 0.9364 ns at fs and -40 C, and
+       0.8806 ns at ss and -40 C, with no wrong decision.

@@ -33,11 +33,11 @@ make test     # runs the tests from .venv
 | `gm_tile8t_4x2` | 4 rows by 2 columns of `gm_bitcell8t`, every other row mirrored | WL[0] to WL[3], RWL[0] to RWL[3], BL[0], BL[1], BLB[0], BLB[1], RBL[0], RBL[1], VDD, VSS |
 | `gm_tcam_cell` | two latches of the storage cell and two compare stacks (NOR TCAM cell) | WL, BLX, BLBX, BLY, BLBY, SL, SLB, ML, VDD, VSS |
 | `gm_tcam_2x2` | 2 rows by 2 columns of `gm_tcam_cell`, the second row mirrored | WL[0], WL[1], ML[0], ML[1], the bit and search lines of both columns, VDD, VSS |
-| `gm_pair_nfet` | differential pair, 2 fingers of 1.0/0.5 um a side in ABBA order, P+ guard ring | DA, DB, GA, GB, S, VSS |
-| `gm_pair_nfet_cq` | the same pair as a cross-quad in two rows | DA, DB, GA, GB, S, VSS |
+| `gm_pair_nfet` | differential pair, 2 fingers of 5.0/0.2 um a side in ABBA order, P+ guard ring, the sense amplifier's input pair | DA, DB, GA, GB, S, VSS |
+| `gm_pair_nfet_cq` | a pair of 1.0/0.5 um fingers as a cross-quad in two rows | DA, DB, GA, GB, S, VSS |
 | `gm_mirror_pfet_1x4` | 1:4 pfet current mirror, N+ guard ring in an n-well | IN, OUT, VDD |
-| `gm_sense_amp` | StrongARM matchline sense amplifier with a NAND SR latch on MATCH | ML, VREF, SAE, HIT, MISS, MATCH, VDD, VSS |
-| `gm_vref` | VREF = VDD/2 from a switched divider of two poly resistors of about 250 kOhm, with MOS capacitance on VREF | EN, VREF, VDD, VSS |
+| `gm_sense_amp` | StrongARM matchline sense amplifier with kick compensation on both inputs and a NAND SR latch on MATCH, two word pitches tall | ML, VREF, SAE, HIT, MISS, MATCH, VDD, VSS |
+| `gm_vref` | VREF = VDD/2 from a switched divider of two poly resistors of about 200 kOhm, with MOS capacitance on VREF | EN, VREF, VDD, VSS |
 
 In `gm_tcam_cell`, key 1 drives SL high, key 0 drives SLB high and a masked bit leaves both low. BLX writes D1 and BLY writes D0. A stored 1 is D1 = 1 and D0 = 0, a stored 0 the reverse, and a stored X is D1 = D0 = 0, which no key can miss.
 
@@ -45,7 +45,7 @@ In `gm_tcam_cell`, key 1 drives SL high, key 0 drives SLB high and a masked bit 
 
 ## Running a bench
 
-The testbenches are xschem schematics in `xschem/` (`snm`, `write`, `read_snm`, `compare`, `offset`, `vref` and `kickback`), which `make` netlists into ngspice decks at tt, 1.8 V and 27 C. Run a deck on the schematic cells and turn its output into figures with `gosmatch.measure`, or let signoff run it on the extracted cells at a corner of the specification:
+The testbenches are xschem schematics in `xschem/` (`snm`, `write`, `read_snm`, `compare`, `offset`, `vref`, `kickback` and `sense`), which `make` netlists into ngspice decks at tt, 1.8 V and 27 C. Run a deck on the schematic cells and turn its output into figures with `gosmatch.measure`, or let signoff run it on the extracted cells at a corner of the specification:
 
 ```
 source .venv/bin/activate

@@ -11,8 +11,9 @@ The cells are characterised by xschem testbenches in `xschem/`, which `make` net
 | `offset` | `xschem/tb_offset.sch` | `gm_sense_amp` | `offset_mv`, the input offset by bisection |
 | `vref` | `xschem/tb_vref.sch` | `gm_vref` | `vref_ratio_pct`, `vref_settle_ns`, `vref_cap_pf` |
 | `kickback` | `xschem/tb_kickback.sch` | eight `gm_sense_amp` on one `gm_vref` | `vref_dip_mv`, `sense_errors`, `sense_delay_ns` |
+| `sense` | `xschem/tb_sense.sch` | eight `gm_sense_amp` on one `gm_vref`, each ML floating on 22 fF | `decision_ns`, `decision_weak_ns`, `decision_errors`, `trip_mv` |
 
-`doc/sense_amp.md` describes the `offset`, `vref` and `kickback` benches with their blocks.
+`doc/sense_amp.md` describes the `offset`, `vref`, `kickback` and `sense` benches with their blocks.
 
 ## Running a bench
 

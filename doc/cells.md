@@ -2,7 +2,7 @@
 
 Every cell of gosmatch is described once, as devices and the nets between them, in `gosmatch/cells/` or `gosmatch/blocks/`. The description gives the SPICE subcircuit and the xschem symbol, and it drives the layout, which is drawn in two steps. Python writes a Magic Tcl script that calls the kit's device generators, and klayout.db places the devices, draws the li1, met1, met2 and met3 wiring with its contacts and vias, and labels every port on metal. The schematic is never extracted from the layout, so LVS compares two independent views.
 
-Unless a figure says otherwise, the sizes below are the bounding boxes that `make` printed, and the areas are those that `signoff run signoff/tcam.toml` reported in its lvs check, both in the CI run of d80fa1b on 2026-12-23.
+Unless a figure says otherwise, the sizes below are the bounding boxes that `make` printed, and the areas are those that `signoff run signoff/tcam.toml` reported in its lvs check, both in the CI run of 15cbefa on 2026-12-23.
 
 ## Storage cells
 
@@ -58,15 +58,15 @@ The analog blocks are built from matched primitives, each of which is a cell of 
 
 | Cell | Contents | Ports | Size (um) | Area (um2) |
 |---|---|---|---|---|
-| `gm_pair_nfet` | differential pair, 2 fingers of 1.0/0.5 um a side in ABBA order, P+ guard ring | DA, DB, GA, GB, S, VSS | 9.51 x 6.47 | 61.53 |
-| `gm_pair_nfet_cq` | the same pair as a cross-quad in two rows (A B over B A) | DA, DB, GA, GB, S, VSS | 10.17 x 11.83 | 120.31 |
+| `gm_pair_nfet` | differential pair, 2 fingers of 5.0/0.2 um a side in ABBA order, both drains and the source below the row, P+ guard ring | DA, DB, GA, GB, S, VSS | 7.71 x 10.47 | 80.724 |
+| `gm_pair_nfet_cq` | a pair of 1.0/0.5 um fingers as a cross-quad in two rows (A B over B A) | DA, DB, GA, GB, S, VSS | 10.17 x 11.83 | 120.31 |
 | `gm_mirror_pfet_1x4` | cascode-free 1:4 mirror of 1.0/0.5 um pfet fingers (O O D O O), N+ guard ring in an n-well | IN, OUT, VDD | 11.08 x 4.66 | 51.63 |
 
-Every member is split into unit fingers of one size, and each finger has its own diffusion, so every finger sees the same diffusion edges. Each row ends in a dummy finger of the same size at both sides, with its gate, source and drain on the rail. The right half of a row is drawn mirrored, so the two halves of each member are mirror images of each other, and the drain tracks of A and B lie at the same distance from the row, one above it and one below. Drains, gates and the shared source run on met2 tracks above and below the row, which cross the ring so that a parent cell can reach them in met2.
+Every member is split into unit fingers of one size, and each finger has its own diffusion, so every finger sees the same diffusion edges. Each row ends in a dummy finger of the same size at both sides, with its gate, source and drain on the rail, whose three stubs are drawn as one block of met1. The right half of a row is drawn mirrored, so the two halves of each member are mirror images of each other. Drains, gates and the shared source run on met2 tracks above and below the row, which cross the ring so that a parent cell can reach them in met2. By default the drain tracks of A and B lie at the same distance from the row, one above it and one below. `gm_pair_nfet` takes both drains and the source below the row instead (DA next to the fingers, then DB and S) and both gates above it, so that the sense amplifier reaches all three from one side. Where a finger is too short for the usual gate pad to clear the source and drain columns beside it, the pad's met1 is drawn short in y so that it clears their ends.
 
 The guard ring carries tap, li1 and met1 over its whole loop, with licon and mcon at a 0.34 and 0.36 um pitch along the straight part of every side. The ring is 0.29 um wide, and each row of cuts starts 0.2 um from the corner squares.
 
-`gosmatch.cells.matched` makes other sizes. `Pair(name, model, w, l, fingers, rows)` takes an even number of fingers a side and one or two rows, and `Mirror(name, model, w, l, diode, outputs)` takes the diode's finger count and one count for each output (OUT, or OUT0, OUT1 and so on). A one-row order is common-centroid only when at most one member has an odd finger count, so any other mirror is refused.
+`gosmatch.cells.matched` makes other sizes. `Pair(name, model, w, l, fingers, rows, drains)` takes an even number of fingers a side, one or two rows, and `drains = "split"` or `"below"` (one row only), and `Mirror(name, model, w, l, diode, outputs)` takes the diode's finger count and one count for each output (OUT, or OUT0, OUT1 and so on). A one-row order is common-centroid only when at most one member has an odd finger count, so any other mirror is refused.
 
 `doc/matching.md` describes the check that proves the centroid, dummies and ring of every primitive.
 

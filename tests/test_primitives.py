@@ -94,10 +94,8 @@ def test_sense_pair_tracks_lie_on_their_sides(built):
     layout = db.Layout()
     layout.read(str(gds["gm_pair_nfet"]))
     top = layout.top_cell()
-    heights = {}
-    for name in ("met2.label",):
-        for shape in top.shapes(layout.layer(*LAYERS[name])).each():
-            heights[shape.text.string] = shape.text.y
+    heights = {shape.text.string: shape.text.y
+               for shape in top.shapes(layout.layer(*LAYERS["met2.label"])).each()}
     print(heights)
     assert max(heights[net] for net in ("DA", "DB", "S")) < 0 < min(heights[net] for net in ("GA", "GB"))
 

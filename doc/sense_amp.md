@@ -6,7 +6,7 @@ Each word of the tile ends in one `gm_sense_amp`, which compares its matchline w
 
 `gm_sense_amp` is a StrongARM latch with an NMOS input pair. While SAE is low the four reset pfets hold both latch outputs (HITB, MISSB) and both pair drains (DA, DB) at VDD, and the tail is off. When SAE rises, the side whose input is higher pulls its drain down first, its latch output follows, and the cross-coupled pairs regenerate. HITB falls when ML is above VREF (a match) and MISSB falls when ML is below it (a miss).
 
-A miss is decided by the VREF device alone, because the ML device is off. Its current at a gate voltage of VDD/2 has to discharge DB and MISSB, so the decision is slowest at ss and -40 C, where the threshold is highest. The input pair is therefore wide and short, and the wiring on DA, DB, S, HITB and MISSB is kept short.
+A miss is decided by the VREF device alone, because the ML device is off. Its current at a gate voltage of VDD/2 has to discharge DB and MISSB, so the decision is slowest at ss and -40 C, where the threshold is highest. The input pair is therefore wide and short, so that its current, not the capacitance of DA, DB and MISSB, sets the decision.
 
 Each latch output drives one inverter and nothing else, so that both outputs carry the same load whatever MATCH holds. Without these inverters the NAND latch loaded the two outputs differently, and the first schematic of the amplifier showed a systematic offset of +12.3 mV at tt with MATCH low. The first inverter gives the port HIT or MISS, which is low while SAE is low and rises on the decision, and the second gives the active-low input of the NAND SR latch.
 
@@ -45,7 +45,7 @@ The size of MKA was set on the floating-ML trip. In plain ngspice bisections of 
 
 The amplifier is 28.68 x 11.86 um, as `make` printed it in the CI run of 15cbefa, and 339.94 um2 in its lvs check, so it fits two word pitches of the tile (12.99 um) in height, and two of them side by side serve two words. The pair stands at the left with its gate tracks (ML, VREF) above the fingers and its drain and source tracks (DA, DB, S) below them. The kick devices stand left of the pair under the ML and VREF tracks, which run on to the left edge as the input ports. The latch core stands right of the pair in rows of channel 0, nfets, channel 1, pfets and channel 2, mirrored about its centre line with the hit half on the left, and the SR latch follows at the right. DA, DB and S leave the pair straight into channel 0. DA runs on to the DB riser, so that both drains carry the same length of track. SAE reaches the kick devices on a met3 bridge over the pair. The ports are met2 tracks: ML and VREF at the left edge, SAE in channel 1, VSS in channel 0 over the pair's ring, VDD in channel 2, and HIT, MISS and MATCH in channel 1.
 
-In the netlist that `signoff extract` wrote at f8bcbb7, wiring puts 8.82 fF on DA, 8.60 fF on DB, 15.33 fF on S, 5.58 fF on HITB and 5.66 fF on MISSB. The drain and source tracks lie side by side over the pair and the core, and most of their capacitance is to each other and to the VSS track beside S.
+In the netlist that `signoff extract` wrote at f8bcbb7, wiring puts 8.82 fF on DA, 8.60 fF on DB, 15.33 fF on S, 5.58 fF on HITB and 5.66 fF on MISSB. The drain and source tracks lie side by side over the pair and the core, and most of their capacitance is to each other and to the VSS track beside S. That is more on DB and S than the landed amplifier's 5.7 and 6.5 fF, because the wider pair's own tracks are longer and the mirrored core stands beside the pair rather than over it, so the drawn amplifier meets its decision rows through the current of the wider pair and not through shorter drains. MISSB carries about 1 fF less than the landed amplifier's 6.7 fF.
 
 ### Sizing
 

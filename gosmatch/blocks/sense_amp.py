@@ -6,7 +6,7 @@ from ..cells import SENSE_PAIR as PAIR
 from ..cells.ring import RING_WIDTH
 from ..channels import RISER, RISER_REACH, Channels
 from ..devices import Device
-from ..layout import IMPLANT_ENCLOSURE, WELL_ENCLOSURE, CellLayout, box
+from ..layout import IMPLANT_ENCLOSURE, WELL_ENCLOSURE, CellLayout, box, read_device
 from ..netlist import Circuit, Port
 from ..tiler import unit_labels
 
@@ -40,7 +40,6 @@ HALVES = {
               "latch_p": "MP2", "reset_out": "MR2", "reset_drain": "MR4", "kick": "MKB", "inverters": "MIM",
               "nand": "NR"},
 }
-TAILS = 2   # tail fingers a half
 
 
 def describe():
@@ -48,7 +47,7 @@ def describe():
     circuit.instantiate("PAIR", PAIR.describe(), ["DA", "DB", "ML", "VREF", "S", "VSS"])
     for side in HALVES.values():
         out, other = side["out"], side["other"]
-        for finger in range(1, TAILS + 1):
+        for finger in range(1, len(CORE_X["tails"]) + 1):
             circuit.add(f"{side['tail']}{finger}", ROLES["tail"], "S", "SAE", "VSS", "VSS")
         circuit.add(side["latch_n"], ROLES["latch_n"], out, other, side["drain"], "VSS")
         circuit.add(side["latch_p"], ROLES["latch_p"], out, other, "VDD", "VDD")
@@ -282,7 +281,7 @@ def _draw_kicks(cell, routes, paths, outer):
     """The kick devices under the ML and VREF tracks left of the pair, ML's nearest, gates down to their
     SAE track. Return the x of the nearest gate and of the left end of the input tracks."""
     kicks, gates = db.Box(), []
-    half = (ROLES["kick"].l * 1000 + 2 * 290) // 2
+    half = read_device(paths[ROLES["kick"]])[2].diff.width() // 2
     for number, side in enumerate(HALVES.values()):
         x = round(outer.left - KICK_GAP - half - number * KICK_PITCH)
         device = cell.place(side["kick"], paths[ROLES["kick"]], x, diff_bottom=KICK_BOTTOM)

@@ -8,7 +8,7 @@ Each word of the tile ends in one `gm_sense_amp`, which compares its matchline w
 
 A miss is decided by the VREF device alone, because the ML device is off. Its current at a gate voltage of VDD/2 has to discharge DB and MISSB, so the decision is slowest at ss and -40 C, where the threshold is highest. The input pair is therefore wide and short, so that its current, not the capacitance of DA, DB and MISSB, sets the decision.
 
-Each latch output drives one inverter and nothing else, so that both outputs carry the same load whatever MATCH holds. Without these inverters the NAND latch loaded the two outputs differently, and the first schematic of the amplifier showed a systematic offset of +12.3 mV at tt with MATCH low. The first inverter gives the port HIT or MISS, which is low while SAE is low and rises on the decision, and the second gives the active-low input of the NAND SR latch.
+Each latch output drives one inverter and nothing else, so that both outputs carry the same load whatever MATCH holds. Without these inverters the NAND latch loaded the two outputs differently, and the first schematic of the amplifier showed a systematic offset of +12.3 mV at tt with MATCH low (plain ngspice run of 2026-12-23). The first inverter gives the port HIT or MISS, which is low while SAE is low and rises on the decision, and the second gives the active-low input of the NAND SR latch.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -148,7 +148,7 @@ In the CI run of 15cbefa on 2026-12-23 (`signoff run signoff/tcam.toml`, extract
 
 Every decision of the kickback and sense benches was right, at the corners and at -40 and 125 C. The ff corners give the same kickback figures at -40 C and at 125 C because `at` sets the temperature and ff_cold and ff_hot differ only in it.
 
-At the crossing of ss, -40 C and 1.62 V, outside the locked corners, the `sense` bench gave 0.8488 ns for the miss at 0.2 VDD, 0.8702 ns for the weak miss and a trip of +15.59 mV, and the kickback bench a worst dip of 16.71 mV (`signoff sim signoff/tcam.toml sense --corner ss_hot --at temp=-40` and the same for `kickback`, 2026-12-23). The slowest decision of the whole grid is 0.9364 ns, at fs and -40 C, in the kickback search with every ML at 0.2 VDD. The nfets are slowest there, and VREF has not recovered from the first search's dip when the second starts, since it returns through the divider with a time constant of about 0.36 us.
+At the crossing of ss, -40 C and 1.62 V, outside the locked corners, the `sense` bench gave 0.8488 ns for the miss at 0.2 VDD, 0.8702 ns for the weak miss and a trip of +15.59 mV, and the kickback bench a worst dip of 16.71 mV (`signoff sim signoff/tcam.toml sense --corner ss_hot --at temp=-40` and the same for `kickback`, 2026-12-23). The slowest decision of the whole grid is 0.9364 ns, at fs and -40 C, in the kickback search with every ML at 0.2 VDD. The nfets are slowest there, and VREF has not recovered from the first search's dip when the second starts, since it returns through the divider with a time constant of about 0.36 us (100.79 kOhm and 3.63 pF at tt in the same CI run).
 
 The input offset over 40 samples at tt had a sigma of 4.48 mV at 1.62 V and 5.13 mV at 1.98 V, and mean plus and minus 3 sigma ran from -9.71 to +21.87 mV. A draw of 300 samples (`signoff sim signoff/tcam.toml offset --samples 300 --at vdd=1.62,1.98`, 2026-12-23) gave a sigma of 5.36 and 6.23 mV with a mean of +3.60 and +6.35 mV, so mean plus and minus 3 sigma ran from -12.49 to +25.03 mV.
 

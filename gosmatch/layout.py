@@ -73,9 +73,8 @@ class Terminals:
 
         sd_li1 = sorted((move(b) for b in self.sd_li1), key=lambda b: b.left)
         sd_met1 = sorted((move(b) for b in self.sd_met1), key=lambda b: b.left)
-        pads = {}
-        for side, pad in self.gate_pads.items():
-            pads[side] = move(pad)
+        pads = {side: sorted((move(b) for b in boxes), key=lambda b: b.left)
+                for side, boxes in self.gate_pads.items()}
         return Terminals(move(self.diff), sd_li1, sd_met1, pads, [move(b) for b in self.poly])
 
 
@@ -119,7 +118,9 @@ def read_device(path):
         if b.overlaps(diff):
             continue
         side = "top" if b.center().y > diff.center().y else "bottom"
-        pads.setdefault(side, b)
+        pads.setdefault(side, []).append(b)
+    for side in pads:
+        pads[side].sort(key=lambda b: b.left)
     if len(sd_li1) < 2:
         raise LayoutError(f"device GDS {path} has {len(sd_li1)} source/drain columns, not two or more")
     return layout, top, Terminals(diff, sd_li1, sd_met1, pads, shapes("poly"))
@@ -164,11 +165,17 @@ class Placed:
     def diff(self):
         return self.terminals.diff
 
+    def pads(self, side):
+        """Every gate pad on one side, left to right; a multi-finger device alternates its pads."""
+        return list(self.terminals.gate_pads.get(side, []))
+
     def pad(self, side):
-        try:
-            return self.terminals.gate_pads[side]
-        except KeyError:
-            raise LayoutError(f"{self.name} has no gate pad at the {side}") from None
+        pads = self.pads(side)
+        if not pads:
+            raise LayoutError(f"{self.name} has no gate pad at the {side}")
+        if len(pads) > 1:
+            raise LayoutError(f"{self.name} has {len(pads)} gate pads at the {side}; wire each of them")
+        return pads[0]
 
 
 class CellLayout:

@@ -1,4 +1,4 @@
-"""Butterfly, write-trip, compare and sense-amplifier measurements"""
+"""Butterfly, write-trip, compare, sense-amplifier and flip-flop measurements"""
 
 import argparse
 import bisect
@@ -530,6 +530,165 @@ def report_sense(folder, data=None):
     return figures
 
 
+# flop bench: every time is read at half VDD on the pins
+FLOP_MAIN = ["time", "v(vdd)", "v(clk)", "v(d)", "v(q)", "v(qb)", "v(rq)", "v(rqb)", "v(fi)", "v(fo)", "v(na)",
+             "v(nb)", "v(nc)", "v(ny)"]
+FLOP_TRIALS = ["trial", "tclk", "tdata", "early", "late", "level"]
+FLOP_STOPPED = ["stop_value", "stop_high", "stop_low", "stop_supply"]
+# search: (file, level that Q must hold, setup or hold)
+FLOP_SEARCHES = {
+    "setup_rise": ("flop_setup_rise.txt", 1, "setup"),
+    "setup_fall": ("flop_setup_fall.txt", 0, "setup"),
+    "hold_rise": ("flop_hold_rise.txt", 0, "hold"),
+    "hold_fall": ("flop_hold_fall.txt", 1, "hold"),
+}
+
+
+def _edge_after(times, values, level, after, rising, what):
+    found = _passes(times, values, level, after, rising)
+    if not found:
+        raise MeasureError(f"{what} does not {'rise' if rising else 'fall'} through half VDD after "
+                           f"{after * 1e9:.4f} ns")
+    return found[0]
+
+
+def _delay(times, source, sink, level, after, source_rising, sink_rising, what):
+    """Time from the first pass of source after a given time to the next pass of sink."""
+    start = _edge_after(times, source, level, after, source_rising, what[0])
+    return _edge_after(times, sink, level, start, sink_rising, what[1]) - start
+
+
+def flop_main(table):
+    """Clock-to-Q of the flip-flop, the replica stage's edges and the gate delays, in seconds."""
+    times, vdd = table["time"], table["v(vdd)"][0]
+    if vdd <= 0:
+        raise MeasureError(f"the supply starts at {vdd:.4f} V")
+    half = vdd / 2
+    clock = table["v(clk)"]
+    rises = _passes(times, clock, half, times[0], rising=True)
+    if len(rises) != 3:
+        raise MeasureError(f"CLK rises {len(rises)} times in the first run, not three")
+    fall = _edge_after(times, clock, half, rises[1], False, "CLK")
+
+    def after_clock(output, start, rising, what):
+        time = _edge_after(times, table[output], half, start, rising, what) - start
+        following = [edge for edge in rises if edge > start]
+        if following and start + time > following[0]:
+            raise MeasureError(f"{what} does not {'rise' if rising else 'fall'} before the next CLK edge")
+        return time
+
+    # the first edge sets Q to a known level, the second captures a 1 and the third a 0
+    found = {
+        "clock_to_q_rise": after_clock("v(q)", rises[1], True, "Q"),
+        "clock_to_q_fall": after_clock("v(q)", rises[2], False, "Q"),
+        "replica_rise": after_clock("v(rq)", rises[1], True, "the replica's Q"),
+        "replica_fall": after_clock("v(rq)", fall, False, "the replica's Q"),
+    }
+    found["clock_to_q"] = max(found["clock_to_q_rise"], found["clock_to_q_fall"])
+
+    # gates: the inverter's output falls after its input rises, and the NAND's as well
+    start = times[0]
+    found["inv_fo4_fall"] = _delay(times, table["v(fi)"], table["v(fo)"], half, start, True, False, ("FI", "FO"))
+    found["inv_fo4_rise"] = _delay(times, table["v(fi)"], table["v(fo)"], half, start, False, True, ("FI", "FO"))
+    found["inv_fo4"] = (found["inv_fo4_fall"] + found["inv_fo4_rise"]) / 2
+    nand = []
+    for name in ("a", "b", "c"):
+        pin = table[f"v(n{name})"]
+        found[f"nand3_{name}_rise"] = _delay(times, pin, table["v(ny)"], half, start, False, True,
+                                             (f"N{name.upper()}", "NY"))
+        found[f"nand3_{name}_fall"] = _delay(times, pin, table["v(ny)"], half, start, True, False,
+                                             (f"N{name.upper()}", "NY"))
+        nand += [found[f"nand3_{name}_rise"], found[f"nand3_{name}_fall"]]
+    found["nand3_slowest"] = max(nand)
+    return found
+
+
+def edge_search(table, expect, kind):
+    """Setup or hold time and the final bracket (s) from the runs of a bisection over the D edge.
+
+    The first run is the passing end of the range and the second the failing end, and each later run
+    must sit in the middle of the bracket left by the runs before it. A run passes when Q holds the
+    expected level at both reads. The time is read on the pins in the passing run nearest the failing end.
+    """
+    runs = list(zip(*(table[name] for name in FLOP_TRIALS)))
+    if len(runs) < 3:
+        raise MeasureError(f"the search holds {len(runs)} runs, and needs both ends of the range and one more")
+    passes = []
+    for number, (trial, _, _, early, late, level) in enumerate(runs):
+        if level <= 0:
+            raise MeasureError(f"run {number} reads a supply of {level:.4f} V")
+        held = [(value > level / 2) if expect else (value < level / 2) for value in (early, late)]
+        passes.append(all(held))
+    good, bad = runs[0][0], runs[1][0]
+    if good == bad:
+        raise MeasureError("the search range is empty")
+    if not passes[0] or passes[1]:
+        raise MeasureError(f"the flip-flop never flips between a D edge at {good * 1e9:.4f} and {bad * 1e9:.4f} ns "
+                           f"(the first run {'passes' if passes[0] else 'fails'}, the second "
+                           f"{'passes' if passes[1] else 'fails'})")
+    tolerance = 1e-6 * abs(good - bad)
+    best = 0
+    for number in range(2, len(runs)):
+        middle = (good + bad) / 2
+        if abs(runs[number][0] - middle) > tolerance:
+            raise MeasureError(f"run {number} has its D edge at {runs[number][0] * 1e9:.4f} ns, not at the middle "
+                               f"{middle * 1e9:.4f} ns of the bracket")
+        if passes[number]:
+            good, best = middle, number
+        else:
+            bad = middle
+    _, clock, data, _, _, _ = runs[best]
+    time = clock - data if kind == "setup" else data - clock
+    return time, abs(good - bad)
+
+
+def stopped_clock(table):
+    """Wrong levels of Q at the end of each stop of the clock, and the smallest lead of a right one
+    past half the supply, in percent of the supply."""
+    errors, lead = 0, None
+    rows = zip(table["stop_value"], table["stop_high"], table["stop_low"], table["stop_supply"])
+    for number, (value, *reads, supply) in enumerate(rows):
+        if supply <= 0:
+            raise MeasureError(f"stopped-clock run {number} reads a supply of {supply:.4f} V")
+        if value not in (0, 1):
+            raise MeasureError(f"stopped-clock run {number} stores {value:g}, not 0 or 1")
+        for read in reads:
+            margin = (read - supply / 2) if value else (supply / 2 - read)
+            errors += margin <= 0
+            lead = margin / supply if lead is None else min(lead, margin / supply)
+    if lead is None:
+        raise MeasureError("the stopped-clock file holds no run")
+    return errors, lead * 100
+
+
+def flop(main, searches, stopped):
+    """Figures of the flop bench from its first run, its four searches and the stopped clock."""
+    found = flop_main(main)
+    step = 0
+    for name, (_, expect, kind) in FLOP_SEARCHES.items():
+        found[name], bracket = edge_search(searches[name], expect, kind)
+        step = max(step, bracket)
+    found["setup"] = max(found["setup_rise"], found["setup_fall"])
+    found["hold"] = max(found["hold_rise"], found["hold_fall"])
+    figures = {f"{name}_ns": f"{value * 1e9:.4f}" for name, value in found.items()}
+    figures["replica_error_pct"] = f"{(found['replica_rise'] / found['clock_to_q_rise'] - 1) * 100:.2f}"
+    figures["search_step_ps"] = f"{step * 1e12:.3f}"
+    errors, lead = stopped_clock(stopped)
+    figures["stopped_errors"] = str(errors)
+    figures["stopped_lead_pct"] = f"{lead:.2f}"
+    return figures
+
+
+def report_flop(folder, data=None):
+    folder = Path(folder)
+    main = read_named(folder / "flop_main.txt", FLOP_MAIN)
+    searches = {name: read_named(folder / file, FLOP_TRIALS) for name, (file, _, _) in FLOP_SEARCHES.items()}
+    stopped = read_named(folder / "flop_stopped.txt", FLOP_STOPPED, least=2)
+    figures = flop(main, searches, stopped)
+    _print(figures, data)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gosmatch.measure", description="Measure the data of a bench run.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -552,7 +711,9 @@ def main(argv=None):
     kicks.add_argument("expected", nargs="+", help="decisions of each search, H or M for each amplifier")
     senses = commands.add_parser("sense", help="decision times and floating-matchline trip from sense_*.txt")
     senses.add_argument("folder")
-    for command in (butterflies, writes, searches, offsets, references, kicks, senses):
+    flops = commands.add_parser("flop", help="clock-to-Q, setup, hold, replica and gate delays from flop_*.txt")
+    flops.add_argument("folder")
+    for command in (butterflies, writes, searches, offsets, references, kicks, senses, flops):
         command.add_argument("--data", help="also write the figures' values, in printed order, on one line of this file")
     options = parser.parse_args(argv)
     try:
@@ -568,6 +729,8 @@ def main(argv=None):
             report_vref(options.folder, options.data)
         elif options.command == "sense":
             report_sense(options.folder, options.data)
+        elif options.command == "flop":
+            report_flop(options.folder, options.data)
         else:
             report_kickback(options.folder, options.expected, options.data)
     except MeasureError as error:

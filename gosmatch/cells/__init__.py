@@ -1,6 +1,7 @@
 """Cells of the library"""
 
 from . import bitcell, tcam, tcam_tile, tile8t
+from .logic import LOGIC, ROW
 from .matched import Mirror, Pair
 
 # the differential pair is also the input pair of the sense amplifier
@@ -22,5 +23,5 @@ CELLS = {
     "gm_tcam_cell": (tcam.describe, tcam.devices, tcam.draw),
     "gm_tcam_2x2": (tcam_tile.describe, tcam_tile.devices, tcam_tile.draw),
 }
-for primitive in PRIMITIVES:
+for primitive in PRIMITIVES + LOGIC + [ROW]:
     CELLS[primitive.name] = (primitive.describe, primitive.devices, primitive.draw)

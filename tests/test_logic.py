@@ -101,11 +101,14 @@ def test_replica_is_the_flip_flops_slave_stage_with_a_reset():
     print(f"replica devices not in gm_dff: {extra}")
     assert extra == ["MR"]
     assert replica["MR"].gate == "CKB" and {replica["MR"].drain, replica["MR"].source} == {"S1", "VSS"}
-    for name in set(replica) - {"MR", "MTSN", "MTSP"}:
+
+    # the input is held high by a copy of the master inverter with its gate on VSS
+    for name in ("MMN", "MMP"):
+        assert replica[name].gate == "VSS" and replica[name].device == dff[name].device
+        assert (replica[name].drain, replica[name].source) == (dff[name].drain, dff[name].source)
+    for name in set(replica) - {"MR", "MMN", "MMP"}:
         assert replica[name] == dff[name], name
-    for name in ("MTSN", "MTSP"):
-        assert {replica[name].drain, replica[name].source} == {"VDD", "S1"}
-        assert replica[name].device == dff[name].device and replica[name].gate == dff[name].gate
+    assert not {"D", "DB", "M1"} & {net for t in replica.values() for net in (t.drain, t.gate, t.source)}
 
 
 # built cells

@@ -38,14 +38,31 @@ make test     # runs the tests from .venv
 | `gm_mirror_pfet_1x4` | 1:4 pfet current mirror, N+ guard ring in an n-well | IN, OUT, VDD |
 | `gm_sense_amp` | StrongARM matchline sense amplifier with kick compensation on both inputs and a NAND SR latch on MATCH, two word pitches tall | ML, VREF, SAE, HIT, MISS, MATCH, VDD, VSS |
 | `gm_vref` | VREF = VDD/2 from a switched divider of two poly resistors of about 200 kOhm, with MOS capacitance on VREF | EN, VREF, VDD, VSS |
+| `gm_inv_x1` | inverter, nfet 0.5/0.15 um and pfet 1.0/0.15 um | A, Y, VDD, VSS |
+| `gm_inv_x4`, `gm_inv_x16` | the same inverter with 4 and 16 fingers a device, for the line and SAE drivers | A, Y, VDD, VSS |
+| `gm_nand2`, `gm_nand3` | NAND with a series stack of 1.0 um nfets and parallel 1.0 um pfets, A next to Y | A, B (and C), Y, VDD, VSS |
+| `gm_dff` | positive-edge master-slave flip-flop, static in both clock phases | D, CLK, Q, QB, VDD, VSS |
+| `gm_dff_replica` | the slave stage of `gm_dff` with its input held high and its storage node reset while CLK is low, so Q rises one clock-to-Q after CLK rises and falls after CLK falls | CLK, Q, QB, VDD, VSS |
+| `gm_logic_row` | every logic cell twice, in two abutting rows, the upper one mirrored onto the shared VDD rail | each instance's pins as `RrCc_PIN`, VDD, VSS |
+
+The logic cells share one row template, so that they abut in a row with no gap and rows mirror onto a shared rail.
+
+| Template | Value |
+|---|---|
+| Cell height | 6.495 um, the word pitch of the core array |
+| Cell width | a whole number of 0.5 um sites |
+| Rails | VSS and VDD in met1, 0.48 um wide, centred on the bottom and the top edge |
+| Taps | a P+ tap strip under VSS and an N+ tap strip under VDD, 0.41 um tall, with a licon and an mcon on every site boundary inside the cell; the N+ strip stops 0.18 um short of each side |
+| N-well | from 3.8 um above the bottom edge to 0.385 um past the top edge, the whole width |
+| Devices | nfets stand on a line 1.0 um above the bottom edge and pfets hang from a line 5.4 um above it, each finger at most 1.0 um wide |
 
 In `gm_tcam_cell`, key 1 drives SL high, key 0 drives SLB high and a masked bit leaves both low. BLX writes D1 and BLY writes D0. A stored 1 is D1 = 1 and D0 = 0, a stored 0 the reverse, and a stored X is D1 = D0 = 0, which no key can miss.
 
-`doc/cells.md` gives the devices, layout, sizes and areas of the cells, the primitives and the tiler that makes the arrays, and `doc/sense_amp.md` describes the sense amplifier and the reference.
+`doc/cells.md` gives the devices, layout, sizes and areas of the cells, the primitives and the tiler that makes the arrays, `doc/logic.md` describes the logic cells, the flip-flop and its bench, and `doc/sense_amp.md` describes the sense amplifier and the reference.
 
 ## Running a bench
 
-The testbenches are xschem schematics in `xschem/` (`snm`, `write`, `read_snm`, `compare`, `offset`, `vref`, `kickback` and `sense`), which `make` netlists into ngspice decks at tt, 1.8 V and 27 C. Run a deck on the schematic cells and turn its output into figures with `gosmatch.measure`, or let signoff run it on the extracted cells at a corner of the specification:
+The testbenches are xschem schematics in `xschem/` (`snm`, `write`, `read_snm`, `compare`, `offset`, `vref`, `kickback`, `sense` and `flop`), which `make` netlists into ngspice decks at tt, 1.8 V and 27 C. Run a deck on the schematic cells and turn its output into figures with `gosmatch.measure`, or let signoff run it on the extracted cells at a corner of the specification:
 
 ```
 source .venv/bin/activate
@@ -63,6 +80,6 @@ The project needs the `signoff` command, which judges what `make` has built:
 signoff run signoff/tcam.toml
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-items list in `signoff/pending`, which holds every figure, part, fault and view that is not met yet. The specification is `signoff/tcam.limits.toml`, a locked copy that the project never edits, and `make lock` copies it into place. The figures of the last CI run are in `doc/benches.md` and `doc/sense_amp.md`, and `doc/design_review.rst` lists the findings of the plan's reviews with the test or run that covers each.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-items list in `signoff/pending`, which holds every figure, part, fault and view that is not met yet. The specification is `signoff/tcam.limits.toml`, a locked copy that the project never edits, and `make lock` copies it into place. The figures of the last CI run are in `doc/benches.md`, `doc/logic.md` and `doc/sense_amp.md`, and `doc/design_review.rst` lists the findings of the plan's reviews with the test or run that covers each.
 
 CI runs `.ci/run`. It checks the tools, runs `make` and `make test` on a fresh clone of HEAD with an empty HOME and prints the time of each, then removes `.venv` and `build` and runs `make`, `make test`, `make check-matching` and `make datasheet`, runs `signoff run signoff/tcam.toml` whole and prints `signoff/pending`.

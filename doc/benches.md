@@ -12,8 +12,9 @@ The cells are characterised by xschem testbenches in `xschem/`, which `make` net
 | `vref` | `xschem/tb_vref.sch` | `gm_vref` | `vref_ratio_pct`, `vref_settle_ns`, `vref_cap_pf` |
 | `kickback` | `xschem/tb_kickback.sch` | eight `gm_sense_amp` on one `gm_vref` | `vref_dip_mv`, `sense_errors`, `sense_delay_ns` |
 | `sense` | `xschem/tb_sense.sch` | eight `gm_sense_amp` on one `gm_vref`, each ML floating on 22 fF | `decision_ns`, `decision_weak_ns`, `decision_errors`, `trip_mv` |
+| `flop` | `xschem/tb_flop.sch` | `gm_dff`, `gm_dff_replica`, `gm_inv_x1`, `gm_nand3`, every output on four `gm_inv_x1` | `clock_to_q_ns`, `setup_ns`, `hold_ns`, `stopped_errors`, `replica_error_pct`, `inv_fo4_ns`, `nand3_slowest_ns` and the figure of each edge |
 
-`doc/sense_amp.md` describes the `offset`, `vref`, `kickback` and `sense` benches with their blocks.
+`doc/sense_amp.md` describes the `offset`, `vref`, `kickback` and `sense` benches with their blocks, and `doc/logic.md` the `flop` bench with the logic cells.
 
 ## Running a bench
 

@@ -89,3 +89,7 @@ A row port must run across the cell on its labelled metal, so that it joins alon
 ## Blocks
 
 The periphery blocks live in `gosmatch/blocks/`, one file a block. `doc/sense_amp.md` describes the matchline sense amplifier `gm_sense_amp` and the reference `gm_vref`.
+
+## Logic cells
+
+The inverters, NAND gates, the flip-flop `gm_dff` and its replica stage `gm_dff_replica` live in `gosmatch/cells/logic.py` on one row template, with the abutment cell `gm_logic_row`. `doc/logic.md` describes the template, their devices, wiring and areas, and the `flop` bench.

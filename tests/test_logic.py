@@ -7,6 +7,7 @@ import pytest
 
 from gosmatch.cells import CELLS
 from gosmatch.cells.logic import HEIGHT, LOGIC, RAIL, ROW, SITE, Fet, LogicCell, Slot, nfet, pfet
+from gosmatch.channels import RouteError
 from gosmatch.devices import DeviceCache
 from gosmatch.layout import LAYERS, CellLayout, LayoutError, gds_labels, read_device
 from gosmatch.netlist import NetlistError, Port
@@ -83,7 +84,7 @@ def test_fet_wider_than_the_row_is_refused():
 
 
 def test_fet_in_the_wrong_row_is_refused():
-    with pytest.raises(NetlistError, match="stands in the nfet row"):
+    with pytest.raises(NetlistError, match="MP is placed in the nfet row"):
         LogicCell("gm_bad", [Port("A", "in")], [Slot(n=Fet("MP", pfet(1.0), ("VDD", "Y"), "A"))])
 
 
@@ -152,3 +153,12 @@ def test_logic_row_places_every_cell_in_each_row_without_gaps(built):
             assert name == f"{wanted}_unlabelled" and at == x and m == mirrored
             x += widths[wanted]
         assert len(found) == len(ROW.rows[row])
+
+
+def test_gate_on_an_unknown_channel_is_refused(tmp_path):
+    cell = LogicCell("gm_bad", [Port("A", "in"), Port("Y", "out")],
+                     [Slot(Fet("MN", nfet(0.5), ("VSS", "Y"), "A", "middle"),
+                           Fet("MP", pfet(1.0), ("VDD", "Y"), "A", "middle"))])
+    paths = DeviceCache(tmp_path / "devices").ensure(cell.devices())
+    with pytest.raises(RouteError, match="asks for channel 'middle'"):
+        cell.draw(paths)

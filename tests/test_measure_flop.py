@@ -2,8 +2,8 @@
 
 import pytest
 
-from gosmatch.measure import (FLOP_MAIN, FLOP_SEARCHES, FLOP_STOPPED, FLOP_TRIALS, MeasureError, edge_search, flop,
-                              flop_main, main, report_flop, stopped_clock)
+from gosmatch.measure import (FLOP_MAIN, FLOP_SEARCHES, FLOP_TRIALS, MeasureError, edge_search, flop, flop_main, main,
+                              report_flop, stopped_clock)
 
 VDD = 1.8
 PS = 1e-12

@@ -47,13 +47,13 @@ C {gnd.sym} -60 630 0 0 {name=l29 lab=0}
 C {vsource.sym} 40 600 0 0 {name=VFI value="PULSE(0 \{active*vdd\} 0.3n 50p 50p 0.75n 1.6n)" savecurrent=false}
 C {lab_pin.sym} 40 570 0 0 {name=l30 lab=FI_SRC}
 C {gnd.sym} 40 630 0 0 {name=l31 lab=0}
-C {vsource.sym} 140 600 0 0 {name=VNA value="PWL(0 \{vdd\} 0.3n \{vdd\} 0.35n \{(1-active)*vdd\} 1n \{(1-active)*vdd\} 1.05n \{vdd\})" savecurrent=false}
+C {vsource.sym} 140 600 0 0 {name=VNA value="PWL(0 \{vdd\} 0.2n \{vdd\} 0.25n \{(1-active)*vdd\} 0.9n \{(1-active)*vdd\} 0.95n \{vdd\})" savecurrent=false}
 C {lab_pin.sym} 140 570 0 0 {name=l32 lab=NA_SRC}
 C {gnd.sym} 140 630 0 0 {name=l33 lab=0}
-C {vsource.sym} 240 600 0 0 {name=VNB value="PWL(0 \{vdd\} 1.2n \{vdd\} 1.25n \{(1-active)*vdd\} 1.9n \{(1-active)*vdd\} 1.95n \{vdd\})" savecurrent=false}
+C {vsource.sym} 240 600 0 0 {name=VNB value="PWL(0 \{vdd\} 1.5n \{vdd\} 1.55n \{(1-active)*vdd\} 2.2n \{(1-active)*vdd\} 2.25n \{vdd\})" savecurrent=false}
 C {lab_pin.sym} 240 570 0 0 {name=l34 lab=NB_SRC}
 C {gnd.sym} 240 630 0 0 {name=l35 lab=0}
-C {vsource.sym} 340 600 0 0 {name=VNC value="PWL(0 \{vdd\} 2.1n \{vdd\} 2.15n \{(1-active)*vdd\} 2.8n \{(1-active)*vdd\} 2.85n \{vdd\})" savecurrent=false}
+C {vsource.sym} 340 600 0 0 {name=VNC value="PWL(0 \{vdd\} 2.8n \{vdd\} 2.85n \{(1-active)*vdd\} 3.5n \{(1-active)*vdd\} 3.55n \{vdd\})" savecurrent=false}
 C {lab_pin.sym} 340 570 0 0 {name=l36 lab=NC_SRC}
 C {gnd.sym} 340 630 0 0 {name=l37 lab=0}
 C {code_shown.sym} -360 700 0 0 {name=setup only_toplevel=false value="

@@ -8,8 +8,8 @@ import klayout.db as db
 
 from ..channels import GATE_MET1, MET2_SPACING, RISER, RISER_END, RISER_PITCH, RISER_REACH, STUB, TRACK, RouteError
 from ..devices import Device
-from ..layout import (CONTACT, IMPLANT_ENCLOSURE, VIA, VIA2, VIA_ENCLOSURE, VIA_END, CellLayout, LayoutError, box,
-                      centred, read_device)
+from ..layout import (CONTACT, IMPLANT_ENCLOSURE, VIA, VIA_ENCLOSURE, VIA_END, CellLayout, LayoutError, box, centred,
+                      read_device)
 from ..netlist import Circuit, NetlistError, Port
 
 # Row template (nm). Every logic cell is HEIGHT tall, with the VSS rail centred on its bottom edge and
@@ -24,8 +24,9 @@ N_BOTTOM = 1000          # nfet diffusions stand on this line
 P_TOP = 5400             # pfet diffusions hang from this line
 WIDTH_MAX = 1.0          # um, the widest finger either row takes
 WELL_BOTTOM = 3800
-N_IMPLANT = (N_BOTTOM - IMPLANT_ENCLOSURE, N_BOTTOM + 1000 + IMPLANT_ENCLOSURE)
-P_IMPLANT = (P_TOP - 1000 - IMPLANT_ENCLOSURE, P_TOP + IMPLANT_ENCLOSURE)
+ROW_DIFF = round(WIDTH_MAX * 1000)
+N_IMPLANT = (N_BOTTOM - IMPLANT_ENCLOSURE, N_BOTTOM + ROW_DIFF + IMPLANT_ENCLOSURE)
+P_IMPLANT = (P_TOP - ROW_DIFF - IMPLANT_ENCLOSURE, P_TOP + IMPLANT_ENCLOSURE)
 WELL_TOP = HEIGHT + TAP // 2 + 180
 WELL_TAP_INSET = 180     # the well tap stops short of the cell's sides, where the well ends
 EDGE = 135               # diffusion to the cell's side, half the diffusion spacing
@@ -98,7 +99,7 @@ class LogicCell:
         for slot in slots:
             for fet, model in ((slot.n, "nfet_01v8"), (slot.p, "pfet_01v8")):
                 if fet is not None and fet.device.model != model:
-                    raise NetlistError(f"{name}: {fet.name} stands in the {model[0]}fet row")
+                    raise NetlistError(f"{name}: {fet.name} is placed in the {model[0]}fet row")
 
     def fets(self):
         return [fet for slot in self.slots for fet in (slot.n, slot.p) if fet is not None]
@@ -211,7 +212,7 @@ class _Drawing:
         for net, y in RAILS.items():
             rail = cell.rect("met1", box(0, y - RAIL // 2, width, y + RAIL // 2))
             self.fixed.append((rail, net))
-            kind, implant = ("psdm", "nsdm") if net == "VSS" else ("nsdm", "psdm")
+            kind = "psdm" if net == "VSS" else "nsdm"
             inset = WELL_TAP_INSET if net == "VDD" else 0
             cell.rect("tap", box(inset, y - TAP // 2, width - inset, y + TAP // 2))
             cell.rect(kind, box(0, y - TAP // 2 - IMPLANT_ENCLOSURE, width, y + TAP // 2 + IMPLANT_ENCLOSURE))
@@ -296,8 +297,9 @@ class _Drawing:
         left, right = min(xs) - RISER_END, max(xs) + RISER_END
         if left < TRACK_EDGE or right > self.width - TRACK_EDGE:
             raise RouteError(f"{self.spec.name}: the track of {net} runs past the cell's side")
-        heights = TRACKS[channel] if not isinstance(channel, int) or channel in TRACKS else (channel,)
-        for y in heights:
+        if channel not in TRACKS:
+            raise RouteError(f"{self.spec.name}: {net} asks for channel {channel!r}, not one of {list(TRACKS)}")
+        for y in TRACKS[channel]:
             if any(y == other_y and other != net and left < other_right + MET2_SPACING
                    and other_left < right + MET2_SPACING for other_y, other_left, other_right, other in spans):
                 continue

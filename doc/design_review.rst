@@ -29,23 +29,27 @@ Status
 
 The tree holds the device layer (the Magic device generators, the device
 cache and the resistor snake), the assembly layer in klayout.db with its
-channel router, the netlist writer and the tiler. Its cells are the storage
+channel routers, the netlist writer and the tiler. Its cells are the storage
 cells ``gm_bitcell8t`` and ``gm_bitcell6t``, the array ``gm_tile8t_4x2``, the
 TCAM cell ``gm_tcam_cell`` and its ``gm_tcam_2x2``, the matched primitives
 ``gm_pair_nfet``, ``gm_pair_nfet_cq`` and ``gm_mirror_pfet_1x4`` with the
-matching check, and the blocks ``gm_sense_amp`` (redrawn for findings 18 to
-21) and ``gm_vref``. The benches are ``snm``, ``write``, ``read_snm``,
-``compare``, ``offset``, ``vref``, ``kickback`` and ``sense``, with CACE
-datasheets of the storage benches and the read SNM study.
+matching check, the logic cells ``gm_inv_x1``, ``gm_inv_x4``, ``gm_inv_x16``,
+``gm_nand2``, ``gm_nand3``, ``gm_dff`` and ``gm_dff_replica`` on one row
+template with the abutment cell ``gm_logic_row``, and the blocks
+``gm_sense_amp`` (redrawn for findings 18 to 21) and ``gm_vref``. The benches
+are ``snm``, ``write``, ``read_snm``, ``compare``, ``offset``, ``vref``,
+``kickback``, ``sense`` and ``flop``, with CACE datasheets of the storage
+benches and the read SNM study.
 
-CI runs ``signoff run signoff/tcam.toml`` whole. In the CI run of 15cbefa on
+CI runs ``signoff run signoff/tcam.toml`` whole. In the CI run of 81448ec on
 2026-12-23, drc, lvs and pex passed for every cell, every binding
 specification row of the built parts passed on the extracted cells, the four
 planted faults were caught, and the run ended ``SIGNOFF OPEN`` with only the
-rows of the tile failing, each on ``signoff/pending``. The stretch row on the
-TCAM cell's area was missed, at 24.551 um2 against 20 um2. The whole CI job
-took 1266 s on two cores (``taskset -c 0,1``). The precharge, keeper, replica
-and sense enable, the logic cells, the write and search paths and the tile
+rows of the tile failing, each on ``signoff/pending``. Three stretch rows
+were missed: the TCAM cell's area (24.551 um2 against 20 um2) and the two
+gate-delay rows of the ``flop`` bench, which ``doc/logic.md`` gives. The
+whole CI job took 1387 s on two cores (``taskset -c 0,1``). The precharge,
+keeper, replica and sense enable, the write and search paths and the tile
 are not built yet.
 
 First review
@@ -272,7 +276,7 @@ filed, from the plan, the specification and the drafted items, by reading and
 hand calculation. It is numbered 14 to 17 as in the plan's design review
 (Design review of the TCAM tile plan, Third review). Four cases held when
 checked, and each fix is in the plan and in the work item that builds the
-part. Only finding 16 is partly covered so far.
+part. Findings 14 and 16 are partly covered so far.
 
 .. list-table::
    :header-rows: 1
@@ -292,10 +296,13 @@ part. Only finding 16 is partly covered so far.
      - CLKD starts from a replica of the flip-flop's slave stage, with its
        input tied high and its storage node reset while CLK is low. It opens
        and leaves reset on the same edge, so there is no capture to miss.
-     - Not built yet. The logic cells bring ``gm_dff_replica`` and the flop
-       bench, whose row holds the replica's rise within 20 % of the
-       flip-flop's clock-to-Q at every corner. The write path then shows CLKD
-       in every cycle of its bench.
+     - In part. ``gm_dff_replica`` is the slave stage of ``gm_dff``, its
+       input held high by a copy of the master inverter and S1 reset while
+       CLK is low. The ``flop`` bench's row ``replica_tracking`` holds its
+       rise within 20 % of the flip-flop's clock-to-Q for Q rising at every
+       corner after extraction, and in the CI run of 81448ec it lay between
+       -1.92 % (sf_cold) and +1.07 % (fs_hot). The write path still has to
+       show CLKD in every cycle of its bench.
    * - 15
      - The unused stacks of the replica matchline have their top gates on the
        column search lines and their bottom gates off, so their midpoints
@@ -325,10 +332,11 @@ part. Only finding 16 is partly covered so far.
        low, and long holds have benches of their own.
      - In part. The ``offset`` and ``sense`` benches run their 14
        bisection steps inside one ngspice session with ``alterparam`` and
-       ``reset``, and every closing
-       note gives the CI wall time under ``taskset -c 0,1`` (1266 s for
-       15cbefa). The flop, write-path and sense-window benches, and the
-       stopped-clock write, come with their parts.
+       ``reset``, and so do the four setup and hold searches of the
+       ``flop`` bench. Every closing note gives the CI wall time under
+       ``taskset -c 0,1`` (1266 s for 15cbefa, 1387 s for 81448ec). The
+       write-path and sense-window benches, and the stopped-clock write,
+       come with their parts.
    * - 17
      - The keeper adds an inverter input and a pfet drain to each ML, about
        2 fF or 8 % of 22 fF by estimate. A weak miss that just meets its

@@ -13,7 +13,7 @@ The logic cells are the gates from which the registers, the delayed clock CLKD, 
 | `gm_dff_replica` | 19 devices, below | 16.05 x 7.21 | 115.68 |
 | `gm_logic_row` | every cell above twice | 53.09 x 13.65 | 724.68 |
 
-Sizes and areas are those of the bounding box, which the check `lvs` of signoff reports, and they include the halves of the rails, taps and n-well that lie beyond the cell's edges. The cell pitch is 6.495 um tall and a whole number of 0.5 um sites wide (1.0 um for `gm_inv_x1`).
+Sizes are the bounding boxes that `make` printed and areas those that signoff's check `lvs` reported, both in the CI run of 81448ec on 2026-12-23. They include the halves of the rails, taps and n-well that lie beyond the cell's edges. The cell pitch is 6.495 um tall and a whole number of 0.5 um sites wide (1.0 um for `gm_inv_x1`).
 
 ## Row template
 
@@ -28,7 +28,7 @@ Each slot holds an nfet, a pfet or both, centred on one x. Its width is two site
 The wiring is drawn by a small channel router in `logic.py`:
 
 - A source/drain column on VSS (nfet) or VDD (pfet) runs straight to its rail in met1.
-- Every other nfet column drops in met1 to a met2 track in channel 0 (0.57, 1.03 or 1.49 um), and every other pfet column rises to a track in channel 2 (4.98, 5.44 or 5.90 um).
+- Any other nfet column drops in met1 to a met2 track in channel 0 (0.57, 1.03 or 1.49 um), and any other pfet column rises to a track in channel 2 (4.98, 5.44 or 5.90 um).
 - Each gate pad that faces the other row gets an mcon and a met1 stub to a track in channel 1, between the rows (1.83 to 4.59 um, 0.46 um apart).
 - A net that lands in more than one channel is joined by a met3 riser, placed as near the net's drains as the 0.63 um riser pitch allows.
 
@@ -36,7 +36,7 @@ Each track takes the first height of its channel at which its met2 stays 0.14 um
 
 The transmission gates and the clocked feedback inverters of the flip-flop have their nfet and pfet gates on opposite clocks. A slot whose nfet gate is CKB and pfet gate CKP needs the CKB track below the CKP track, and the next such slot needs the reverse, so these gates use two more channels, `low` (1.83 to 2.75 um) and `high` (3.67 to 4.59 um). Each clock then has one track under and one over the other gate tracks, joined by its riser.
 
-Below L = 0.26 um the generator puts the gate pads of a multi-finger device on alternate sides. Every pad is read (`layout.read_device` keeps all of them, and `Placed.pads` gives them left to right), the pads that face the other row each get their own stub to the gate track, and the far pads are joined in li1 to the near ones by a strap around the device's left end. `gm_inv_x16`, with 16 fingers a device, passes LVS only with every finger's gate wired.
+Below L = 0.26 um the generator puts the gate pads of a multi-finger device on alternate sides. Every pad is read (`layout.read_device` keeps all of them, and `Placed.pads` gives them left to right), the pads that face the other row each get their own stub to the gate track, and the far pads are joined in li1 to the near ones by a strap around the device's left end. The LVS of `gm_inv_x16` compares each of its 32 fingers, so a finger whose gate were left open would fail it.
 
 ## Flip-flop
 
@@ -99,8 +99,27 @@ A trial passes when Q holds the required level 10 % after the first run's clock-
 
 The rows in `signoff/tcam.toml` hold at every corner: `flop_setup` and `flop_hold` at most 0.5 ns (the hold time also at least -0.5 ns, since a negative hold is usual and a bound on one side only would pass a wrong sign), `flop_clock_to_q` at most 0.6 ns, `flop_stopped_clock` no wrong level, and `replica_tracking` within 20 %. The tile changes its inputs at the falling edge of a 5 ns clock, so each of these leaves at least 2 ns. `gate_fo4` and `nand3_delay` are stretch rows that print the gate delays at every corner against goals of 0.1 and 0.15 ns, which were set from the schematic figures before the first extracted run.
 
-`tests/test_second_method_flop.py` runs the bench's first run and its setup search for D rising at tt on the schematic cells, then the same trial at 21 D edges 20 ps apart. The grid must pass early and fail late with one change, and the setup time it gives must lie within one grid step of the bisection. The same test compares eight delays of the first run with ngspice's own `meas` on the same waveforms. In `make test` of 5f31017 on 2026-12-23, the bisection gave 38.18 ps and the grid 50.95 ps, and the delays agreed to 0.01 ps.
+`tests/test_second_method_flop.py` runs the bench's first run and its setup search for D rising at tt on the schematic cells, then the same trial at 21 D edges 20 ps apart. The grid must pass early and fail late with one change, and the setup time it gives must lie within one grid step of the bisection. The same test compares eight delays of the first run with ngspice's own `meas` on the same waveforms. In `make test` of the CI run of 81448ec on 2026-12-23, the bisection gave 38.38 ps and the grid 51.12 ps, 12.7 ps apart, and the eight delays agreed to within 0.01 ps.
 
 ## Figures at sign-off
 
-FIGURES
+In the CI run of 81448ec on 2026-12-23 (`signoff run signoff/tcam.toml`, every cell extracted), every row of the flop bench was met at every corner, and `gm_logic_row` and every logic cell passed drc, lvs and pex. The bench printed these figures.
+
+| Figure | tt | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| CLK to Q rising (ns) | 0.3565 | 0.5204 | 0.2523 | 0.2570 | 0.5032 | 0.4323 |
+| CLK to Q falling (ns) | 0.3421 | 0.5072 | 0.2443 | 0.2559 | 0.4336 | 0.4387 |
+| setup, D rising (ns) | 0.1002 | 0.1555 | 0.0724 | 0.0808 | 0.0998 | 0.1397 |
+| setup, D falling (ns) | 0.0971 | 0.1451 | 0.0740 | 0.0705 | 0.1738 | 0.1124 |
+| hold, D rising (ns) | -0.0407 | -0.0423 | -0.0332 | -0.0279 | -0.0288 | -0.0222 |
+| hold, D falling (ns) | 0.0042 | 0.0183 | -0.0088 | 0.0024 | -0.0088 | 0.0339 |
+| replica rise (ns) | 0.3557 | 0.5222 | 0.2504 | 0.2545 | 0.4936 | 0.4369 |
+| replica fall (ns) | 0.2633 | 0.3787 | 0.1965 | 0.2013 | 0.3443 | 0.3232 |
+| replica against Q (%) | -0.24 | 0.34 | -0.72 | -0.96 | -1.92 | 1.07 |
+| stopped-clock errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| FO4 of gm_inv_x1 (ns) | 0.0887 | 0.1256 | 0.0697 | 0.0722 | 0.1146 | 0.1104 |
+| slowest gm_nand3 input (ns) | 0.1343 | 0.1743 | 0.1173 | 0.1035 | 0.2069 | 0.1686 |
+
+The worst setup time was 0.1738 ns (sf_cold, D falling), the worst hold time 0.0339 ns (fs_hot, D falling) and the slowest clock-to-Q 0.5204 ns (ss_hot, Q rising), against 0.5, 0.5 and 0.6 ns. The stretch rows were missed: the fanout-of-four delay of `gm_inv_x1` exceeded 0.1 ns at ss_hot, sf_cold and fs_hot (0.1256 ns at worst), and the slowest NAND3 input exceeded 0.15 ns at the same three corners (0.2069 ns at sf_cold).
+
+The plan budgets 0.6 ns from CLK to CLKD at ss_hot for the replica stage, a chain as deep as the decoder plus one inverter, and the AND with CLK. After extraction the replica alone rises 0.52 ns after CLK at ss_hot, and each of the five gates of that chain takes 0.13 to 0.17 ns at a fanout of four, so CLKD would rise about 1.2 ns after CLK there. The write path sizes this chain and must settle this budget.

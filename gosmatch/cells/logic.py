@@ -11,6 +11,7 @@ from ..devices import Device
 from ..layout import (CONTACT, IMPLANT_ENCLOSURE, VIA, VIA_ENCLOSURE, VIA_END, CellLayout, LayoutError, box, centred,
                       read_device)
 from ..netlist import Circuit, NetlistError, Port
+from ..tiler import unit_labels
 
 # Row template (nm). Every logic cell is HEIGHT tall, with the VSS rail centred on its bottom edge and
 # the VDD rail on its top edge, each over a tap strip, so that rows mirror onto a shared rail. Cell
@@ -141,19 +142,13 @@ class _Drawing:
 
     def _slot(self, slot, left):
         """Place one slot's devices from x = left and return the slot's width."""
-        needs = []
-        for fet in (slot.n, slot.p):
-            if fet is not None:
-                diff = read_device(self.paths[fet.device])[2].diff
-                strap = LI1_SPACING + LI1_STRAP if fet.device.nf > 1 else 0
-                needs.append((diff.width(), strap))
-        width = max(SITE * 2, max(SITE * math.ceil((w + s + 2 * EDGE) / SITE) for w, s in needs))
-        for fet in (slot.n, slot.p):
-            if fet is None:
-                continue
-            diff = read_device(self.paths[fet.device])[2].diff
+        fets = [fet for fet in (slot.n, slot.p) if fet is not None]
+        diffs = {fet.name: read_device(self.paths[fet.device])[2].diff.width() for fet in fets}
+        straps = {fet.name: LI1_SPACING + LI1_STRAP if fet.device.nf > 1 else 0 for fet in fets}
+        width = max(SITE * 2, *(SITE * math.ceil((diffs[f.name] + straps[f.name] + 2 * EDGE) / SITE) for f in fets))
+        for fet in fets:
             if fet.device.nf > 1:
-                x = left + EDGE + LI1_SPACING + LI1_STRAP + diff.width() // 2
+                x = left + EDGE + straps[fet.name] + diffs[fet.name] // 2
             else:
                 x = left + width // 2
             self._place(fet, x)
@@ -338,7 +333,7 @@ def _near(a, b):
 
 
 # device sizes (W in um, L = 0.15 um)
-STRONG_N, STRONG_P = nfet(0.5), pfet(1.0)
+INVERTER_N, INVERTER_P = 0.5, 1.0
 STACK_N = nfet(1.0)
 WEAK_N, WEAK_P = nfet(0.42), pfet(0.42)
 PASS_W = 0.5
@@ -351,8 +346,8 @@ def inverter(name, source, sink, fingers=1):
     """An inverter slot; multi-finger devices alternate the rail and the output."""
     n_columns = tuple("VSS" if i % 2 == 0 else sink for i in range(fingers + 1))
     p_columns = tuple("VDD" if i % 2 == 0 else sink for i in range(fingers + 1))
-    return Slot(Fet(f"{name}N", nfet(0.5, fingers), n_columns, source),
-                Fet(f"{name}P", pfet(1.0, fingers), p_columns, source))
+    return Slot(Fet(f"{name}N", nfet(INVERTER_N, fingers), n_columns, source),
+                Fet(f"{name}P", pfet(INVERTER_P, fingers), p_columns, source))
 
 
 def inv_cell(name, fingers):
@@ -368,7 +363,7 @@ def nand_cell(name, inputs):
     for number, gate in enumerate(reversed(inputs)):
         p_columns = ("VDD", "Y") if number % 2 == 0 else ("Y", "VDD")
         slots.append(Slot(Fet(f"MN{gate}", STACK_N, (stack[number], stack[number + 1]), gate),
-                          Fet(f"MP{gate}", STRONG_P, p_columns, gate)))
+                          Fet(f"MP{gate}", pfet(INVERTER_P), p_columns, gate)))
     return LogicCell(name, ports, slots)
 
 
@@ -473,8 +468,6 @@ class LogicRow:
         return list(dict.fromkeys(d for _, cell in self._instances() for d in cell.devices()))
 
     def draw(self, paths):
-        from ..tiler import unit_labels
-
         top = CellLayout(self.name)
         drawn = {}
         widths = []
@@ -491,8 +484,8 @@ class LogicRow:
                         top.label(f"{instance}_{port}", metal, trans * point)
                 x += child.width
             widths.append(x)
-        for y in (0, 2 * HEIGHT):
-            top.label("VSS", "met1", db.Point(widths[0 if y == 0 else 1] // 2, y))
+        for y, width in zip((0, 2 * HEIGHT), widths):
+            top.label("VSS", "met1", db.Point(width // 2, y))
         top.label("VDD", "met1", db.Point(min(widths) // 2, HEIGHT))
         return top
 

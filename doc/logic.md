@@ -60,7 +60,7 @@ Both latches are static, so the flip-flop holds its state with the clock stopped
 
 ### Sizing
 
-The first drawing had x1 clock and output inverters, a single 0.5/0.5 um slave gate and the master inverter at x1. On the schematic its clock-to-Q was 0.32 ns at ss_hot, and after extraction 0.758 ns (`signoff sim signoff/tcam.toml flop --corner ss_hot` on 2026-12-23). The extracted cells carry their drain and source areas and the wiring, which together about doubled every stage. The fanout-of-four delay of `gm_inv_x1` went from 0.074 to 0.126 ns in the same pair of runs. Two fingers in the clock inverters, the slave gate and MQ gave 0.630 ns. MS at two fingers then gave 0.620 ns, and MM at two fingers 0.568 ns, because MM feeds the slave gate and its output sagged while the gate charged S1. With MQB fed from Q, 0.520 ns remained.
+The first drawing had x1 clock and output inverters, a single 0.5/0.5 um slave gate and the master inverter at x1. On the schematic its clock-to-Q was 0.32 ns at ss_hot, and after extraction 0.758 ns. These and the sizing figures below come from `signoff sim signoff/tcam.toml flop --corner ss_hot` runs on 2026-12-23, each on the drawing of its step, and none of those steps was committed on its own. The extracted cells carry their drain and source areas and the wiring, which together about doubled every stage. The fanout-of-four delay of `gm_inv_x1` went from 0.074 to 0.126 ns in the same pair of runs. Two fingers in the clock inverters, the slave gate and MQ gave 0.630 ns. MS at two fingers then gave 0.620 ns, and MM at two fingers 0.568 ns, because MM feeds the slave gate and its output sagged while the gate charged S1. With MQB fed from Q, 0.520 ns remained.
 
 The replica first had its gate's input tied straight to VDD. In the runs above it then rose 12 to 21 % earlier than the flip-flop's Q (-20.28 % at ss_hot with MS at two fingers and MM at one), because a rail is a stiffer source than MM. With the tie inverter it tracks within 2 %.
 

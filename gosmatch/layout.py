@@ -24,11 +24,15 @@ LAYERS = {
     "via2": (69, 44),
     "met3": (70, 20),
     "met3.label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.label": (71, 5),
     "npc": (95, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
-LABEL_LAYERS = {"li1": "li1.label", "met1": "met1.label", "met2": "met2.label", "met3": "met3.label"}
+LABEL_LAYERS = {"li1": "li1.label", "met1": "met1.label", "met2": "met2.label", "met3": "met3.label",
+                "met4": "met4.label"}
 
 # logic rules used by the helpers below (nm)
 CONTACT = 170        # licon and mcon side
@@ -40,6 +44,10 @@ VIA2 = 200           # via2 side
 VIA2_ENCLOSURE = 40  # met2 around via2, every side
 VIA2_END = 85        # met2 around via2, on two opposite sides
 MET3_ENCLOSURE = 65  # met3 around via2
+VIA3 = 200           # via3 side
+VIA3_MET3 = 60       # met3 around via3
+VIA3_MET4 = 65       # met4 around via3
+MET4_WIDTH = 300
 TAP_ENCLOSURE = 120  # tap around licon
 IMPLANT_ENCLOSURE = 125
 WELL_ENCLOSURE = 180

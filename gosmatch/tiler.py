@@ -19,13 +19,14 @@ class TileError(LayoutError):
 
 
 class Array:
-    """A cell repeated in rows and columns, every other row mirrored about the horizontal axis.
+    """A cell repeated in rows and columns, every other row mirrored about the horizontal axis
+    unless mirror_rows is false.
 
     kinds gives each port of the cell as "row" (one net per row, WL[r]), "column" (one net per
     column, BL[c]) or "global" (one net for the array).
     """
 
-    def __init__(self, name, rows, columns, kinds, mirror_columns=False):
+    def __init__(self, name, rows, columns, kinds, mirror_columns=False, mirror_rows=True):
         for axis, count in (("rows", rows), ("columns", columns)):
             if isinstance(count, bool) or not isinstance(count, int):
                 raise TileError(f"{name}: {axis} = {count!r} is not a whole number")
@@ -41,6 +42,7 @@ class Array:
         self.columns = columns
         self.kinds = dict(kinds)
         self.mirror_columns = mirror_columns
+        self.mirror_rows = mirror_rows
 
     def check_ports(self, unit_name, ports):
         """Refuse a port of the cell with no kind, and a kind for a port the cell does not have."""
@@ -89,7 +91,7 @@ class Array:
 
     def placement(self, pitch, row, column):
         """Where the site at row, column goes; mirrored sites keep the cell's box on the same grid."""
-        mirror_row = row % 2 == 1
+        mirror_row = self.mirror_rows and row % 2 == 1
         mirror_column = self.mirror_columns and column % 2 == 1
         dx = column * pitch.width()
         dy = row * pitch.height()

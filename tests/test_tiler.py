@@ -263,6 +263,36 @@ def test_mirrored_columns_keep_the_grid(unit):
                 assert trans.is_mirror() == ((row + (column if mirror else 0)) % 2 == 1)
 
 
+def test_unmirrored_rows_keep_the_grid(unit):
+    _, draw = unit
+    cell = draw()
+    pitch = cell.top.bbox()
+    array = Array("gm_test_array", 3, 2, KINDS, mirror_rows=False)
+    for row in range(3):
+        for column in range(2):
+            trans = array.placement(pitch, row, column)
+            print(f"mirror_rows=False, site {row},{column}: {trans}")
+            assert pitch.transformed(trans) == pitch.moved(column * pitch.width(), row * pitch.height())
+            assert not trans.is_mirror()
+
+
+def test_unmirrored_rows_join_every_rail(unit, built, tmp_path):
+    _, draw = unit
+    _, built_gds = built
+    array = Array("gm_test_array", 3, 1, KINDS, mirror_rows=False)
+    gds = array.draw(draw()).write(tmp_path / "gm_test_array.gds")
+    placed = sites(gds, "gm_test_array")
+    own = label_points(built_gds["gm_bitcell8t"], "gm_bitcell8t")
+    assert sorted(placed) == [(r, 0) for r in range(3)]
+    for port in ("VDD", "VSS"):
+        metal, point = own[port]
+        probes = [(metal, placed[(row, 0)] * point) for row in range(3)]
+        print(f"tracing {port} at every row of the unmirrored array")
+        assert len(set(net_ids(gds, "gm_test_array", probes))) == 1
+        print(f"checking that the three {port} rails are apart without the straps")
+        assert len(set(net_ids(gds, "gm_test_array", probes, keep_top_shapes=False))) == 3
+
+
 def test_build_counts_the_array_devices(built, tmp_path):
     root, _ = built
     lines = []

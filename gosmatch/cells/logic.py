@@ -2,14 +2,14 @@
 
 import math
 from collections import defaultdict
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
 from ..channels import GATE_MET1, MET2_SPACING, RISER, RISER_END, RISER_PITCH, RISER_REACH, STUB, TRACK, RouteError
 from ..devices import Device
-from ..layout import (CONTACT, IMPLANT_ENCLOSURE, VIA, VIA_ENCLOSURE, VIA_END, CellLayout, LayoutError, box, centred,
-                      read_device)
+from ..layout import (CONTACT, IMPLANT_ENCLOSURE, MET4_WIDTH, VIA, VIA3, VIA3_MET4, VIA_ENCLOSURE, VIA_END, CellLayout,
+                      LayoutError, box, centred, read_device)
 from ..netlist import Circuit, NetlistError, Port
 from ..tiler import unit_labels
 
@@ -82,6 +82,35 @@ class Slot:
     p: Fet = None
 
 
+@dataclass(frozen=True)
+class Frame:
+    """What a block asks of one of its rows beyond the cell's own drawing (nm, in the row's own
+    coordinates before any mirror).
+
+    width: the row's width, at least that of its slots, which start at x = left.
+    buses: net -> x of a met3 line over the row's full height, so that the lines of stacked rows
+        meet; it is tied by via2 to the net's gate track, or by via and via2 to a rail.
+    risers: net -> x of the net's riser, given instead of found; the net gets one even on one track.
+    drops: net -> x where a met4 line from outside lands by via3 and via2 on the net's gate track.
+    through: net -> y of the net's gate track, drawn across the row's full width.
+    exits: net -> (y1, y2) of a met2 stub from the net's riser to the row's right side.
+    keep: x of met3 lines that pass over the row, where no riser may stand.
+    """
+
+    width: int = 0
+    left: int = 0
+    buses: dict = field(default_factory=dict)
+    risers: dict = field(default_factory=dict)
+    drops: dict = field(default_factory=dict)
+    through: dict = field(default_factory=dict)
+    exits: dict = field(default_factory=dict)
+    keep: tuple = ()
+
+
+# met3 pad under a via3, tall enough for the met3 and met4 minimum areas (nm)
+DROP_PAD = (330, 730)
+
+
 def nfet(w, nf=1):
     return Device("nfet_01v8", w, 0.15, nf=nf, gate="top")
 
@@ -93,10 +122,11 @@ def pfet(w, nf=1):
 class LogicCell:
     """A cell on the row template, described once as slots from which both views are written."""
 
-    def __init__(self, name, ports, slots):
+    def __init__(self, name, ports, slots, frame=None):
         self.name = name
         self.ports = ports
         self.slots = slots
+        self.frame = frame or Frame()
         for slot in slots:
             for fet, model in ((slot.n, "nfet_01v8"), (slot.p, "pfet_01v8")):
                 if fet is not None and fet.device.model != model:
@@ -126,15 +156,25 @@ class _Drawing:
         self.fixed = []                       # met1 shapes with their nets
         self.landings = defaultdict(list)     # (channel, net): [(x, y of the stub's start)]
         self.rail_points = defaultdict(list)  # the same for source columns tied straight to a rail
+        self.points = defaultdict(list)       # (channel, net): x that a track reaches for a via2 from above
+        self.obstacles = []                   # met2 boxes drawn apart from the tracks, with their nets
         self.width = 0
+        self.frame = spec.frame
 
     def run(self):
-        left = 0
+        frame = self.frame
+        left = frame.left
         for slot in self.spec.slots:
             left += self._slot(slot, left)
-        self.width = self.cell.width = left
+        if frame.width and frame.width < left:
+            raise LayoutError(f"{self.spec.name}: the slots need {left} nm, more than the row's {frame.width} nm")
+        self.width = self.cell.width = max(frame.width, left)
         self._rails()
+        for net, x in list(frame.buses.items()) + list(frame.drops.items()):
+            if net not in RAILS:
+                self.points[(1, net)].append(x)
         tracks = self._route()
+        self._frame(tracks)
         self._label(tracks)
         return self.cell
 
@@ -223,6 +263,7 @@ class _Drawing:
 
     def _route(self):
         """Risers for nets on more than one track, then a height for every track, then the metal."""
+        frame = self.frame
         # a supply that a device reaches away from its rail joins the rail's source columns in their
         # channel, so that no riser leaves the cell's own height
         for (channel, net), points in list(self.rail_points.items()):
@@ -230,18 +271,40 @@ class _Drawing:
             if routed:
                 middle = sum(routed) / len(routed)
                 self.landings[(channel, net)].append(min(points, key=lambda point: abs(point[0] - middle)))
+        # a bus or a drop joins only the nets that the row has
+        present = {net for _, net in self.landings}
+        for key in list(self.points):
+            if key[1] not in present:
+                del self.points[key]
+        for net in frame.risers:
+            if net not in present:
+                raise RouteError(f"{self.spec.name}: a riser is given for {net}, which the row does not have")
         nets = defaultdict(list)
         for channel, net in self.landings:
             nets[net].append(channel)
         risers = {}
         for net in sorted(nets, key=lambda n: self._mean_x(n)):
-            if len(nets[net]) > 1:
+            if net in frame.risers:
+                risers[net] = frame.risers[net]
+            elif len(nets[net]) > 1:
                 risers[net] = self._riser_x(net, risers)
             elif net in RAILS:
                 raise RouteError(f"{self.spec.name}: {net} is routed but reaches no column tied to its rail")
 
+        # stubs from a riser to the right side, and tracks across the row, are there before any track
+        for net, (y1, y2) in frame.exits.items():
+            if net not in risers:
+                raise RouteError(f"{self.spec.name}: {net} leaves at the right side but has no riser")
+            self.obstacles.append((box(risers[net] - RISER_END, y1, self.width, y2), net))
+        for net, y in frame.through.items():
+            if net not in present:
+                raise RouteError(f"{self.spec.name}: a track across the row is given for {net}, which the row "
+                                 f"does not have")
+            self.obstacles.append((box(0, y - TRACK // 2, self.width, y + TRACK // 2), net))
+
         heights, spans, met1 = {}, [], []
-        keys = sorted(self.landings, key=lambda k: (str(k[0]) not in ("low", "high"), -self._extent(k, risers)))
+        keys = sorted(self.landings, key=lambda k: (k[1] not in frame.through, str(k[0]) not in ("low", "high"),
+                                                    -self._extent(k, risers)))
         for key in keys:
             heights[key] = self._height(key, risers, spans, met1)
 
@@ -249,19 +312,34 @@ class _Drawing:
         tracks = {}
         for key, y in heights.items():
             channel, net = key
-            xs = [x for x, _ in self.landings[key]] + ([risers[net]] if net in risers else [])
+            xs = self._xs(key, risers)
             for x, start in self.landings[key]:
                 cell.rect("met1", box(x - STUB // 2, start, x + STUB - STUB // 2, y))
                 cell.via(x, y, horizontal=False)
-            tracks[key] = cell.rect("met2", box(min(xs) - RISER_END, y - TRACK // 2, max(xs) + RISER_END,
-                                                y + TRACK // 2))
+            for x in self.points.get(key, []):
+                cell.via2(x, y)
+            if channel == 1 and net in frame.through:
+                tracks[key] = cell.rect("met2", box(0, y - TRACK // 2, self.width, y + TRACK // 2))
+            else:
+                tracks[key] = cell.rect("met2", box(min(xs) - RISER_END, y - TRACK // 2, max(xs) + RISER_END,
+                                                    y + TRACK // 2))
+        self.risers = risers
         for net, x in risers.items():
             ys = [y for (channel, other), y in heights.items() if other == net]
             for y in ys:
                 cell.via2(x, y)
+            if net in frame.exits:
+                y1, y2 = frame.exits[net]
+                ys.append((y1 + y2) // 2)
             cell.rect("met3", box(x - RISER // 2, min(ys) - RISER_REACH, x + RISER - RISER // 2,
                                   max(ys) + RISER_REACH))
+        self.heights = heights
         return tracks
+
+    def _xs(self, key, risers):
+        """Every x that the key's track must reach."""
+        return ([x for x, _ in self.landings[key]] + ([risers[key[1]]] if key[1] in risers else [])
+                + self.points.get(key, []))
 
     def _mean_x(self, net):
         """Middle of the net's drains, or of its gates where it has no drain."""
@@ -271,16 +349,20 @@ class _Drawing:
         return sum(xs) / len(xs)
 
     def _extent(self, key, risers):
-        xs = [x for x, _ in self.landings[key]] + ([risers[key[1]]] if key[1] in risers else [])
+        xs = self._xs(key, risers)
         return max(xs) - min(xs)
 
     def _riser_x(self, net, risers):
-        """The free riser position nearest the middle of the net's landings."""
+        """The free riser position nearest the middle of the net's landings, clear of buses, drops and
+        lines that pass over the row."""
+        frame = self.frame
         target = round(self._mean_x(net) / 5) * 5
-        low, high = RISER_EDGE, self.width - RISER_EDGE
+        low, high = frame.left + RISER_EDGE, self.width - RISER_EDGE
+        taken = (list(risers.values()) + list(frame.keep) + list(frame.buses.values())
+                 + list(frame.drops.values()))
         for offset in range(0, self.width, 5):
             for x in (target - offset, target + offset):
-                if low <= x <= high and all(abs(x - other) >= RISER_PITCH for other in risers.values()):
+                if low <= x <= high and all(abs(x - other) >= RISER_PITCH for other in taken):
                     return x
         raise RouteError(f"{self.spec.name}: no room for the riser of {net}")
 
@@ -288,15 +370,22 @@ class _Drawing:
         """The first height of the key's channel where its track and stubs clear every other net."""
         channel, net = key
         points = self.landings[key]
-        xs = [x for x, _ in points] + ([risers[net]] if net in risers else [])
+        xs = self._xs(key, risers)
         left, right = min(xs) - RISER_END, max(xs) + RISER_END
-        if left < TRACK_EDGE or right > self.width - TRACK_EDGE:
+        through = channel == 1 and net in self.frame.through
+        if through:
+            left, right = 0, self.width
+        elif left < TRACK_EDGE or right > self.width - TRACK_EDGE:
             raise RouteError(f"{self.spec.name}: the track of {net} runs past the cell's side")
         if channel not in TRACKS:
             raise RouteError(f"{self.spec.name}: {net} asks for channel {channel!r}, not one of {list(TRACKS)}")
-        for y in TRACKS[channel]:
+        heights = (self.frame.through[net],) if through else TRACKS[channel]
+        for y in heights:
             if any(y == other_y and other != net and left < other_right + MET2_SPACING
                    and other_left < right + MET2_SPACING for other_y, other_left, other_right, other in spans):
+                continue
+            track = box(left, y - TRACK // 2, right, y + TRACK // 2)
+            if any(other != net and _near(track, shape, MET2_SPACING) for shape, other in self.obstacles):
                 continue
             shapes = []
             for x, start in points:
@@ -309,6 +398,34 @@ class _Drawing:
             met1.extend((shape, net) for shape in shapes)
             return y
         raise RouteError(f"{self.spec.name}: no height of channel {channel} takes the track of {net}")
+
+    def _frame(self, tracks):
+        """Buses, drops and exits that the block asked for."""
+        cell, frame = self.cell, self.frame
+        for net, x in frame.buses.items():
+            # past both sides, over the via2 on a rail; the lines of stacked rows overlap there
+            cell.rect("met3", box(x - RISER // 2, -RISER_REACH, x + RISER - RISER // 2, HEIGHT + RISER_REACH))
+            if net in RAILS:
+                cell.via(x, RAILS[net])
+                cell.via2(x, RAILS[net])
+        for net, x in frame.drops.items():
+            key = (1, net)
+            if key not in self.heights:
+                continue
+            y = self.heights[key]
+            cell.rect("met3", centred(x, y, *DROP_PAD))
+            cell.rect("via3", centred(x, y, VIA3, VIA3))
+            cell.rect("met4", centred(x, y, max(MET4_WIDTH, VIA3 + 2 * VIA3_MET4), DROP_PAD[1]))
+        for net, (y1, y2) in frame.exits.items():
+            # a track of the net near the exit's height takes the stub in met2 instead of a second via2
+            x = self.risers[net]
+            near = [y for (_, other), y in self.heights.items()
+                    if other == net and y - TRACK // 2 - MET2_SPACING < y2 and y1 < y + TRACK // 2 + MET2_SPACING]
+            if near:
+                y1, y2 = min(y1, *(y - TRACK // 2 for y in near)), max(y2, *(y + TRACK // 2 for y in near))
+            else:
+                cell.via2(x, (y1 + y2) // 2)
+            cell.rect("met2", box(x - RISER_END, y1, self.width, y2))
 
     def _label(self, tracks):
         order = [1, "low", "high", 0, 2]
@@ -325,11 +442,11 @@ class _Drawing:
             self.cell.label(name, "met2", tracks[keys[0]])
 
 
-def _near(a, b):
-    """True when two boxes come closer than the met1 spacing in both x and y."""
+def _near(a, b, spacing=MET1_SPACING):
+    """True when two boxes come closer than the spacing (by default met1's) in both x and y."""
     dx = max(b.left - a.right, a.left - b.right)
     dy = max(b.bottom - a.top, a.bottom - b.top)
-    return dx < MET1_SPACING and dy < MET1_SPACING
+    return dx < spacing and dy < spacing
 
 
 # device sizes (W in um, L = 0.15 um)
@@ -364,6 +481,18 @@ def nand_cell(name, inputs):
         p_columns = ("VDD", "Y") if number % 2 == 0 else ("Y", "VDD")
         slots.append(Slot(Fet(f"MN{gate}", STACK_N, (stack[number], stack[number + 1]), gate),
                           Fet(f"MP{gate}", pfet(INVERTER_P), p_columns, gate)))
+    return LogicCell(name, ports, slots)
+
+
+def oai21_cell(name):
+    """Y = !((A1 | A2) & B): A1 and A2 in parallel under B in the nfet row, in series in the pfet row."""
+    ports = [Port("A1", "in"), Port("A2", "in"), Port("B", "in"), Port("Y", "out")] + SUPPLIES
+    p = pfet(INVERTER_P)
+    slots = [
+        Slot(Fet("MNA1", STACK_N, ("X", "VSS"), "A1"), Fet("MPA1", p, ("VDD", "P1"), "A1")),
+        Slot(Fet("MNA2", STACK_N, ("VSS", "X"), "A2"), Fet("MPA2", p, ("P1", "Y"), "A2")),
+        Slot(Fet("MNB", STACK_N, ("X", "Y"), "B"), Fet("MPB", p, ("Y", "VDD"), "B")),
+    ]
     return LogicCell(name, ports, slots)
 
 
@@ -434,7 +563,54 @@ LOGIC = [
     nand_cell("gm_nand3", ["A", "B", "C"]),
     dff_cell(),
     dff_replica_cell(),
+    oai21_cell("gm_oai21"),
 ]
+BY_NAME = {cell.name: cell for cell in LOGIC}
+
+
+def placed(name, instance, nets):
+    """The slots of logic cell name as one instance in a block's row: its ports on the given nets,
+    its inner nets and its devices prefixed with the instance's name."""
+    cell = BY_NAME[name]
+    ports = [port.name for port in cell.ports if port.name not in RAILS]
+    if sorted(nets) != sorted(ports):
+        raise NetlistError(f"{instance}: {name} has ports {', '.join(ports)}, not {', '.join(sorted(nets))}")
+
+    def net(old):
+        if old in RAILS:
+            return old
+        return nets[old] if old in nets else f"{instance}_{old}"
+
+    def moved(fet):
+        if fet is None:
+            return None
+        return replace(fet, name=f"{instance}_{fet.name}", columns=tuple(net(c) for c in fet.columns),
+                       gate=net(fet.gate))
+
+    return [Slot(moved(slot.n), moved(slot.p)) for slot in cell.slots]
+
+
+def stack(top, rows, x=0, y=0, mirror_first=False):
+    """Insert drawn rows one above the other from (x, y), every other one mirrored so that
+    neighbours share a rail; return each row's transformation."""
+    placements = []
+    for index, drawn in enumerate(rows):
+        bottom = y + index * HEIGHT
+        if (index % 2 == 1) != mirror_first:
+            trans = db.Trans(db.Trans.M0, x, bottom + HEIGHT)
+        else:
+            trans = db.Trans(x, bottom)
+        top.insert(drawn, trans)
+        placements.append(trans)
+    return placements
+
+
+def label_rows(top, rows, placements, skip=()):
+    """Label in the block every port of its rows but the rails and the nets in skip."""
+    for drawn, trans in zip(rows, placements):
+        for port, (metal, point) in unit_labels(drawn).items():
+            if port not in RAILS and port not in skip:
+                top.label(port, metal, trans * point)
 
 
 class LogicRow:
@@ -443,8 +619,7 @@ class LogicRow:
     def __init__(self, name, rows):
         self.name = name
         self.rows = rows
-        cells = {cell.name: cell for cell in LOGIC}
-        self.placed = [[(f"R{row}C{column}", cells[cell]) for column, cell in enumerate(names)]
+        self.placed = [[(f"R{row}C{column}", BY_NAME[cell]) for column, cell in enumerate(names)]
                        for row, names in enumerate(rows)]
 
     def _instances(self):
@@ -491,6 +666,6 @@ class LogicRow:
 
 
 ROW = LogicRow("gm_logic_row", [
-    ["gm_inv_x1", "gm_inv_x4", "gm_nand2", "gm_nand3", "gm_dff", "gm_inv_x16", "gm_dff_replica"],
-    ["gm_dff_replica", "gm_nand3", "gm_inv_x1", "gm_dff", "gm_nand2", "gm_inv_x16", "gm_inv_x4"],
+    ["gm_inv_x1", "gm_inv_x4", "gm_nand2", "gm_nand3", "gm_oai21", "gm_dff", "gm_inv_x16", "gm_dff_replica"],
+    ["gm_dff_replica", "gm_nand3", "gm_inv_x1", "gm_oai21", "gm_dff", "gm_nand2", "gm_inv_x16", "gm_inv_x4"],
 ])

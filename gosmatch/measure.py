@@ -1,4 +1,4 @@
-"""Butterfly, write-trip, compare, sense-amplifier and flip-flop measurements"""
+"""Butterfly, write-trip, compare, sense-amplifier, flip-flop and write-path measurements"""
 
 import argparse
 import bisect
@@ -689,6 +689,175 @@ def report_flop(folder, data=None):
     return figures
 
 
+# Write path: a first edge loads WE low, then one cycle each as (WE, WADDR, data of bits 0 to 7 as
+# 1, 0 or x); every input changes at a falling edge of CLK
+WRITE_PERIOD = 5e-9
+WRITE_FIRST_EDGE = 1e-9
+WRITE_HIGH = 2.5e-9
+WRITE_RAMP = 100e-12
+WRITE_WORDS = 8
+WRITE_BITS = 8
+WRITE_PREAMBLE = (0, 0, "00000000")
+WRITE_CYCLES = [(1, 5, "10x10x10"), (1, 2, "0x10x10x"), (1, 5, "x10x10x1"), (0, 2, "10x10x10")]
+WRITE_INITIAL = (1, 1)     # (D1, D0) of every cell before the first write
+WRITE_READ = 4.8e-9        # readback after each rising edge, before the next one
+WRITE_SETTLED = 0.2        # a latch level further than this from its rail, in parts of VDD, is wrong
+WRITE_REGISTERED = ["wer", "a0", "a0b", "a1", "a1b", "a2", "a2b"]
+WRITE_LINE_NAMES = ["blx", "blbx", "bly", "blby"]
+WRITE_LINES = [f"{name}{bit}" for bit in range(WRITE_BITS) for name in WRITE_LINE_NAMES]
+WRITE_SETTLE = 0.1         # a bit line within this part of VDD of its level at the falling edge has settled
+WRITE_MAIN = (["time", "v(vdd)", "v(clk)", "v(clkd)"] + [f"v({n})" for n in WRITE_REGISTERED]
+              + [f"v(wl{w})" for w in range(WRITE_WORDS)] + [f"v({n})" for n in WRITE_LINES])
+
+
+def _settled_at(times, values, level, start, opened, stop, band):
+    """When values last come within band of level for good before opened: the last time in [start, opened]
+    at which they are further from it, interpolated, or, if they are still further at opened, the first time
+    after it at which they come within band (by stop). None if they stay within band from start to opened.
+    What the line does after opened, once it is within band there, is the write's and is not read."""
+    def crossing(i):
+        t0, t1, v0, v1 = times[i], times[i + 1], values[i] - level, values[i + 1] - level
+        edge = band if (v0 if abs(v0) > band else v1) > 0 else -band
+        return t0 + (t1 - t0) * (edge - v0) / (v1 - v0) if v1 != v0 else t1
+    if abs(value_at(times, values, opened) - level) > band:
+        for i in range(bisect.bisect_left(times, opened), bisect.bisect_right(times, stop)):
+            if abs(values[i] - level) <= band:
+                return crossing(i - 1)
+        raise MeasureError(f"a bit line does not come within {band:.4f} V of {level:.4f} V by "
+                           f"{stop * 1e9:.4f} ns")
+    first, last = bisect.bisect_left(times, start), bisect.bisect_right(times, opened) - 1
+    for i in range(last, first - 1, -1):
+        if abs(values[i] - level) > band:
+            return crossing(i)
+    return None
+
+
+def write_word_columns(word):
+    return ["time"] + [f"{node}_{word}_{bit}" for bit in range(WRITE_BITS) for node in ("d1", "d0")]
+
+
+def write_schedule():
+    """(rising edge of the source clock, WE, WADDR, data) of the first edge and of every cycle."""
+    return [(WRITE_FIRST_EDGE + k * WRITE_PERIOD, *cycle) for k, cycle in enumerate([WRITE_PREAMBLE] + WRITE_CYCLES)]
+
+
+def _stored(value):
+    if value not in STORED:
+        raise MeasureError(f"stored value {value!r} is not 1, 0 or x")
+    return STORED[value]
+
+
+def write_path(main, words):
+    """Errors, word-line glitches and setup, latch flip times and CLKD delays of the write-path run."""
+    times = main["time"]
+    vdd = value_at(times, main["v(vdd)"], times[0])
+    if vdd <= 0:
+        raise MeasureError(f"VDD is {vdd:.4f} V at the start of the run")
+    half = vdd / 2
+    clk, clkd = main["v(clk)"], main["v(clkd)"]
+    state = {(w, b): WRITE_INITIAL for w in range(WRITE_WORDS) for b in range(WRITE_BITS)}
+    errors = 0
+    glitch = 0.0
+    setups, line_setups, flips, slacks, rises, falls = [], [], [], [], [], []
+    for edge, we, address, data in write_schedule():
+        if len(data) != WRITE_BITS:
+            raise MeasureError(f"data {data!r} does not give {WRITE_BITS} bits")
+        if not 0 <= address < WRITE_WORDS:
+            raise MeasureError(f"address {address} is outside 0 to {WRITE_WORDS - 1}")
+        rise = _edge_after(times, clk, half, edge - WRITE_HIGH / 2, True, "CLK")
+        fall = _edge_after(times, clk, half, rise, False, "CLK")
+        rises.append(_edge_after(times, clkd, half, rise, True, "CLKD") - rise)
+        falls.append(_edge_after(times, clkd, half, fall, False, "CLKD") - fall)
+        before = dict(state)
+        if we:
+            for bit, value in enumerate(data):
+                state[(address, bit)] = _stored(value)
+
+        # unaddressed word lines while CLK is high
+        for word in range(WRITE_WORDS):
+            if we and word == address:
+                continue
+            line = main[f"v(wl{word})"]
+            start, stop = bisect.bisect_left(times, rise), bisect.bisect_right(times, fall)
+            highest = max([value_at(times, line, rise), value_at(times, line, fall)] + line[start:stop])
+            glitch = max(glitch, highest / vdd)
+
+        if we:
+            line = main[f"v(wl{address})"]
+            opened = first_crossing(times, line, 0.1 * vdd, rise, fall, True)
+            if opened is None:
+                raise MeasureError(f"WL[{address}] does not rise through 10 % of VDD between {rise * 1e9:.4f} and "
+                                   f"{fall * 1e9:.4f} ns")
+            settled = []
+            for name in WRITE_REGISTERED:
+                signal = main[f"v({name})"]
+                start, end = value_at(times, signal, rise), value_at(times, signal, fall)
+                if abs(end - start) < half:
+                    continue
+                level = 0.9 * vdd if end > start else 0.1 * vdd
+                found = first_crossing(times, signal, level, rise, fall, end > start)
+                if found is None:
+                    raise MeasureError(f"registered {name} does not settle before CLK falls at "
+                                       f"{fall * 1e9:.4f} ns")
+                settled.append(found)
+            if settled:
+                setups.append(opened - max(settled))
+            # bit lines: when the last one comes within WRITE_SETTLE of VDD of its level at the falling edge
+            # (a line at the wrong level is caught by the latches)
+            lines = []
+            for name in WRITE_LINES:
+                signal = main[f"v({name})"]
+                found = _settled_at(times, signal, value_at(times, signal, fall), rise, opened, fall,
+                                    WRITE_SETTLE * vdd)
+                if found is not None:
+                    lines.append(found)
+            if lines:
+                line_setups.append(opened - max(lines))
+            middle = _edge_after(times, line, half, rise, True, f"WL[{address}]")
+            last = None
+            for bit in range(WRITE_BITS):
+                for node, old, new in zip(("d1", "d0"), before[(address, bit)], state[(address, bit)]):
+                    if old == new:
+                        continue
+                    found = first_crossing(times, words[address][f"{node}_{address}_{bit}"], half, middle,
+                                           times[-1], new == 1)
+                    if found is not None:
+                        flips.append(found - middle)
+                        last = found if last is None else max(last, found)
+            if last is not None:
+                slacks.append(fall - last)
+
+        # readback at the end of the cycle
+        read = edge + WRITE_READ
+        for (word, bit), levels in state.items():
+            for node, level in zip(("d1", "d0"), levels):
+                value = value_at(words[word]["time"], words[word][f"{node}_{word}_{bit}"], read)
+                if (value > half) != (level == 1) or abs(value - level * vdd) > WRITE_SETTLED * vdd:
+                    errors += 1
+    if not setups or not flips or not line_setups:
+        raise MeasureError("no write cycle opened a word line with a registered input and a bit line switching "
+                           "and a latch to flip")
+    return {
+        "write_errors": f"{errors}",
+        "wordline_glitch_pct": f"{glitch * 100:.3f}",
+        "wordline_setup_ns": f"{min(setups) * 1e9:.4f}",
+        "bitline_setup_ns": f"{min(line_setups) * 1e9:.4f}",
+        "write_time_ns": f"{max(flips) * 1e9:.4f}",
+        "write_slack_ns": f"{min(slacks) * 1e9:.4f}",
+        "clkd_rise_ns": f"{max(rises) * 1e9:.4f}",
+        "clkd_fall_ns": f"{max(falls) * 1e9:.4f}",
+    }
+
+
+def report_write_path(folder, data=None):
+    folder = Path(folder)
+    main = read_named(folder / "write_path.txt", WRITE_MAIN)
+    words = [read_named(folder / f"write_path_word{w}.txt", write_word_columns(w)) for w in range(WRITE_WORDS)]
+    figures = write_path(main, words)
+    _print(figures, data)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gosmatch.measure", description="Measure the data of a bench run.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -713,7 +882,10 @@ def main(argv=None):
     senses.add_argument("folder")
     flops = commands.add_parser("flop", help="clock-to-Q, setup, hold, replica and gate delays from flop_*.txt")
     flops.add_argument("folder")
-    for command in (butterflies, writes, searches, offsets, references, kicks, senses, flops):
+    writing = commands.add_parser("write_path", help="write errors, word-line glitch and setup, CLKD delays from "
+                                                     "write_path*.txt")
+    writing.add_argument("folder")
+    for command in (butterflies, writes, searches, offsets, references, kicks, senses, flops, writing):
         command.add_argument("--data", help="also write the figures' values, in printed order, on one line of this file")
     options = parser.parse_args(argv)
     try:
@@ -731,6 +903,8 @@ def main(argv=None):
             report_sense(options.folder, options.data)
         elif options.command == "flop":
             report_flop(options.folder, options.data)
+        elif options.command == "write_path":
+            report_write_path(options.folder, options.data)
         else:
             report_kickback(options.folder, options.expected, options.data)
     except MeasureError as error:

@@ -1,0 +1,167 @@
+"""Blocks of the write path: the core array, registers, CLKD, decoder and bit-line drivers"""
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from gosmatch import benchgen
+from gosmatch.blocks import bitline_drivers, clock_delay, core_array, wordline_decoder, write_registers
+from gosmatch.cells import tcam
+from gosmatch.cells.logic import HEIGHT, Frame, LogicCell, nand_cell, placed
+from gosmatch.channels import RouteError
+from gosmatch.devices import DeviceCache
+from gosmatch.layout import LAYERS, LayoutError
+from gosmatch.netlist import NetlistError
+
+ROOT = Path(__file__).parent.parent
+
+
+def region(built, name, layer):
+    root, _ = built
+    layout = db.Layout()
+    layout.read(str(root / "gds" / f"{name}.gds"))
+    cell = layout.cell(name)
+    return db.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS[layer]))).merged(), cell.bbox()
+
+
+def test_the_array_is_eight_by_eight_cells_with_every_row_the_same_way_up(built):
+    circuit = core_array.describe()
+    assert len(circuit.instances) == 64
+    assert core_array.ARRAY.mirror_rows is False
+    met2, bounds = region(built, core_array.NAME, "met2")
+    # each word line reaches the left edge of the strap, each matchline the right edge
+    for row in range(core_array.WORDS):
+        y1, y2 = core_array.in_row(row, *tcam.WL_TRACK)
+        assert not (met2 & db.Region(db.Box(bounds.left, y1, bounds.left + 10, y2))).is_empty()
+        y1, y2 = core_array.in_row(row, *tcam.ML_TRACK)
+        assert not (met2 & db.Region(db.Box(bounds.right - 10, y1, bounds.right, y2))).is_empty()
+
+
+def test_the_decoder_abuts_the_array_word_line_on_word_line(built):
+    """With the decoder's right side on the array's left side and word 0 on row 0, every word line
+    meets the array's in met2 over its whole height, and the n-wells meet."""
+    array_met2, array_box = region(built, core_array.NAME, "met2")
+    decoder_met2, decoder_box = region(built, wordline_decoder.NAME, "met2")
+    shift = db.Trans(array_box.left - decoder_box.right, core_array.row_span(0)[0])
+    decoder_met2 = decoder_met2.transformed(shift)
+    outside = db.Region(db.Box(array_box.left - 1, array_box.bottom, array_box.left, array_box.top))
+    inside = db.Region(db.Box(array_box.left, array_box.bottom, array_box.left + 1, array_box.top))
+    for row in range(core_array.WORDS):
+        y1, y2 = core_array.in_row(row, *tcam.WL_TRACK)
+        band = db.Region(db.Box(array_box.left - 1, y1, array_box.left, y2))
+        assert (band - decoder_met2).is_empty(), f"WL[{row}] of the decoder misses the array's"
+        assert (band.moved(1, 0) - array_met2).is_empty()
+    # nothing else of the decoder reaches the edge in met2
+    assert ((decoder_met2 & outside).moved(1, 0) - (array_met2 & inside)).is_empty()
+    array_well, _ = region(built, core_array.NAME, "nwell")
+    decoder_well, _ = region(built, wordline_decoder.NAME, "nwell")
+    joined = (array_well + decoder_well.transformed(shift)).merged()
+    assert joined.count() < array_well.count() + decoder_well.count() - core_array.WORDS + 1
+
+
+def test_the_bit_line_drivers_abut_the_array_line_on_line(built):
+    """With the drivers' top on the array's bottom and column 0 under column 0, each driver's met3 bit
+    line and search line continues the array's."""
+    array_met3, array_box = region(built, core_array.NAME, "met3")
+    driver_met3, driver_box = region(built, bitline_drivers.NAME, "met3")
+    column0 = array_box.left + (tcam.LEFT - array_box.left)  # the cells' left edge, inside the strap
+    shift = db.Trans(tcam.LEFT - bitline_drivers.ZONE, array_box.bottom - driver_box.top)
+    moved = driver_met3.transformed(shift)
+    assert column0 == tcam.LEFT
+    for j in range(bitline_drivers.BITS):
+        for port, x in tcam.TRACKS.items():
+            x += j * bitline_drivers.PITCH
+            probe = db.Region(db.Box(x - 5, array_box.bottom - 5, x + 5, array_box.bottom + 5))
+            assert not (array_met3 & probe).is_empty()
+            assert not (moved & probe).is_empty(), f"{port}[{j}] of the drivers misses the array's"
+
+
+def test_each_bit_line_driver_forces_its_data_and_holds_its_lines_high():
+    """The four gates of a column against the truth table of the issue: D1 = DATA & CARE, D0 = !DATA & CARE."""
+    functions = {"gm_nand3": lambda p: not (p["A"] and p["B"] and p["C"]),
+                 "gm_oai21": lambda p: not ((p["A1"] or p["A2"]) and p["B"])}
+    for we in (0, 1):
+        for data in (0, 1):
+            for care in (0, 1):
+                nets = {"WE": we, "DATA": data, "DATAB": 1 - data, "CARE": care, "CAREB": 1 - care}
+                d1, d0 = data & care, (1 - data) & care
+                expected = {"BLX": d1, "BLBX": 1 - d1, "BLY": d0, "BLBY": 1 - d0} if we else \
+                    {"BLX": 1, "BLBX": 1, "BLY": 1, "BLBY": 1}
+                for line, name, ports in bitline_drivers.ROWS:
+                    pins = {pin: nets[net] for pin, net in ports.items() if pin != "Y"}
+                    assert int(functions[name](pins)) == expected[line], (line, we, data, care)
+
+
+def test_the_decoder_opens_one_word_line_for_each_address():
+    for address in range(8):
+        for word in range(8):
+            literals = [wordline_decoder.literal(word, bit) for bit in range(3)]
+            values = {f"A{bit}": (address >> bit) & 1 for bit in range(3)}
+            values.update({f"A{bit}B": 1 - ((address >> bit) & 1) for bit in range(3)})
+            assert all(values[name] for name in literals) == (word == address)
+
+
+def test_the_clock_chain_is_as_deep_as_the_decoder_plus_one_inverter():
+    # the registered complement is one inverter after the slave stage, then NAND3 and inverter in the
+    # decoder; the chain has the replica's QB, a NAND3, an inverter, one more inverter, then the AND
+    names = [name for name, _, _ in clock_delay.STAGES]
+    assert names == ["gm_dff_replica", "gm_nand3", "gm_inv_x1", "gm_inv_x1", "gm_nand2", "gm_inv_x4"]
+    assert clock_delay.STAGES[1][2]["C"] == "RQB"
+    assert clock_delay.STAGES[4][2]["A"] == "CLK" and clock_delay.STAGES[5][2]["Y"] == "CLKD"
+
+
+def test_the_registers_are_twenty_flip_flops_on_one_clock():
+    flops = [i for row in write_registers.ROWS for i in row if i[1] == "gm_dff"]
+    assert len(flops) == 20
+    assert all(ports["CLK"] == "CLK" for _, _, ports in flops)
+
+
+def test_the_committed_write_path_sheet_is_the_generators():
+    committed = (ROOT / "xschem" / "tb_write_path.sch").read_text()
+    assert committed == benchgen.write_path_sheet(), "run python -m gosmatch.benchgen write_path > " \
+                                                     "xschem/tb_write_path.sch"
+
+
+def test_a_cell_placed_with_other_ports_is_refused():
+    with pytest.raises(NetlistError, match="has ports A, B, C, Y"):
+        placed("gm_nand3", "X1", {"A": "P", "B": "Q"})
+
+
+@pytest.fixture(scope="module")
+def paths(tmp_path_factory):
+    cell = nand_cell("gm_nand3", ["A", "B", "C"])
+    return DeviceCache(tmp_path_factory.mktemp("devices")).ensure(cell.devices())
+
+
+def _nand(frame):
+    cell = nand_cell("gm_nand3", ["A", "B", "C"])
+    return LogicCell("probe", cell.ports, cell.slots, frame)
+
+
+def test_a_row_narrower_than_its_slots_is_refused(paths):
+    with pytest.raises(LayoutError, match="the slots need 3000 nm, more than the row's 2500 nm"):
+        _nand(Frame(width=2500)).draw(paths)
+
+
+def test_a_riser_for_a_net_the_row_lacks_is_refused(paths):
+    with pytest.raises(RouteError, match="a riser is given for Z"):
+        _nand(Frame(risers={"Z": 500})).draw(paths)
+
+
+def test_a_track_across_for_a_net_the_row_lacks_is_refused(paths):
+    with pytest.raises(RouteError, match="track across the row is given for Z"):
+        _nand(Frame(through={"Z": 3210})).draw(paths)
+
+
+def test_an_exit_without_a_riser_is_refused(paths):
+    with pytest.raises(RouteError, match="A leaves at the right side but has no riser"):
+        _nand(Frame(exits={"A": (5675, 5935)})).draw(paths)
+
+
+def test_a_track_across_runs_the_full_width_and_keeps_others_off_its_height(paths):
+    cell = _nand(Frame(width=3500, through={"B": 3210})).draw(paths)
+    met2 = db.Region(cell.top.begin_shapes_rec(cell.layers["met2"])).merged()
+    across = met2 & db.Region(db.Box(0, 3210 - 10, 3500, 3210 + 10))
+    assert across.count() == 1 and across.bbox().width() == 3500
+    assert cell.width == 3500 and HEIGHT == 6495

@@ -75,12 +75,12 @@ def write_path_sheet():
         "* inputs, each moved at a falling edge",
     ] + [f"V{name} {name} 0 {_pwl(values)}" for name, values in inputs.items()] + [
         "* the blocks of the write path on the core array",
-        _instance("xreg", write_registers, {f"WADDR[{i}]": f"WADDR{i}" for i in range(3)}),
+        _instance("xreg", write_registers, {f"WADDR[{i}]": f"WADDR{i}" for i in range(3)}
+                  | {f"{n}[{j}]": f"{n}_{j}" for j in range(bits) for n in bitline_drivers.INPUTS}),
         _instance("xclkd", clock_delay, {}),
         _instance("xdec", wordline_decoder, {"WE": "WER"}),
-        _instance("xbl", bitline_drivers, {"WE": "WER"} | {f"{n}[{j}]": f"{m}{j}" for j in range(bits)
-                                                           for n, m in (("DATA", "D"), ("DATAB", "DB"),
-                                                                        ("CARE", "C"), ("CAREB", "CB"))}),
+        _instance("xbl", bitline_drivers, {"WE": "WER"} | {f"{n}[{j}]": f"{n}_{j}" for j in range(bits)
+                                                           for n in bitline_drivers.INPUTS}),
         "* every matchline stays precharged and every search line low: no path discharges an ML in a write",
         _instance("xarr", core_array, {f"ML[{w}]": "VDD" for w in range(words)}
                   | {f"{n}[{j}]": "VSS" for n in ("SL", "SLB") for j in range(bits)}),

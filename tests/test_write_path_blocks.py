@@ -1,5 +1,6 @@
 """Blocks of the write path: the core array, registers, CLKD, decoder and bit-line drivers"""
 
+import itertools
 from pathlib import Path
 
 import klayout.db as db
@@ -8,11 +9,11 @@ import pytest
 from gosmatch import benchgen
 from gosmatch.blocks import bitline_drivers, clock_delay, core_array, wordline_decoder, write_registers
 from gosmatch.cells import tcam
-from gosmatch.cells.logic import HEIGHT, Frame, LogicCell, nand_cell, placed
-from gosmatch.channels import RouteError
+from gosmatch.cells.logic import BY_NAME, HEIGHT, Fet, Frame, LogicCell, Slot, nand_cell, nfet, pfet, placed
+from gosmatch.channels import RISER_PITCH, RouteError
 from gosmatch.devices import DeviceCache
 from gosmatch.layout import LAYERS, LayoutError
-from gosmatch.netlist import NetlistError
+from gosmatch.netlist import NetlistError, Port
 
 ROOT = Path(__file__).parent.parent
 
@@ -77,20 +78,97 @@ def test_the_bit_line_drivers_abut_the_array_line_on_line(built):
             assert not (moved & probe).is_empty(), f"{port}[{j}] of the drivers misses the array's"
 
 
+def evaluate(cell, inputs):
+    """The output Y of a static CMOS logic cell for the given input levels, from its described devices:
+    an nfet conducts with its gate high and a pfet with its gate low, and Y must reach exactly one rail."""
+    levels = dict(inputs, VDD=1, VSS=0)
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            net = parent[net]
+        return net
+
+    for fet in cell.fets():
+        if levels[fet.gate] == (1 if fet.device.model == "nfet_01v8" else 0):
+            for a, b in zip(fet.columns, fet.columns[1:]):
+                parent[find(a)] = find(b)
+    high, low = find("Y") == find("VDD"), find("Y") == find("VSS")
+    assert high != low, f"{cell.name}: Y reaches {'both rails' if high else 'no rail'} for {inputs}"
+    return int(high)
+
+
+def run_stages(stages, nets):
+    """Evaluate stages in order, adding each output to nets; a stage is (instance, logic cell, port: net)
+    as the registers give it or (logic cell, suffix, port: net) as the drivers do."""
+    for stage in stages:
+        name, ports = (stage[0] if stage[0] in BY_NAME else stage[1]), stage[-1]
+        pins = {pin: nets[net] for pin, net in ports.items() if pin not in ("Y", "Q", "QB", "CLK")}
+        if name == "gm_dff":
+            nets[ports["Q"]], nets[ports["QB"]] = pins["D"], 1 - pins["D"]
+        else:
+            nets[ports["Y"]] = evaluate(BY_NAME[name], pins)
+    return nets
+
+
+@pytest.mark.parametrize("name, function", [
+    ("gm_inv_x1", lambda p: not p["A"]),
+    ("gm_inv_x4", lambda p: not p["A"]),
+    ("gm_nand2", lambda p: not (p["A"] and p["B"])),
+    ("gm_nand3", lambda p: not (p["A"] and p["B"] and p["C"])),
+])
+def test_each_gate_of_the_write_path_computes_its_function(name, function):
+    cell = BY_NAME[name]
+    pins = [port.name for port in cell.ports if port.name not in ("Y", "VDD", "VSS")]
+    for values in itertools.product((0, 1), repeat=len(pins)):
+        levels = dict(zip(pins, values))
+        assert evaluate(cell, levels) == int(function(levels)), (name, levels)
+
+
+def test_evaluate_refuses_an_output_on_both_rails():
+    short = LogicCell("gm_short", [Port("A", "in"), Port("Y", "out")],
+                      [Slot(Fet("MN", nfet(0.5), ("VSS", "Y"), "A"), Fet("MP", pfet(1.0), ("VDD", "Y"), "VSS"))])
+    with pytest.raises(AssertionError, match="both rails"):
+        evaluate(short, {"A": 1})
+
+
 def test_each_bit_line_driver_forces_its_data_and_holds_its_lines_high():
-    """The four gates of a column against the truth table of the issue: D1 = DATA & CARE, D0 = !DATA & CARE."""
-    functions = {"gm_nand3": lambda p: not (p["A"] and p["B"] and p["C"]),
-                 "gm_oai21": lambda p: not ((p["A1"] or p["A2"]) and p["B"])}
+    """The registers' literals, formed ahead of their flip-flops, and each line's NAND2, inverter and
+    x4 against the truth table of the issue: D1 = DATA & CARE, D0 = !DATA & CARE, all four lines high
+    while WE is low."""
+    literals = [stage for row in write_registers.ROWS[1:3] for stage in row if stage[0][-1] == "0"]
     for we in (0, 1):
         for data in (0, 1):
             for care in (0, 1):
-                nets = {"WE": we, "DATA": data, "DATAB": 1 - data, "CARE": care, "CAREB": 1 - care}
+                nets = run_stages(literals, {"DATA[0]": data, "CARE[0]": care})
+                nets = {"WE": we} | {n: nets[f"{n}[0]"] for n in bitline_drivers.INPUTS}
+                for _, stages in bitline_drivers.ROWS:
+                    run_stages(stages, nets)
                 d1, d0 = data & care, (1 - data) & care
                 expected = {"BLX": d1, "BLBX": 1 - d1, "BLY": d0, "BLBY": 1 - d0} if we else \
                     {"BLX": 1, "BLBX": 1, "BLY": 1, "BLBY": 1}
-                for line, name, ports in bitline_drivers.ROWS:
-                    pins = {pin: nets[net] for pin, net in ports.items() if pin != "Y"}
-                    assert int(functions[name](pins)) == expected[line], (line, we, data, care)
+                for line, value in expected.items():
+                    assert nets[line] == value, (line, we, data, care)
+
+
+def test_each_line_is_driven_by_an_x4_inverter():
+    for index, (line, stages) in enumerate(bitline_drivers.ROWS):
+        names = [name for name, _, _ in stages]
+        if index % 2:
+            assert names == ["gm_inv_x4"] and stages[0][2]["Y"] == line
+        else:
+            assert names == ["gm_nand2", "gm_inv_x1"] and stages[0][2]["B"] == "WE"
+            assert bitline_drivers.ROWS[index + 1][1][0][2]["A"] == stages[1][2]["Y"]
+
+
+def test_the_crossing_nets_stand_where_both_rows_of_a_group_have_them(built):
+    root, _ = built
+    paths = DeviceCache(root / "devices").ensure(write_registers.devices())
+    fixed = write_registers.crossings(paths)
+    assert sorted(fixed) == sorted([f"CARE[{j}]" for j in range(8)] + [f"N1_{j}" for j in range(8)])
+    for j in range(8):
+        assert abs(fixed[f"CARE[{j}]"] - fixed[f"N1_{j}"]) >= RISER_PITCH
 
 
 def test_the_decoder_opens_one_word_line_for_each_address():
@@ -165,3 +243,18 @@ def test_a_track_across_runs_the_full_width_and_keeps_others_off_its_height(path
     across = met2 & db.Region(db.Box(0, 3210 - 10, 3500, 3210 + 10))
     assert across.count() == 1 and across.bbox().width() == 3500
     assert cell.width == 3500 and HEIGHT == 6495
+
+
+def _met3_xs(cell):
+    return sorted({shape.bbox().center().x for shape in cell.top.shapes(cell.layers["met3"]).each()})
+
+
+def test_a_found_riser_keeps_clear_of_a_riser_given_for_another_net(paths):
+    # Y's riser where the router puts it alone; then A's riser is given at that x, and Y's must move
+    # at least a riser pitch away from it, whichever of the two the router meets first
+    alone = _met3_xs(_nand(Frame()).draw(paths))
+    assert len(alone) == 1
+    moved = _met3_xs(_nand(Frame(risers={"A": alone[0]})).draw(paths))
+    print(f"Y alone at {alone[0]}, risers with A given there: {moved}")
+    assert alone[0] in moved and len(moved) == 2
+    assert abs(moved[0] - moved[1]) >= RISER_PITCH

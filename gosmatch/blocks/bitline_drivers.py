@@ -1,5 +1,5 @@
-"""Bit-line drivers: one column of four gates a bit at the array's column pitch, abutting its
-bottom edge"""
+"""Bit-line drivers: one column a bit at the array's column pitch, abutting its bottom edge, with a
+NAND2, an inverter and an x4 inverter for each of the four lines"""
 
 import klayout.db as db
 
@@ -18,22 +18,30 @@ PITCH = tcam.RIGHT - tcam.LEFT
 X = {port: x - tcam.LEFT for port, x in tcam.TRACKS.items()}
 
 # While WE is high a column forces BLX = D1, BLBX = !D1, BLY = D0 and BLBY = !D0, with
-# D1 = DATA & CARE and D0 = !DATA & CARE; while WE is low it holds all four lines high.
-# Rows from the bottom: (line, logic cell, port: net, met4 input lines that land on the row).
-# A row's own bit line climbs from it to the array; the lines of the rows below pass over it.
-ROWS = [
-    ("BLX", "gm_oai21", {"A1": "DATAB", "A2": "CAREB", "B": "WE", "Y": "BLX"}),
-    ("BLY", "gm_oai21", {"A1": "DATA", "A2": "CAREB", "B": "WE", "Y": "BLY"}),
-    ("BLBY", "gm_nand3", {"A": "WE", "B": "DATAB", "C": "CARE", "Y": "BLBY"}),
-    ("BLBX", "gm_nand3", {"A": "WE", "B": "DATA", "C": "CARE", "Y": "BLBX"}),
-]
-# met4 input lines from the registers below (nm from the column's left side); each lands on the
-# rows that take it where no bit line passes in met3
-INPUTS = {"DATA": X["SLB"], "DATAB": X["BLBX"], "CARE": X["SL"], "CAREB": X["BLBY"]}
+# D1 = DATA & CARE and D0 = !DATA & CARE; while WE is low it holds all four lines high. The registers
+# give the literals D1, D1B = !D1, D0 and D0B, so each line is NAND2(WE, literal): BLX from D1B, BLY
+# from D0B, BLBX from D1 and BLBY from D0. The NAND2 drives an inverter in its own row, and that
+# inverter the line's x4 inverter in the row above, so that a line is pulled either way by four
+# fingers.
+# Rows from the bottom, two a line: (line, [(logic cell, instance suffix, port: net)]). A line climbs
+# in met3 from its x4 row to the array, over the rows above; the inverter's output climbs to the x4.
+LINES = [("BLX", "D1B"), ("BLY", "D0B"), ("BLBX", "D1"), ("BLBY", "D0")]
+ROWS = []
+for _line, _literal in LINES:
+    ROWS.append((_line, [("gm_nand2", "G", {"A": _literal, "B": "WE", "Y": f"N{_line[2:]}"}),
+                         ("gm_inv_x1", "I", {"A": f"N{_line[2:]}", "Y": f"Z{_line[2:]}"})]))
+    ROWS.append((_line, [("gm_inv_x4", "D", {"A": f"Z{_line[2:]}", "Y": _line})]))
+# met4 literal lines from the registers below (nm from the column's left side); each lands on the row
+# that takes it, where no bit line passes in met3: D1B and D0 share the x of BLBX and BLBY, whose
+# rows are above theirs
+INPUTS = {"D1": X["SLB"], "D1B": X["BLBX"], "D0": X["SL"], "D0B": X["BLBY"]}
+# x of each inverter output's riser, free in both rows of its line: no line from below, no literal
+# landing in the gate's row and not the line's own x
+GATE_OUTPUTS = {"ZX": X["BLY"], "ZY": X["BLBX"], "ZBX": X["BLBY"], "ZBY": X["SLB"]}
 # the search lines pass the drivers in met4, moved onto the two x that no input line takes
 PASS = {"SLB": X["BLX"], "SL": X["BLY"]}
-SLOTS_LEFT = 390           # the three slots of a row start here
-WE_TRACK = 3210            # WE runs across every row on this gate track, and across the columns
+SLOTS_LEFT = 390           # the slots of a row start here
+WE_TRACK = 3210            # WE runs across every gate row on this gate track, and across the columns
 STRIP = 1000               # over the top row, where the search lines step from met3 to met4
 ZONE = 2000                # left of column 0, where buses join the rails and the WE tracks
 BUSES = {"VSS": 315, "VDD": 945, "WE": 1575}
@@ -48,29 +56,39 @@ def _nets(cell, nets):
     return [nets.get(port.name, port.name) for port in cell.ports]
 
 
+def _gate(stages):
+    return any("WE" in nets.values() for _, _, nets in stages)
+
+
 def describe():
     circuit = Circuit(NAME, PORTS)
     described = {}
     for j in range(BITS):
-        for line, name, nets in ROWS:
-            cell = BY_NAME[name]
-            described.setdefault(name, cell.describe())
-            indexed = {port: net if net == "WE" else f"{net}[{j}]" for port, net in nets.items()}
-            circuit.instantiate(f"X{line}{j}", described[name], _nets(cell, indexed))
+        for line, stages in ROWS:
+            for name, suffix, nets in stages:
+                cell = BY_NAME[name]
+                described.setdefault(name, cell.describe())
+                indexed = {port: net if net == "WE" else f"{net}[{j}]" for port, net in nets.items()}
+                circuit.instantiate(f"X{line}{suffix}{j}", described[name], _nets(cell, indexed))
     return circuit
 
 
 def rows():
-    """The four rows of a column, bottom first."""
+    """The eight rows of a column, bottom first."""
     cells = []
-    above = [line for line, _, _ in ROWS]
-    for index, (line, name, nets) in enumerate(ROWS):
-        drops = {net: x for net, x in INPUTS.items() if net in nets.values()}
-        passing = tuple(X[other] for other in above[index + 1:])
-        frame = Frame(width=PITCH, left=SLOTS_LEFT, risers={line: X[line]}, drops=drops,
-                      through={"WE": WE_TRACK}, keep=passing)
-        ports = [Port(n, "inout") for n in dict.fromkeys(nets.values())] + [Port(r, "inout") for r in RAILS]
-        cells.append(LogicCell(f"{COLUMN}_{line.lower()}", ports, placed(name, f"X{line}", nets), frame))
+    for index, (line, stages) in enumerate(ROWS):
+        below = {other for other, st in ROWS[:index] if not _gate(st)} - {line}
+        nets = [n for _, _, ports in stages for n in ports.values()]
+        risers = {net: GATE_OUTPUTS[net] for net in nets if net in GATE_OUTPUTS}
+        if not _gate(stages):
+            risers[line] = X[line]
+        drops = {net: x for net, x in INPUTS.items() if net in nets}
+        frame = Frame(width=PITCH, left=SLOTS_LEFT, risers=risers, drops=drops,
+                      through={"WE": WE_TRACK} if _gate(stages) else {}, keep=tuple(X[o] for o in sorted(below)))
+        ports = [Port(n, "inout") for n in dict.fromkeys(nets)] + [Port(r, "inout") for r in RAILS]
+        slots = [slot for name, suffix, ports_ in stages for slot in placed(name, f"X{line}{suffix}", ports_)]
+        kind = "gate" if _gate(stages) else "driver"
+        cells.append(LogicCell(f"{COLUMN}_{line.lower()}_{kind}", ports, slots, frame))
     return cells
 
 
@@ -78,16 +96,38 @@ def devices():
     return list(dict.fromkeys(d for row in rows() for d in row.devices()))
 
 
+def _met3_at(drawn_row, trans, x):
+    """(bottom, top) of the met3 that a placed row has across x, or None."""
+    found = None
+    for shape in drawn_row.top.shapes(drawn_row.layers["met3"]).each():
+        shape_box = shape.bbox().transformed(trans)
+        if shape_box.left < x < shape_box.right:
+            found = (shape_box.bottom, shape_box.top) if found is None else \
+                (min(found[0], shape_box.bottom), max(found[1], shape_box.top))
+    return found
+
+
 def column(paths):
-    """One column: four rows, each bit line from its row up to the top, the input lines from the
-    bottom up to their highest landing, and the search lines stepping from met3 to met4."""
+    """One column: eight rows, each bit line from its x4 row up to the top, each inverter output
+    from its row to the x4 row, the literal lines from the bottom up to their landing, and the search
+    lines stepping from met3 to met4."""
     cell = CellLayout(COLUMN)
     drawn = [row.draw(paths) for row in rows()]
     placements = stack(cell, drawn)
     top = len(ROWS) * HEIGHT + STRIP
-    for index, (line, _, _) in enumerate(ROWS):
-        x = X[line]
-        cell.rect("met3", box(x - RISER // 2, index * HEIGHT, x + RISER - RISER // 2, top))
+    for index, (line, stages) in enumerate(ROWS):
+        if _gate(stages):
+            # one met3 line over the inverter's riser and the x4's, at the inverter output's x
+            net = stages[-1][2]["Y"]
+            x = GATE_OUTPUTS[net]
+            spans = [_met3_at(drawn[i], placements[i], x) for i in (index, index + 1)]
+            if not all(spans):
+                raise ValueError(f"{COLUMN}: {net} has no riser at {x} nm in row {index} or {index + 1}")
+            cell.rect("met3", box(x - RISER // 2, min(s[0] for s in spans), x + RISER - RISER // 2,
+                                  max(s[1] for s in spans)))
+        else:
+            x = X[line]
+            cell.rect("met3", box(x - RISER // 2, index * HEIGHT, x + RISER - RISER // 2, top))
 
     # input lines up to the top of their highest via3 pad
     reach = {net: 0 for net in INPUTS}
@@ -123,7 +163,7 @@ def draw(paths):
     right = ZONE + BITS * PITCH
     height = len(ROWS) * HEIGHT
 
-    # buses: rails and the WE tracks of every row, carried into the zone
+    # buses: rails and the WE tracks of every gate row, carried into the zone
     for net, x in BUSES.items():
         block.rect("met3", box(x - RISER // 2, -RISER_REACH, x + RISER - RISER // 2, height + RISER_REACH))
     for index in range(len(ROWS) + 1):
@@ -132,7 +172,9 @@ def draw(paths):
         block.rect("met1", box(0, y - 240, ZONE, y + 240))
         block.via(BUSES[net], y)
         block.via2(BUSES[net], y)
-    for trans in placements:
+    for trans, (_, stages) in zip(placements, ROWS):
+        if not _gate(stages):
+            continue
         y = (trans * db.Point(0, WE_TRACK)).y
         block.rect("met2", box(BUSES["WE"], y - TRACK // 2, ZONE, y + TRACK // 2))
         block.via2(BUSES["WE"], y)

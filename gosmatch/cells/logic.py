@@ -358,8 +358,8 @@ class _Drawing:
         frame = self.frame
         target = round(self._mean_x(net) / 5) * 5
         low, high = frame.left + RISER_EDGE, self.width - RISER_EDGE
-        taken = (list(risers.values()) + list(frame.keep) + list(frame.buses.values())
-                 + list(frame.drops.values()))
+        taken = (list(risers.values()) + [x for other, x in frame.risers.items() if other != net]
+                 + list(frame.keep) + list(frame.buses.values()) + list(frame.drops.values()))
         for offset in range(0, self.width, 5):
             for x in (target - offset, target + offset):
                 if low <= x <= high and all(abs(x - other) >= RISER_PITCH for other in taken):
@@ -484,18 +484,6 @@ def nand_cell(name, inputs):
     return LogicCell(name, ports, slots)
 
 
-def oai21_cell(name):
-    """Y = !((A1 | A2) & B): A1 and A2 in parallel under B in the nfet row, in series in the pfet row."""
-    ports = [Port("A1", "in"), Port("A2", "in"), Port("B", "in"), Port("Y", "out")] + SUPPLIES
-    p = pfet(INVERTER_P)
-    slots = [
-        Slot(Fet("MNA1", STACK_N, ("X", "VSS"), "A1"), Fet("MPA1", p, ("VDD", "P1"), "A1")),
-        Slot(Fet("MNA2", STACK_N, ("VSS", "X"), "A2"), Fet("MPA2", p, ("P1", "Y"), "A2")),
-        Slot(Fet("MNB", STACK_N, ("X", "Y"), "B"), Fet("MPB", p, ("Y", "VDD"), "B")),
-    ]
-    return LogicCell(name, ports, slots)
-
-
 def clocked_feedback(name, out, source, on_n, on_p, middle):
     """Feedback clocked inverter from source to out, on while on_n is high: two slots."""
     return [
@@ -563,7 +551,6 @@ LOGIC = [
     nand_cell("gm_nand3", ["A", "B", "C"]),
     dff_cell(),
     dff_replica_cell(),
-    oai21_cell("gm_oai21"),
 ]
 BY_NAME = {cell.name: cell for cell in LOGIC}
 
@@ -588,6 +575,17 @@ def placed(name, instance, nets):
                        gate=net(fet.gate))
 
     return [Slot(moved(slot.n), moved(slot.p)) for slot in cell.slots]
+
+
+def slot_lefts(slots, paths, left=0):
+    """The x at which each slot starts when the slots are placed in a row from left, and the x where
+    the last one ends."""
+    drawing = _Drawing(LogicCell("gm_measure", [], []), paths)
+    lefts = []
+    for slot in slots:
+        lefts.append(left)
+        left += drawing._slot(slot, left)
+    return lefts, left
 
 
 def stack(top, rows, x=0, y=0, mirror_first=False):
@@ -666,6 +664,6 @@ class LogicRow:
 
 
 ROW = LogicRow("gm_logic_row", [
-    ["gm_inv_x1", "gm_inv_x4", "gm_nand2", "gm_nand3", "gm_oai21", "gm_dff", "gm_inv_x16", "gm_dff_replica"],
-    ["gm_dff_replica", "gm_nand3", "gm_inv_x1", "gm_oai21", "gm_dff", "gm_nand2", "gm_inv_x16", "gm_inv_x4"],
+    ["gm_inv_x1", "gm_inv_x4", "gm_nand2", "gm_nand3", "gm_dff", "gm_inv_x16", "gm_dff_replica"],
+    ["gm_dff_replica", "gm_nand3", "gm_inv_x1", "gm_dff", "gm_nand2", "gm_inv_x16", "gm_inv_x4"],
 ])

@@ -212,8 +212,9 @@ Second review
 The second review found three cases in the timing of the tile periphery,
 numbered 11 to 13 as in the plan's design review (Design review of the TCAM
 tile plan, Second review). The first one follows from the input registers
-added for finding 6. The parts for all three are not built yet, and each case
-is listed on the open-items list under the row named in its status.
+added for finding 6. The write path covers the first one in part; the parts
+for the other two are not built yet, and each open case is listed on the
+open-items list under the row named in its status.
 
 .. list-table::
    :header-rows: 1
@@ -235,9 +236,20 @@ is listed on the open-items list under the row named in its status.
        and they fall promptly with CLK. The pattern bench gets a write
        followed by a write of different data to another word, and a write
        followed by a search with changed DATA.
-     - Not built yet. Belongs to the input registers of the tile (tile_8x8)
-       and the write path. Open row
-       ``gosmatch:case:wordline_reopens_at_clock_rise``.
+     - In part. Word lines open on CLKD from ``gm_clkd`` (``doc/write_path.md``).
+       The ``write_path`` bench writes word 5, word 2, word 5 again and then
+       has WE low, on the extracted blocks and array at every corner. Its row
+       ``wordline_glitch`` holds every unaddressed word line below 10 % of VDD
+       from the rising to the falling edge of CLK, ``wordline_setup`` has the
+       registered WE and WADDR settle before the word line opens, and
+       ``bitline_setup`` has every bit line settled before it opens. In the
+       signoff run of 23a8f96 the highest unaddressed word line was 1.773 % of
+       VDD (fs_hot), the least word-line setup 0.168 ns and the least bit-line
+       setup 0.0181 ns (both ff_cold). The row
+       ``gosmatch:case:wordline_reopens_at_clock_rise`` is dropped. The bench's
+       first write is followed by a write of other data to another word, as
+       the rule asks of the pattern bench; a write followed by a search with
+       changed DATA belongs to the tile (tile_8x8).
    * - 12
      - EVAL is CLK delayed by two gate delays and gated by the registered WE.
        When a write follows a search, the WE register still reads 0 at the
@@ -301,8 +313,11 @@ part. Findings 14 and 16 are partly covered so far.
        CLK is low. The ``flop`` bench's row ``replica_tracking`` holds its
        rise within 20 % of the flip-flop's clock-to-Q for Q rising at every
        corner after extraction, and in the CI run of 81448ec it lay between
-       -1.92 % (sf_cold) and +1.07 % (fs_hot). The write path still has to
-       show CLKD in every cycle of its bench.
+       -1.92 % (sf_cold) and +1.07 % (fs_hot). The ``write_path`` bench
+       measures CLKD rising after CLK in each of its five cycles at every
+       corner after extraction, and fails if it does not rise; in the signoff
+       run of 23a8f96 it rose 0.5652 (ff_cold) to 1.1428 ns (ss_hot) after
+       CLK.
    * - 15
      - The unused stacks of the replica matchline have their top gates on the
        column search lines and their bottom gates off, so their midpoints

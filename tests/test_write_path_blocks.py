@@ -135,7 +135,7 @@ def test_evaluate_refuses_an_output_on_both_rails():
 
 def test_each_bit_line_driver_forces_its_data_and_holds_its_lines_high():
     """The registers' literals, formed ahead of their flip-flops, and each line's NAND2, inverter and
-    x4 against the truth table of the issue: D1 = DATA & CARE, D0 = !DATA & CARE, all four lines high
+    x4 against the truth table of the write path: D1 = DATA & CARE, D0 = !DATA & CARE, all four lines high
     while WE is low."""
     literals = [stage for row in write_registers.ROWS[1:3] for stage in row if stage[0][-1] == "0"]
     for we in (0, 1):

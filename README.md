@@ -45,6 +45,16 @@ make test     # runs the tests from .venv
 | `gm_dff_replica` | the slave stage of `gm_dff` with its input held high and its storage node reset while CLK is low, so Q rises one clock-to-Q after CLK rises and falls after CLK falls | CLK, Q, QB, VDD, VSS |
 | `gm_logic_row` | every logic cell twice, in two abutting rows, the upper one mirrored onto the shared VDD rail | each instance's pins as `RrCc_PIN`, VDD, VSS |
 
+The write path is built of these cells in `gosmatch/blocks/`, one file a block (`doc/write_path.md`):
+
+| Block | Contents | Ports |
+|---|---|---|
+| `gm_tcam_array8x8` | `gm_tcam_cell` tiled 8 words by 8 bits, the core array | WL[0] to WL[7], ML[0] to ML[7], BLX, BLBX, BLY, BLBY, SL and SLB of each column, VDD, VSS |
+| `gm_write_regs` | positive-edge registers of `gm_dff` for WE, WADDR[2:0], DATA[7:0] and CARE[7:0], the last two registered as D1 = DATA & CARE and D0 = !DATA & CARE, the WE buffer and the address complements | WE, WADDR[2:0], DATA[7:0], CARE[7:0], CLK, the registered outputs, VDD, VSS |
+| `gm_clkd` | the delayed clock: `gm_dff_replica`, a chain as deep as the decoder and one inverter, ANDed with CLK | CLK, CLKD, VDD, VSS |
+| `gm_wl_decoder` | decoder and word-line drivers, WL[w] = CLKD & WE & (WADDR == w), one row a word at the array's row pitch | the address literals, WE, CLKD, WL[0] to WL[7], VDD, VSS |
+| `gm_bl_driver8` | bit-line drivers, one column a bit at the array's column pitch, each line a NAND2 of WE and a literal buffered by an x4 inverter | D1, D1B, D0 and D0B of each column, WE, the bit lines, VDD, VSS |
+
 The logic cells share one row template, so that they abut in a row with no gap and rows mirror onto a shared rail.
 
 | Template | Value |
@@ -58,11 +68,11 @@ The logic cells share one row template, so that they abut in a row with no gap a
 
 In `gm_tcam_cell`, key 1 drives SL high, key 0 drives SLB high and a masked bit leaves both low. BLX writes D1 and BLY writes D0. A stored 1 is D1 = 1 and D0 = 0, a stored 0 the reverse, and a stored X is D1 = D0 = 0, which no key can miss.
 
-`doc/cells.md` gives the devices, layout, sizes and areas of the cells, the primitives and the tiler that makes the arrays, `doc/logic.md` describes the logic cells, the flip-flop and its bench, and `doc/sense_amp.md` describes the sense amplifier and the reference.
+`doc/cells.md` gives the devices, layout, sizes and areas of the cells, the primitives and the tiler that makes the arrays, `doc/logic.md` describes the logic cells, the flip-flop and its bench, `doc/sense_amp.md` describes the sense amplifier and the reference, and `doc/write_path.md` the blocks of the write path and their bench.
 
 ## Running a bench
 
-The testbenches are xschem schematics in `xschem/` (`snm`, `write`, `read_snm`, `compare`, `offset`, `vref`, `kickback`, `sense` and `flop`), which `make` netlists into ngspice decks at tt, 1.8 V and 27 C. Run a deck on the schematic cells and turn its output into figures with `gosmatch.measure`, or let signoff run it on the extracted cells at a corner of the specification:
+The testbenches are xschem schematics in `xschem/` (`snm`, `write`, `read_snm`, `compare`, `offset`, `vref`, `kickback`, `sense`, `flop` and `write_path`), which `make` netlists into ngspice decks at tt, 1.8 V and 27 C. Run a deck on the schematic cells and turn its output into figures with `gosmatch.measure`, or let signoff run it on the extracted cells at a corner of the specification:
 
 ```
 source .venv/bin/activate
@@ -80,6 +90,6 @@ The project needs the `signoff` command, which judges what `make` has built:
 signoff run signoff/tcam.toml
 ```
 
-Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-items list in `signoff/pending`, which holds every figure, part, fault and view that is not met yet. The specification is `signoff/tcam.limits.toml`, a locked copy that the project never edits, and `make lock` copies it into place. The figures of the last CI run are in `doc/benches.md`, `doc/logic.md` and `doc/sense_amp.md`, and `doc/design_review.rst` lists the findings of the plan's reviews with the test or run that covers each.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-items list in `signoff/pending`, which holds every figure, part, fault and view that is not met yet. The specification is `signoff/tcam.limits.toml`, a locked copy that the project never edits, and `make lock` copies it into place. The figures of the last CI run are in `doc/benches.md`, `doc/logic.md`, `doc/sense_amp.md` and `doc/write_path.md`, and `doc/design_review.rst` lists the findings of the plan's reviews with the test or run that covers each.
 
 CI runs `.ci/run`. It checks the tools, runs `make` and `make test` on a fresh clone of HEAD with an empty HOME and prints the time of each, then removes `.venv` and `build` and runs `make`, `make test`, `make check-matching` and `make datasheet`, runs `signoff run signoff/tcam.toml` whole and prints `signoff/pending`.

@@ -13,8 +13,9 @@ The cells are characterised by xschem testbenches in `xschem/`, which `make` net
 | `kickback` | `xschem/tb_kickback.sch` | eight `gm_sense_amp` on one `gm_vref` | `vref_dip_mv`, `sense_errors`, `sense_delay_ns` |
 | `sense` | `xschem/tb_sense.sch` | eight `gm_sense_amp` on one `gm_vref`, each ML floating on 22 fF | `decision_ns`, `decision_weak_ns`, `decision_errors`, `trip_mv` |
 | `flop` | `xschem/tb_flop.sch` | `gm_dff`, `gm_dff_replica`, `gm_inv_x1`, `gm_nand3`, every output on four `gm_inv_x1` | `clock_to_q_ns`, `setup_ns`, `hold_ns`, `stopped_errors`, `replica_error_pct`, `inv_fo4_ns`, `nand3_slowest_ns` and the figure of each edge |
+| `write_path` | `xschem/tb_write_path.sch`, generated | `gm_write_regs`, `gm_clkd`, `gm_wl_decoder` and `gm_bl_driver8` on `gm_tcam_array8x8` | `write_errors`, `wordline_glitch_pct`, `wordline_setup_ns`, `bitline_setup_ns`, `write_time_ns`, `write_slack_ns`, `clkd_rise_ns`, `clkd_fall_ns` |
 
-`doc/sense_amp.md` describes the `offset`, `vref`, `kickback` and `sense` benches with their blocks, and `doc/logic.md` the `flop` bench with the logic cells.
+`doc/sense_amp.md` describes the `offset`, `vref`, `kickback` and `sense` benches with their blocks, `doc/logic.md` the `flop` bench with the logic cells, and `doc/write_path.md` the `write_path` bench with the blocks of the write path.
 
 ## Running a bench
 

@@ -84,11 +84,13 @@ The array's ports are every row port for every row, then every column port for e
 
 A row port must run across the cell on its labelled metal, so that it joins along the row, and a column port must run along it. The tiler refuses either one otherwise, and also refuses a row port that touches the same port of the next row. A global that the mirrored rows leave in pieces is joined by a strap beside the array, one net on each side. The first such global in the order of the kinds gets a strap 0.2 um left of the array, the second one 0.2 um right of it, and each piece of the rail reaches the strap through a stub on its own metal and a via. Each piece must reach that edge of the cell. The strap is 0.32 um of met1 for a met2 rail and of met2 for a met1 rail.
 
+An array can also keep every row the same way up (`mirror_rows=False`); then each row has rails of its own and the straps join them all. `gm_tcam_array8x8`, the core array of the write path (`doc/write_path.md`), is drawn so, because mirrored rows of the TCAM cell enclose its pass gates in substrate that no tap reaches within the latch-up distance.
+
 `gm_tile8t_4x2` is 11.84 x 19.92 um and 235.85 um2, which is 29.48 um2 a cell against 26.892 um2 for the lone cell, since the two straps widen it by 1.04 um. Its VDD strap is on the left and its VSS strap on the right. Columns of `gm_bitcell8t` are not mirrored, because its n-well would then come 1.03 um from the next one, below the 1.27 um spacing.
 
 ## Blocks
 
-The periphery blocks live in `gosmatch/blocks/`, one file a block. `doc/sense_amp.md` describes the matchline sense amplifier `gm_sense_amp` and the reference `gm_vref`.
+The periphery blocks live in `gosmatch/blocks/`, one file a block. `doc/sense_amp.md` describes the matchline sense amplifier `gm_sense_amp` and the reference `gm_vref`. `doc/write_path.md` describes the core array `gm_tcam_array8x8` and the blocks that write it: the registers `gm_write_regs`, the delayed clock `gm_clkd`, the decoder and word-line drivers `gm_wl_decoder` and the bit-line drivers `gm_bl_driver8`.
 
 ## Logic cells
 

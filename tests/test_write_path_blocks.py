@@ -9,10 +9,11 @@ import pytest
 from gosmatch import benchgen
 from gosmatch.blocks import bitline_drivers, clock_delay, core_array, wordline_decoder, write_registers
 from gosmatch.cells import tcam
-from gosmatch.cells.logic import BY_NAME, HEIGHT, Fet, Frame, LogicCell, Slot, nand_cell, nfet, pfet, placed
+from gosmatch.cells.logic import (BY_NAME, HEIGHT, Fet, Frame, LogicCell, Slot, join_risers, nand_cell, nfet, pfet,
+                                  placed, stack)
 from gosmatch.channels import RISER_PITCH, RouteError
 from gosmatch.devices import DeviceCache
-from gosmatch.layout import LAYERS, LayoutError
+from gosmatch.layout import LAYERS, CellLayout, LayoutError
 from gosmatch.netlist import NetlistError, Port
 
 ROOT = Path(__file__).parent.parent
@@ -258,3 +259,16 @@ def test_a_found_riser_keeps_clear_of_a_riser_given_for_another_net(paths):
     print(f"Y alone at {alone[0]}, risers with A given there: {moved}")
     assert alone[0] in moved and len(moved) == 2
     assert abs(moved[0] - moved[1]) >= RISER_PITCH
+
+
+def test_joined_risers_span_both_rows_and_a_missing_riser_fails(paths):
+    rows = [_nand(Frame()).draw(paths) for _ in range(2)]
+    top = CellLayout("gm_probe_pair")
+    placements = stack(top, rows)
+    x = _met3_xs(rows[0])[0]
+    join_risers(top, rows, placements, (0, 1), x, "Y")
+    met3 = db.Region(top.top.shapes(top.layers["met3"])).merged()
+    print(f"joined met3 at {x}: {met3.bbox()}")
+    assert met3.count() == 1 and met3.bbox().top > HEIGHT and met3.bbox().bottom < HEIGHT
+    with pytest.raises(LayoutError, match="Z has no riser at 100 nm in row 0"):
+        join_risers(top, rows, placements, (0, 1), 100, "Z")

@@ -4,7 +4,8 @@ NAND2, an inverter and an x4 inverter for each of the four lines"""
 import klayout.db as db
 
 from ..cells import tcam
-from ..cells.logic import BY_NAME, DROP_PAD, HEIGHT, RAILS, Frame, LogicCell, placed, stack, unit_labels
+from ..cells.logic import (BY_NAME, DROP_PAD, HEIGHT, RAILS, Frame, LogicCell, join_risers, placed, port_nets,
+                           stack, unit_labels)
 from ..channels import RISER, RISER_REACH, TRACK
 from ..layout import MET4_WIDTH, VIA3, VIA3_MET4, CellLayout, box, centred
 from ..netlist import Circuit, Port
@@ -26,11 +27,17 @@ X = {port: x - tcam.LEFT for port, x in tcam.TRACKS.items()}
 # Rows from the bottom, two a line: (line, [(logic cell, instance suffix, port: net)]). A line climbs
 # in met3 from its x4 row to the array, over the rows above; the inverter's output climbs to the x4.
 LINES = [("BLX", "D1B"), ("BLY", "D0B"), ("BLBX", "D1"), ("BLBY", "D0")]
-ROWS = []
-for _line, _literal in LINES:
-    ROWS.append((_line, [("gm_nand2", "G", {"A": _literal, "B": "WE", "Y": f"N{_line[2:]}"}),
-                         ("gm_inv_x1", "I", {"A": f"N{_line[2:]}", "Y": f"Z{_line[2:]}"})]))
-    ROWS.append((_line, [("gm_inv_x4", "D", {"A": f"Z{_line[2:]}", "Y": _line})]))
+
+
+def _line_rows(line, literal):
+    """The gate row and the x4 row of one line; the gate's inner nets are named after the line (NX, ZX)."""
+    suffix = line[2:]
+    return [(line, [("gm_nand2", "G", {"A": literal, "B": "WE", "Y": f"N{suffix}"}),
+                    ("gm_inv_x1", "I", {"A": f"N{suffix}", "Y": f"Z{suffix}"})]),
+            (line, [("gm_inv_x4", "D", {"A": f"Z{suffix}", "Y": line})])]
+
+
+ROWS = [row for line, literal in LINES for row in _line_rows(line, literal)]
 # met4 literal lines from the registers below (nm from the column's left side); each lands on the row
 # that takes it, where no bit line passes in met3: D1B and D0 share the x of BLBX and BLBY, whose
 # rows are above theirs
@@ -52,10 +59,6 @@ PORTS = ([Port("WE", "in")] + [Port(f"{n}[{j}]", "in") for n in INPUTS for j in 
          + [Port("VDD", "inout"), Port("VSS", "inout")])
 
 
-def _nets(cell, nets):
-    return [nets.get(port.name, port.name) for port in cell.ports]
-
-
 def _gate(stages):
     return any("WE" in nets.values() for _, _, nets in stages)
 
@@ -69,7 +72,7 @@ def describe():
                 cell = BY_NAME[name]
                 described.setdefault(name, cell.describe())
                 indexed = {port: net if net == "WE" else f"{net}[{j}]" for port, net in nets.items()}
-                circuit.instantiate(f"X{line}{suffix}{j}", described[name], _nets(cell, indexed))
+                circuit.instantiate(f"X{line}{suffix}{j}", described[name], port_nets(cell, indexed))
     return circuit
 
 
@@ -96,17 +99,6 @@ def devices():
     return list(dict.fromkeys(d for row in rows() for d in row.devices()))
 
 
-def _met3_at(drawn_row, trans, x):
-    """(bottom, top) of the met3 that a placed row has across x, or None."""
-    found = None
-    for shape in drawn_row.top.shapes(drawn_row.layers["met3"]).each():
-        shape_box = shape.bbox().transformed(trans)
-        if shape_box.left < x < shape_box.right:
-            found = (shape_box.bottom, shape_box.top) if found is None else \
-                (min(found[0], shape_box.bottom), max(found[1], shape_box.top))
-    return found
-
-
 def column(paths):
     """One column: eight rows, each bit line from its x4 row up to the top, each inverter output
     from its row to the x4 row, the literal lines from the bottom up to their landing, and the search
@@ -119,12 +111,7 @@ def column(paths):
         if _gate(stages):
             # one met3 line over the inverter's riser and the x4's, at the inverter output's x
             net = stages[-1][2]["Y"]
-            x = GATE_OUTPUTS[net]
-            spans = [_met3_at(drawn[i], placements[i], x) for i in (index, index + 1)]
-            if not all(spans):
-                raise ValueError(f"{COLUMN}: {net} has no riser at {x} nm in row {index} or {index + 1}")
-            cell.rect("met3", box(x - RISER // 2, min(s[0] for s in spans), x + RISER - RISER // 2,
-                                  max(s[1] for s in spans)))
+            join_risers(cell, drawn, placements, (index, index + 1), GATE_OUTPUTS[net], net)
         else:
             x = X[line]
             cell.rect("met3", box(x - RISER // 2, index * HEIGHT, x + RISER - RISER // 2, top))

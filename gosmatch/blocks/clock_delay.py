@@ -1,7 +1,7 @@
 """Delayed clock CLKD: the flip-flop's slave-stage replica, a chain as deep as the decoder plus one
 inverter, and an AND with CLK"""
 
-from ..cells.logic import BY_NAME, LogicCell, placed
+from ..cells.logic import BY_NAME, LogicCell, placed, port_nets
 from ..netlist import Circuit, Port
 from ..tiler import unit_labels
 
@@ -21,16 +21,11 @@ STAGES = [
 ]
 
 
-def _nets(cell, nets):
-    """Instance nets in the cell's port order, the rails kept."""
-    return [nets.get(port.name, port.name) for port in cell.ports]
-
-
 def describe():
     circuit = Circuit(NAME, PORTS)
     described = {name: BY_NAME[name].describe() for name, _, _ in STAGES}
     for name, instance, nets in STAGES:
-        circuit.instantiate(instance, described[name], _nets(BY_NAME[name], nets))
+        circuit.instantiate(instance, described[name], port_nets(BY_NAME[name], nets))
     return circuit
 
 

@@ -3,7 +3,8 @@
 import klayout.db as db
 
 from ..cells import tcam
-from ..cells.logic import BY_NAME, HEIGHT, RAILS, WELL_BOTTOM, WELL_TOP, Frame, LogicCell, label_rows, placed, stack
+from ..cells.logic import (BY_NAME, HEIGHT, RAILS, WELL_BOTTOM, WELL_TOP, Frame, LogicCell, label_rows, placed,
+                           port_nets, stack)
 from ..channels import RISER_PITCH
 from ..layout import MET4_WIDTH, CellLayout, box
 from ..netlist import Circuit, Port
@@ -49,10 +50,6 @@ def stages(word):
     ]
 
 
-def _nets(cell, nets):
-    return [nets.get(port.name, port.name) for port in cell.ports]
-
-
 def describe():
     circuit = Circuit(NAME, PORTS)
     described = {}
@@ -60,7 +57,7 @@ def describe():
         for instance, name, nets in stages(word):
             cell = BY_NAME[name]
             described.setdefault(name, cell.describe())
-            circuit.instantiate(instance, described[name], _nets(cell, nets))
+            circuit.instantiate(instance, described[name], port_nets(cell, nets))
     return circuit
 
 

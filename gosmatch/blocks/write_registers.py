@@ -18,9 +18,9 @@ from dataclasses import replace
 
 import klayout.db as db
 
-from ..cells.logic import (BY_NAME, HEIGHT, RAILS, Frame, LogicCell, label_rows, placed, slot_lefts,
-                           stack)
-from ..channels import RISER, RISER_PITCH
+from ..cells.logic import (BY_NAME, HEIGHT, RAILS, Frame, LogicCell, join_risers, label_rows, placed, port_nets,
+                           slot_lefts, stack)
+from ..channels import RISER_PITCH
 from ..layout import CellLayout
 from ..netlist import Circuit, Port
 
@@ -76,10 +76,6 @@ BUSES = {"VSS": RISER_PITCH // 2, "VDD": RISER_PITCH * 3 // 2, "CLK": RISER_PITC
 FRAME = Frame(left=2000, buses=BUSES)
 
 
-def _nets(cell, nets):
-    return [nets.get(port.name, port.name) for port in cell.ports]
-
-
 def describe():
     circuit = Circuit(NAME, PORTS)
     described = {}
@@ -87,7 +83,7 @@ def describe():
         for instance, name, nets in row:
             cell = BY_NAME[name]
             described.setdefault(name, cell.describe())
-            circuit.instantiate(instance, described[name], _nets(cell, nets))
+            circuit.instantiate(instance, described[name], port_nets(cell, nets))
     return circuit
 
 
@@ -144,17 +140,6 @@ def devices():
     return list(dict.fromkeys(d for row in rows() for d in row.devices()))
 
 
-def _met3_at(drawn_row, trans, x):
-    """(bottom, top) of the met3 that a placed row has across x, or None."""
-    found = None
-    for shape in drawn_row.top.shapes(drawn_row.layers["met3"]).each():
-        shape_box = shape.bbox().transformed(trans)
-        if shape_box.left < x < shape_box.right:
-            found = (shape_box.bottom, shape_box.top) if found is None else \
-                (min(found[0], shape_box.bottom), max(found[1], shape_box.top))
-    return found
-
-
 def draw(paths):
     cell = CellLayout(NAME)
     fixed = crossings(paths)
@@ -168,12 +153,7 @@ def draw(paths):
         pair = (1 + 2 * g, 2 + 2 * g)
         for j in group:
             for net in CROSSING:
-                x = fixed[_crossing(net, j)]
-                spans = [_met3_at(drawn[i], placements[i], x) for i in pair]
-                if not all(spans):
-                    raise ValueError(f"{NAME}: {_crossing(net, j)} has no riser at {x} nm in rows {pair}")
-                cell.rect("met3", db.Box(x - RISER // 2, min(s[0] for s in spans), x + RISER - RISER // 2,
-                                         max(s[1] for s in spans)))
+                join_risers(cell, drawn, placements, pair, fixed[_crossing(net, j)], _crossing(net, j))
 
     label_rows(cell, drawn, placements, skip=set(BUSES))
     for net, x in BUSES.items():

@@ -588,6 +588,29 @@ def slot_lefts(slots, paths, left=0):
     return lefts, left
 
 
+def port_nets(cell, nets):
+    """The nets of an instance of cell in its port order: each port on the net that nets gives, else
+    on the port's own name (the rails)."""
+    return [nets.get(port.name, port.name) for port in cell.ports]
+
+
+def join_risers(top, drawn, placements, rows, x, net):
+    """Draw in top one met3 line over the risers that the placed rows have at x, so that a net climbs
+    from one row into the next; a row without met3 there is an error."""
+    spans = []
+    for index in rows:
+        found = None
+        for shape in drawn[index].top.shapes(drawn[index].layers["met3"]).each():
+            placed_box = shape.bbox().transformed(placements[index])
+            if placed_box.left < x < placed_box.right:
+                found = (placed_box.bottom, placed_box.top) if found is None else \
+                    (min(found[0], placed_box.bottom), max(found[1], placed_box.top))
+        if found is None:
+            raise LayoutError(f"{top.name}: {net} has no riser at {x} nm in row {index}")
+        spans.append(found)
+    top.rect("met3", box(x - RISER // 2, min(s[0] for s in spans), x + RISER - RISER // 2, max(s[1] for s in spans)))
+
+
 def stack(top, rows, x=0, y=0, mirror_first=False):
     """Insert drawn rows one above the other from (x, y), every other one mirrored so that
     neighbours share a rail; return each row's transformation."""

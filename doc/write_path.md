@@ -85,7 +85,7 @@ CLK here is the net at the registers, after the clock buffer. `tests/test_measur
 
 ## Figures
 
-In the signoff run of 23a8f96 on 2026-12-23 (`signoff run signoff/tcam.toml` whole, every block extracted, on the build of `make`), the array and every block of the write path passed drc, lvs and pex, and the bench printed these figures at the six corners of the specification.
+In the signoff run of 23a8f96 on 2026-12-23 (`signoff run signoff/tcam.toml` whole, every block extracted, on the build of `make`), the array and every block of the write path passed drc, lvs and pex, and the bench printed these figures at the six corners of the specification. The CI run of 7450f78 (`.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1`, 2682 s) printed the same figures and areas.
 
 | Figure | tt | ss_hot | ff_cold | ff_hot | sf_cold | fs_hot | Row |
 |---|---|---|---|---|---|---|---|

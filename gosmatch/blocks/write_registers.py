@@ -10,9 +10,9 @@ The bit-line drivers take four literals a bit, D1 = DATA & CARE, D0 = !DATA & CA
 complements, so that each line needs one 2-input gate with the registered WE. The literals are
 formed ahead of the flip-flops and registered, so that each one is a flip-flop's Q or QB: each bit
 has a row with N1 = !(DATA & CARE), its inverter and the flip-flop of D1, and right above it, in the
-next row, one with !(!N1 & CARE), its inverter and the flip-flop of D0. CARE and N1 climb from the
-lower row into the upper one on met3 lines at fixed x over the NAND2s, which stand at the same x in
-both rows."""
+next row, one with !(N1 & CARE), its inverter and the flip-flop of D0 = N1 & CARE = !DATA & CARE.
+CARE and N1 climb from the lower row into the upper one on met3 lines at fixed x over the NAND2s,
+which stand at the same x in both rows."""
 
 from dataclasses import replace
 
@@ -41,7 +41,7 @@ def _one(j):
 
 
 def _zero(j):
-    """D0 = !DATA & CARE = !N1 & CARE, registered: Q is D0 and QB is D0B."""
+    """D0 = !DATA & CARE = N1 & CARE, registered: Q is D0 and QB is D0B."""
     return [(f"XL0N{j}", "gm_nand2", {"A": f"N1_{j}", "B": f"CARE[{j}]", "Y": f"N0_{j}"}),
             (f"XL0I{j}", "gm_inv_x1", {"A": f"N0_{j}", "Y": f"L0_{j}"}),
             (f"XD0{j}", *_flop(f"L0_{j}", f"D0[{j}]", f"D0B[{j}]"))]

@@ -3,8 +3,8 @@
 import pytest
 
 from gosmatch.measure import (STORED, WRITE_BITS, WRITE_HIGH, WRITE_INITIAL, WRITE_LINE_NAMES, WRITE_MAIN,
-                              WRITE_REGISTERED, WRITE_WORDS, MeasureError, main, report_write_path, write_path,
-                              write_schedule, write_word_columns)
+                              WRITE_REGISTERED, WRITE_WORDS, MeasureError, _settled_at, main, report_write_path,
+                              write_path, write_schedule, write_word_columns)
 
 VDD = 1.8
 PS = 1e-12
@@ -306,3 +306,24 @@ def test_a_missing_column_fails(tmp_path):
     path.write_text("\n".join(" ".join(line.split()[i] for i in keep) for line in lines) + "\n")
     with pytest.raises(MeasureError, match="no column d0_3_4"):
         report_write_path(tmp_path)
+
+
+def test_a_bit_line_that_never_comes_to_its_level_fails():
+    # a line still 0.5 VDD from the level when the word line opens, and never nearer than that by CLK's fall
+    times = [i * STEP for i in range(101)]
+    values = [VDD] * len(times)
+    with pytest.raises(MeasureError, match="does not come within 0.1800 V of 0.9000 V"):
+        _settled_at(times, values, 0.5 * VDD, 0.0, 0.4 * NS, 0.9 * NS, 0.1 * VDD)
+
+
+def test_a_bit_line_level_is_read_before_the_word_line_and_after_it_only_if_late():
+    times = [i * STEP for i in range(101)]
+    # a step from 0 to VDD between the samples at 0.29 and 0.30 ns, read as a linear ramp that reaches
+    # 90 % of VDD 9 ps in: settled then, before a word line at 0.5 ns
+    values = [0.0 if t < 0.3 * NS else VDD for t in times]
+    assert _settled_at(times, values, VDD, 0.0, 0.5 * NS, 0.9 * NS, 0.1 * VDD) == pytest.approx(0.29 * NS + 0.9 * STEP)
+    # the same step at 0.7 ns comes after a word line at 0.5 ns and counts from its arrival
+    values = [0.0 if t < 0.7 * NS else VDD for t in times]
+    assert _settled_at(times, values, VDD, 0.0, 0.5 * NS, 0.9 * NS, 0.1 * VDD) == pytest.approx(0.69 * NS + 0.9 * STEP)
+    # a line that stays at its level has nothing to wait for
+    assert _settled_at(times, [VDD] * len(times), VDD, 0.0, 0.5 * NS, 0.9 * NS, 0.1 * VDD) is None

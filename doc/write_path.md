@@ -24,7 +24,7 @@ The plan and the work item asked for rows mirrored, as in `gm_tcam_2x2`. The fir
 
 DATA and CARE are registered in the form that the bit-line drivers take. Ahead of its flip-flops each bit forms N1 = !(DATA & CARE) with a NAND2 and D1 = DATA & CARE with an inverter in the lower row of its pair, and D0 = !DATA & CARE = N1 & CARE with a NAND2 and an inverter in the upper row. The flip-flop of D1 gives D1 on Q and D1B on QB, and that of D0 gives D0 and D0B, so each literal of the drivers is a flip-flop output and none waits for a gate after the clock. The input setup grows by the gates ahead of the flip-flops, two for D1 and three for D0, well inside the half cycle from the falling edge at which the bench changes its inputs. Both rows of a pair hold the same cells in the same order, so their NAND2s stand at the same x. CARE and N1 climb from the lower row into the upper one on met3 lines over the NAND2s, at x that the rows' router keeps for them: a track in one row would have to cross a flip-flop, whose channel between the rows has no height left for it.
 
-The registered WE drives eight NAND3 inputs in the decoder and 32 NAND2 inputs in the bit-line drivers, so it goes through an x4 and an x16 inverter (WER). Each address bit drives four NAND3 inputs and a met4 line the decoder's height. In the first drawing the complements came from the flip-flop's own x1 QB inverter, and after extraction they reached 90 % of their swing up to 1.16 ns after CLK at ss_hot, later than CLKD (1.14 ns). The complements now come from an x4 inverter on Q each (A0B, A1B, A2B), and the flip-flop's QB is left unused.
+The registered WE drives eight NAND3 inputs in the decoder and 32 NAND2 inputs in the bit-line drivers, so it goes through an x4 and an x16 inverter (WER). Each address bit drives four NAND3 inputs and a met4 line the decoder's height. In the first drawing the complements came from the flip-flop's own x1 QB inverter, and after extraction they reached 90 % of their swing up to 1.16 ns after CLK at ss_hot, later than CLKD (1.14 ns), in a `signoff sim signoff/tcam.toml write_path --corner ss_hot` run of 2026-12-23 on that drawing. The complements now come from an x4 inverter on Q each (A0B, A1B, A2B), and the flip-flop's QB is left unused.
 
 ## CLKD
 

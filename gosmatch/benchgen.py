@@ -62,6 +62,7 @@ def write_path_sheet():
     netlist = [
         ".param vdd=1.8",
         ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        ".options klu",
     ] + [f".include ../spice/{cell}.spice" for cell in ("gm_inv_x4", "gm_inv_x16", write_registers.NAME,
                                                         clock_delay.NAME, wordline_decoder.NAME,
                                                         bitline_drivers.NAME, core_array.NAME)] + [

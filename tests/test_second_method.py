@@ -58,7 +58,7 @@ def noise_source_deck():
     inputs = {}
     for latch, (true, complement, _, _) in LATCHES.items():
         inputs.update({f"PU{latch}1": complement, f"PD{latch}1": complement, f"PU{latch}2": true, f"PD{latch}2": true})
-    lines = ["* hold SNM by series noise sources", f".lib {MODELS} tt", f".param vdd={VDD}"]
+    lines = ["* hold SNM by series noise sources", f".lib {MODELS} tt", ".options klu", f".param vdd={VDD}"]
     nodesets = []
     for copy, sign in (("high", 1), ("low", -1)):
         for device in circuit.transistors:
@@ -171,7 +171,8 @@ def stack_deck(cell_spice, precharge):
 
     WL stays high with the bit lines driven, so that the DC solution keeps D0 at VDD.
     """
-    lines = ["* compare stack current and ML capacitance", f".lib {MODELS} tt", f".include {cell_spice}",
+    lines = ["* compare stack current and ML capacitance", f".lib {MODELS} tt", ".options klu",
+             f".include {cell_spice}",
              f".param vdd={VDD}",
              "XCELL VDD VSS VDD VDD VSS VDD VSS ML VDD VSS gm_tcam_cell",
              f"XPRE MLP VDD VDD VDD {precharge}",

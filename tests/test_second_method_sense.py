@@ -147,7 +147,7 @@ def test_offset_agrees_with_a_slow_ramp(benches, tmp_path, capsys):
 
 def parts_deck(length, cap):
     """One capacitor of the reference at the VREF level, and one leg of the divider."""
-    lines = ["* reference parts", f".lib {MODELS} tt", ".param vdd=1.8",
+    lines = ["* reference parts", f".lib {MODELS} tt", ".options klu", ".param vdd=1.8",
              "VG G 0 dc {vdd/2} ac 1", f"XC 0 G 0 0 sky130_fd_pr__nfet_01v8 W={cap.w} L={cap.l}",
              "VR R 0 1", f"XR R 0 0 sky130_fd_pr__res_xhigh_po_0p35 L={length}",
              ".control", "op", "let leg = -1 / i(vr)", 'echo "leg $&leg"',

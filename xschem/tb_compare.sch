@@ -300,6 +300,7 @@ C {gnd.sym} 480 930 0 0 {name=l244 lab=0}
 C {code_shown.sym} -360 1000 0 0 {name=setup only_toplevel=false value="
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.options klu
 .include ../spice/gm_tcam_cell.spice
 "}
 C {code_shown.sym} 300 1000 0 0 {name=control only_toplevel=false value="

@@ -60,6 +60,7 @@ C {code_shown.sym} -360 700 0 0 {name=setup only_toplevel=false value="
 .param vdd=1.8
 .param d0=0 d1=1 d2=0 tb=2.8n active=1 clk_high=0.75n clk_period=1.6n
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.options klu
 .include ../spice/gm_dff.spice
 .include ../spice/gm_dff_replica.spice
 .include ../spice/gm_inv_x1.spice

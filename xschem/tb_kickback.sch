@@ -120,6 +120,7 @@ C {gnd.sym} 640 630 0 0 {name=l90 lab=0}
 C {code_shown.sym} -360 700 0 0 {name=setup only_toplevel=false value="
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.options klu
 .include ../spice/gm_sense_amp.spice
 .include ../spice/gm_vref.spice
 "}

@@ -36,6 +36,7 @@ C {code_shown.sym} -360 300 0 0 {name=setup only_toplevel=false value="
 .param vdd=1.8
 .param dv=0 slope=0 sae_width=10n sae_period=20n
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.options klu
 .include ../spice/gm_sense_amp.spice
 .nodeset v(match)=0
 "}

@@ -57,6 +57,7 @@ C {lab_pin.sym} 640 230 0 0 {name=l34 lab=x6.qb}
 C {code_shown.sym} -360 300 0 0 {name=setup only_toplevel=false value="
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.options klu
 .include ../spice/gm_bitcell8t.spice
 .include ../spice/gm_bitcell6t.spice
 "}

@@ -100,6 +100,7 @@ C {code_shown.sym} -360 700 0 0 {name=setup only_toplevel=false value="
 .param vdd=1.8
 .param frac=0.2 follow=0 dv=0 sae_width=2n
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.options klu
 .include ../spice/gm_sense_amp.spice
 .include ../spice/gm_vref.spice
 * ML0 is precharged from PRE0, the others from VDD; each floats on 22 fF once PCH falls

@@ -65,6 +65,7 @@ C {lab_pin.sym} 1040 230 0 0 {name=l40 lab=xdut.d0b}
 C {code_shown.sym} -360 300 0 0 {name=setup only_toplevel=false value="
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.options klu
 .include ../spice/gm_tcam_cell.spice
 "}
 C {code_shown.sym} 100 300 0 0 {name=control only_toplevel=false value="

@@ -26,6 +26,7 @@ C {gnd.sym} -60 170 2 0 {name=l12 lab=0}
 C {code_shown.sym} -360 300 0 0 {name=setup only_toplevel=false value="
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.options klu
 .include ../spice/gm_vref.spice
 .ic v(vref)=0
 "}

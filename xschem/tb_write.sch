@@ -52,6 +52,7 @@ C {gnd.sym} 240 230 0 0 {name=l34 lab=0}
 C {code_shown.sym} -360 300 0 0 {name=setup only_toplevel=false value="
 .param vdd=1.8
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.options klu
 .include ../spice/gm_tcam_cell.spice
 .nodeset v(xa.d1)=\{vdd\} v(xa.d1b)=0 v(xa.d0)=\{vdd\} v(xa.d0b)=0 v(xb.d1)=0 v(xb.d1b)=\{vdd\} v(xb.d0)=0 v(xb.d0b)=\{vdd\}
 "}

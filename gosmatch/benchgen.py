@@ -100,6 +100,7 @@ def write_path_sheet():
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
+        "* 10 ps, since at 20 ps the highest unaddressed word line moved by 2 % of its height at ff_cold",
         f"tran 10p {end * 1e9:g}n",
         "wrdata write_path.txt " + " ".join(measure.WRITE_MAIN[1:]),
     ]
@@ -109,7 +110,7 @@ def write_path_sheet():
             node, word, bit = name.split("_")
             control.append(f"let {name} = v(xarr.x{word}_{bit}.{node})")
         control.append(f"wrdata write_path_word{w}.txt " + " ".join(names))
-    control.append(".endc")
+    control += ["rusage all > rusage.txt", ".endc"]
 
     cycles = "; ".join(f"{'write' if we else 'no write'} word {address} with {data} (bit 0 first)"
                        for _, we, address, data in schedule[1:])

@@ -45,7 +45,7 @@ def sweep_deck(deck):
         "  let mark = const.half",
         "  alterparam tb = $&edge",
         "  reset",
-        "  tran 10p 3.6n",
+        "  tran 20p 3.6n",
         "  meas tran tc when v(clk)=$&mark rise=2",
         "  meas tran td when v(d)=$&mark cross=last",
         "  meas tran vs find v(vdd) at=3.5n",

@@ -308,7 +308,9 @@ C {code_shown.sym} 300 1000 0 0 {name=control only_toplevel=false value="
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 2p 8.2n 0 2p
+* 10 ps, since at 20 ps the word's charge-sharing droop moved by 4.6 % (8 mV at ff_cold)
+tran 10p 8.2n
 wrdata compare.txt v(vdd) v(srch) v(ml_s1_k1) v(ml_s1_k0) v(ml_s1_km) v(ml_s0_k1) v(ml_s0_k0) v(ml_s0_km) v(ml_sx_k1) v(ml_sx_k0) v(ml_sx_km) v(ml_word)
+rusage all > rusage.txt
 .endc
 "}

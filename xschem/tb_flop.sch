@@ -115,7 +115,7 @@ option numdgt=7
 
 * first run: Q rises after the CLK edge at 2 ns and falls after the one at 3.6 ns; gate delays alongside
 reset
-tran 5p 5n
+tran 20p 5n
 wrdata flop_main.txt v(vdd) v(clk) v(d) v(q) v(qb) v(rq) v(rqb) v(fi) v(fo) v(na) v(nb) v(nc) v(ny)
 meas tran supply find v(vdd) at=0.1n
 let half = supply / 2
@@ -191,7 +191,7 @@ while s < searches
     let mark = const.half
     alterparam tb = $&edge
     reset
-    tran 10p 3.6n
+    tran 20p 3.6n
     meas tran tc when v(clk)=$&mark rise=2
     meas tran td when v(d)=$&mark cross=last
     meas tran vs find v(vdd) at=3.5n
@@ -261,6 +261,7 @@ while v < 2
   alterparam d1 = $&v
   alterparam d2 = $&v
   reset
+  * each stop lasts a microsecond, so these runs keep a 1 ns step
   tran 1n 2u
   meas tran qh find v(q) at=0.99u
   meas tran ql find v(q) at=1.99u
@@ -275,5 +276,6 @@ setplot const
 let run = vector(2)
 setscale run
 wrdata flop_stopped.txt stop_value stop_high stop_low stop_supply
+rusage all > rusage.txt
 .endc
 "}

@@ -129,7 +129,9 @@ C {code_shown.sym} 300 700 0 0 {name=control only_toplevel=false value="
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-tran 5p 12.5n
+* 10 ps, since at 20 ps the VREF dip moved by 2.4 % (0.56 mV at ff_cold)
+tran 10p 12.5n
 wrdata kickback.txt v(vdd) v(sae) v(vref) v(hit0) v(hit1) v(hit2) v(hit3) v(hit4) v(hit5) v(hit6) v(hit7) v(miss0) v(miss1) v(miss2) v(miss3) v(miss4) v(miss5) v(miss6) v(miss7)
+rusage all > rusage.txt
 .endc
 "}

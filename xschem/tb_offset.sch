@@ -66,7 +66,7 @@ while k < runs
   end
   alterparam dv = $&mid
   reset
-  tran 10p 4.6n
+  tran 20p 4.6n
   meas tran vh find v(hit) at=4.5n
   meas tran vm find v(miss) at=4.5n
   meas tran vs find v(vdd) at=4.5n
@@ -87,5 +87,6 @@ setplot const
 let run = vector(runs)
 setscale run
 wrdata offset.txt trial hit miss supply
+rusage all > rusage.txt
 .endc
 "}

@@ -100,5 +100,6 @@ alter r6q 1e12
 alter r6qb 1e-3
 dc vforce 0 $top 1m
 wrdata read6_qb.txt v(x6.q) v(x6.qb)
+rusage all > rusage.txt
 .endc
 "}

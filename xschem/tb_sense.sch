@@ -128,17 +128,19 @@ C {code_shown.sym} 300 700 0 0 {name=control only_toplevel=false value="
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* 10 ps in every run, since at 20 ps the floating trip moved by 3.5 mV at ff_cold
+* and the weak-miss decision by 2.8 ps at ff_hot
 
 * miss at 0.2 VDD, then a weak miss 45 mV under VREF
 alterparam frac = 0.2
 reset
-tran 5p 2.6n
+tran 10p 2.6n
 wrdata sense_miss.txt v(vdd) v(sae) v(vref) v(ml0) v(hit0) v(hit1) v(hit2) v(hit3) v(hit4) v(hit5) v(hit6) v(hit7) v(miss0) v(miss1) v(miss2) v(miss3) v(miss4) v(miss5) v(miss6) v(miss7)
 alterparam frac = 0
 alterparam follow = 1
 alterparam dv = -0.045
 reset
-tran 5p 2.6n
+tran 10p 2.6n
 wrdata sense_weak.txt v(vdd) v(sae) v(vref) v(ml0) v(hit0) v(hit1) v(hit2) v(hit3) v(hit4) v(hit5) v(hit6) v(hit7) v(miss0) v(miss1) v(miss2) v(miss3) v(miss4) v(miss5) v(miss6) v(miss7)
 
 * floating trip: ML0 - VREF by bisection, outputs read 4.1 ns after SAE rises
@@ -186,5 +188,6 @@ setplot const
 let run = vector(runs)
 setscale run
 wrdata sense_trip.txt trial hit miss supply
+rusage all > rusage.txt
 .endc
 "}

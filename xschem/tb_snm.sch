@@ -86,5 +86,6 @@ alter rd0b 1e-3
 dc vforce 0 $top 1m
 wrdata hold_x_qb.txt v(xdut.d1) v(xdut.d1b)
 wrdata hold_y_qb.txt v(xdut.d0) v(xdut.d0b)
+rusage all > rusage.txt
 .endc
 "}

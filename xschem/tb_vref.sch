@@ -42,11 +42,13 @@ ac lin 1 1meg 1meg
 let const.ac_frequency = real(frequency)
 let const.ac_conductance = real(1 / v(vref))
 let const.ac_susceptance = imag(1 / v(vref))
+* the wake-up lasts microseconds, so this run keeps a 5 ns maximum step
 tran 1n 5u 0 5n
 wrdata vref.txt v(vdd) v(en) v(vref)
 setplot const
 let point = vector(1)
 setscale point
 wrdata vref_ac.txt ac_frequency ac_conductance ac_susceptance
+rusage all > rusage.txt
 .endc
 "}

@@ -67,5 +67,6 @@ set top = \\"$&supply\\"
 dc vblsweep $top -0.3 -1m
 wrdata write_x.txt v(xa.d1) v(xa.d1b) v(xb.d1) v(xb.d1b)
 wrdata write_y.txt v(xa.d0) v(xa.d0b) v(xb.d0) v(xb.d0b)
+rusage all > rusage.txt
 .endc
 "}

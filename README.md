@@ -92,4 +92,4 @@ signoff run signoff/tcam.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the open-items list in `signoff/pending`, which holds every figure, part, fault and view that is not met yet. The specification is `signoff/tcam.limits.toml`, a locked copy that the project never edits, and `make lock` copies it into place. The figures of the last CI run are in `doc/benches.md`, `doc/logic.md`, `doc/sense_amp.md` and `doc/write_path.md`, and `doc/design_review.rst` lists the findings of the plan's reviews with the test or run that covers each.
 
-CI runs `.ci/run`. It checks the tools, runs `make` and `make test` on a fresh clone of HEAD with an empty HOME and prints the time of each, then removes `.venv` and `build` and runs `make`, `make test`, `make check-matching` and `make datasheet`, runs `signoff run signoff/tcam.toml` whole and prints `signoff/pending`.
+CI runs `.ci/run`. It checks the tools and runs `make` and `make test` on a fresh clone of HEAD with an empty HOME, which is the only test run of the job. It then removes `.venv` and `build`, runs `make`, `make check-matching` and `make datasheet`, runs `signoff run signoff/tcam.toml` whole, prints the simulation time of each bench (`python -m gosmatch.runtime build/signoff/tcam`) and prints `signoff/pending`. Every step prints its wall time and CPU time. `doc/ci.md` gives the run time of each step and bench from a named CI run.

@@ -7,7 +7,8 @@ and a third review read the periphery before its work items were filed. All
 three worked from the documents alone, by reading and hand calculation, and
 each finding is a concrete failing case computed from the plan's own figures.
 A fourth review measured the landed sense amplifier and reference by
-simulation, as its section below says.
+simulation, and a fifth measured the write path and the CI budget, as their
+sections below say.
 The plan carries every fix without easing any limit of the specification. The
 second and third reviews' cases were each checked against the plan by
 reasoning, held, and became rules that bind their parts when those are built.
@@ -36,21 +37,23 @@ TCAM cell ``gm_tcam_cell`` and its ``gm_tcam_2x2``, the matched primitives
 matching check, the logic cells ``gm_inv_x1``, ``gm_inv_x4``, ``gm_inv_x16``,
 ``gm_nand2``, ``gm_nand3``, ``gm_dff`` and ``gm_dff_replica`` on one row
 template with the abutment cell ``gm_logic_row``, and the blocks
-``gm_sense_amp`` (redrawn for findings 18 to 21) and ``gm_vref``. The benches
-are ``snm``, ``write``, ``read_snm``, ``compare``, ``offset``, ``vref``,
-``kickback``, ``sense`` and ``flop``, with CACE datasheets of the storage
-benches and the read SNM study.
+``gm_sense_amp`` (redrawn for findings 18 to 21) and ``gm_vref``, and the
+write path on the core array: ``gm_tcam_array8x8``, ``gm_write_regs``,
+``gm_clkd``, ``gm_wl_decoder`` and ``gm_bl_driver8``. The benches are
+``snm``, ``write``, ``read_snm``, ``compare``, ``offset``, ``vref``,
+``kickback``, ``sense``, ``flop`` and ``write_path``, with CACE datasheets of
+the storage benches and the read SNM study.
 
-CI runs ``signoff run signoff/tcam.toml`` whole. In the CI run of 81448ec on
-2026-12-23, drc, lvs and pex passed for every cell, every binding
+CI runs ``signoff run signoff/tcam.toml`` whole. In the CI run of cea5566 on
+2026-12-24, drc, lvs and pex passed for every cell, every binding
 specification row of the built parts passed on the extracted cells, the four
 planted faults were caught, and the run ended ``SIGNOFF OPEN`` with only the
-rows of the tile failing, each on ``signoff/pending``. Three stretch rows
-were missed: the TCAM cell's area (24.551 um2 against 20 um2) and the two
-gate-delay rows of the ``flop`` bench, which ``doc/logic.md`` gives. The
-whole CI job took 1387 s on two cores (``taskset -c 0,1``). The precharge,
-keeper, replica and sense enable, the write and search paths and the tile
-are not built yet.
+rows of the tile failing, each on ``signoff/pending``. Five stretch rows were
+missed: the TCAM cell's area (24.551 um2 against 20 um2), the two gate-delay
+rows of the ``flop`` bench, which ``doc/logic.md`` gives, and the two CLKD
+rows, which ``doc/write_path.md`` gives. The whole CI job took 917 s on eight
+cores, and ``doc/ci.md`` gives its time on two cores. The precharge, keeper,
+replica and sense enable, the search path and the tile are not built yet.
 
 First review
 ------------
@@ -349,9 +352,10 @@ part. Findings 14 and 16 are partly covered so far.
        bisection steps inside one ngspice session with ``alterparam`` and
        ``reset``, and so do the four setup and hold searches of the
        ``flop`` bench. Every closing note gives the CI wall time under
-       ``taskset -c 0,1`` (1266 s for 15cbefa, 1387 s for 81448ec). The
-       write-path and sense-window benches, and the stopped-clock write,
-       come with their parts.
+       ``taskset -c 0,1`` (1266 s for 15cbefa, 1387 s for 81448ec), and
+       ``doc/ci.md`` gives the time of every CI step and bench. The
+       write-path bench is in that table. The sense-window benches and the
+       stopped-clock write come with their parts.
    * - 17
      - The keeper adds an inverter input and a pfet drain to each ML, about
        2 fF or 8 % of 22 fF by estimate. A weak miss that just meets its
@@ -443,3 +447,79 @@ amplifier was redrawn for all four findings, with the rows below.
        kickback bench at every corner at -40 and 125 C. In the CI run of
        15cbefa the slowest decision was 0.9364 ns at fs and -40 C, and
        0.8806 ns at ss and -40 C, with no wrong decision.
+
+Fifth review
+------------
+
+The fifth review measured the landed write path, flip-flop and redrawn
+amplifier against the search-delay and CI budgets, by own runs on the netlists
+that ``signoff run`` extracted at d933082, and it is numbered 22 to 26 as in
+the plan's design review (Design review of the TCAM tile plan, Fifth review).
+Findings 22, 23 and 26 bind the search path, and findings 24 and 25 the CI
+repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - After extraction CLKD rises 1.14 ns after CLK at ss_hot, so a search
+       whose EVAL waits for CLKD comes to about 3.1 ns from CLK to a valid
+       match against the 2.5 ns of ``search_delay``. The amplifier's ML
+       input grew to 15.1 fF in the redraw, so the ML carries about 30 fF.
+     - serious
+     - KEY, MASK and a second copy of WE are captured by latches that close
+       at the rising edge of CLK, and EVAL is buffered CLK ANDed with the
+       latched WE low. The ML budget is 30 fF.
+     - Not built yet. The search path (replica_matchline) brings the row
+       ``search_path_delay``.
+   * - 23
+     - An own replica chain for EVAL reaches the AND at the same time as the
+       registered WE low, so in a write that follows a search EVAL opens for
+       about one gate delay and every unmasked search line pulses.
+     - serious
+     - The latches of finding 22 settle WE before CLK rises, and they open
+       again only after EVAL has fallen.
+     - Not built yet. The search path (replica_matchline) brings
+       ``eval_glitch``, and the tile (tile_8x8) a write that follows a
+       search in its smoke bench.
+   * - 24
+     - The CI table priced the pattern at 30 ns a corner and coverage at
+       80 ns, left out the ``write_path`` bench and priced the faults at 30
+       CPU minutes, so CI would come to about 150 minutes on two cores once
+       the tile's benches land.
+     - serious
+     - Every simulation uses KLU, each transient deck steps at 20 ps unless
+       a figure needs finer, the tests run once, and CI is timed step by
+       step against a table rebuilt from a named run.
+     - In part. ``doc/ci.md`` gives the steps of every deck with the runs
+       that chose them, and the wall and CPU time of every CI step and
+       bench from the CI run of cea5566 (917 s on eight cores, 2963 s of
+       CPU time). The tile's benches, whose price the finding is about, come
+       with the tile (tile_8x8) and are timed with it.
+   * - 25
+     - The same commit took 2537 s and 3140 s held to two cores, 24 % apart,
+       while the repair's savings were measured near 20 %.
+     - minor
+     - The repair is judged on CI's CPU time, from back-to-back runs of both
+       commits.
+     - Covered. The CI runs of d933082 and cea5566, back to back on one
+       eight-core machine, took 5106 s and 2963 s of CPU time, 42 % less.
+       Held to two cores they took 5114 s and 2667 s of CPU time and 2899 s
+       and 1502 s of wall time.
+   * - 26
+     - A latch transparent up to the rising edge captures a key that changes
+       just before the edge, but its output moves after EVAL has reached the
+       search-line gates, so every SLB pulses for about 0.1 ns and a matching
+       word's ML falls below VREF.
+     - serious
+     - The setup and hold of KEY, MASK and the latched WE are defined by a
+       right search with no wrong search line, EVAL or SAE above 0.1 VDD,
+       found by bisection on the ``sense_window`` deck at every corner.
+     - Not built yet. The search path (replica_matchline) brings the rows
+       ``search_setup`` and ``search_hold``.

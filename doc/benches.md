@@ -19,7 +19,7 @@ The cells are characterised by xschem testbenches in `xschem/`, which `make` net
 
 ## Running a bench
 
-Each deck leaves its curves as text files in the folder that ngspice runs in, and `gosmatch.measure` turns them into figures. Run the decks from `build/benches`, since they include the cells from `../spice`, in a shell where `source .venv/bin/activate` has put the environment that `make` filled on `PATH`. On the schematic cells, at the deck's own tt point:
+Each deck leaves its curves as text files in the folder that ngspice runs in, and `gosmatch.measure` turns them into figures. Every deck selects the KLU solver (`.options klu`) and ends by writing ngspice's resource report to `rusage.txt`, which `python -m gosmatch.runtime` reads after a sign-off run. `doc/ci.md` gives the transient step of each deck and the reason for it. Run the decks from `build/benches`, since they include the cells from `../spice`, in a shell where `source .venv/bin/activate` has put the environment that `make` filled on `PATH`. On the schematic cells, at the deck's own tt point:
 
 ```
 source .venv/bin/activate

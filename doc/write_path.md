@@ -99,3 +99,5 @@ In the signoff run of 23a8f96 on 2026-12-23 (`signoff run signoff/tcam.toml` who
 | `clkd_fall_ns` | 0.2259 | 0.3267 | 0.1675 | 0.1709 | 0.2963 | 0.2784 | printed, at most 0.3 |
 
 Every binding row is met at every corner. The least word-line setup is 0.168 ns at ff_cold and the least bit-line setup 0.0181 ns at ff_cold, the slowest write 0.2448 ns at ss_hot, and the highest unaddressed word line 1.773 % of VDD at fs_hot. CLKD rises 0.5652 ns after CLK at ff_cold and 1.1428 ns at ss_hot, over the plan's 0.6 ns at four corners, and falls 0.1675 and 0.3267 ns after it: the replica's clock-to-Q and six gates are more than the plan allowed for at the slow corners, and the stretch rows print the miss. The figures of the first two drawings of the bit-line drivers under Bit-line setup come from `signoff sim` runs of the same day on those drawings, not from this run.
+
+Since every simulation uses the KLU solver, the bench starts from another operating point, because its deck leaves the registers' state before the first edge to the DC solution (`gosmatch:miss:write_path_start_state`, `doc/ci.md`). In the CI run of cea5566 the highest unaddressed word line is 1.218 % of VDD at fs_hot, in the no-write cycle after the last write, where the figure above came from the preamble cycle. The bit-line setup is 0.0399, 0.0747, 0.0181, 0.0198, 0.0457 and 0.0458 ns at the six corners in the order of the table, so its least, 0.0181 ns at ff_cold, is unchanged, and the word-line setup and CLKD delays moved by at most 2.2 ps.

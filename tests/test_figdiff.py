@@ -300,7 +300,7 @@ def test_list_says_when_nothing_is_past(tmp_path):
     assert output.rstrip().endswith("No figure exceeds its tolerance.")
 
 
-# Every cell of a small case, worked out by hand
+# Every cell of a small case against its expected values
 
 def test_every_cell_of_a_small_case(tmp_path):
     before = {"flop": {"ss_hot": lines(clock_to_q_ns="0.2523", setup_ns="0.0740", search_step_ps="3.906",

@@ -19,7 +19,7 @@ Every step prints its wall time and the user and system CPU time of its processe
 
 Every simulation uses the KLU solver. `signoff/tcam.toml` sets it for the sign-off runs (`[spice] options`), every bench deck carries `.options klu` for the runs of CACE, the tests and your own, and the tests' own decks carry it too. Every deck ends by writing ngspice's resource report (`rusage all`) to `rusage.txt` in its run folder, which `python -m gosmatch.runtime` reads.
 
-A transient deck steps at 20 ps unless one of its figures moves by more than 1 % or 2 ps against its finer run at some corner. For a figure found by bisection the bound is at least the bisection's own resolution, and one unit of the last printed digit is allowed because both values are rounded when printed. `python -m gosmatch.figdiff BEFORE AFTER` makes this comparison between two sign-off runs.
+A transient deck steps at 20 ps unless one of its figures moves by more than 1 % or 2 ps against its finer run at some corner. For a figure found by bisection the bound is at least the bisection's own resolution, and one unit of the last printed digit is allowed because both values are rounded when printed. `python -m gosmatch.figdiff BEFORE AFTER` makes this comparison between two sign-off runs. The reasons in the table below compare the 20 ps study run with the study run of d422d9d, which are named under Figure changes.
 
 | Deck | Step before | Step now | Reason |
 |---|---|---|---|
@@ -32,7 +32,7 @@ A transient deck steps at 20 ps unless one of its figures moves by more than 1 %
 | `flop` | 5 ps, 10 ps in the searches, 1 ns while the clock is stopped | 20 ps, 1 ns while stopped | every other time within 1.9 ps, setup and hold within their 3.9 ps search step |
 | `write_path` | 10 ps | unchanged | at 20 ps the highest unaddressed word line moved by 2 % (0.904 to 0.886 % of VDD at ff_cold) |
 
-At 10 ps every figure of `compare`, `kickback` and `sense` stayed within the bound of its run at 5 ps or 2 ps. The `sense` trip at ff_cold is not settled in the step, though. It was -4.88 mV at 20 ps, -1.37 mV at 10 ps and -0.66 mV at 5 ps, against a limit of 30 mV and a worst corner (sf_cold, 14.49 mV) that did not move by more than 0.4 mV.
+At 10 ps every figure of `compare`, `kickback` and `sense` stayed within the bound of its run at 5 ps or 2 ps. The `sense` trip at ff_cold is not settled in the step, though. It was -4.88 mV at 20 ps (20 ps study run), -1.37 mV at 10 ps (study run of d422d9d and CI run of cea5566) and -0.66 mV at 5 ps (`signoff sim` run of the sense bench), against a limit of 30 mV and a worst corner (sf_cold, 14.49 mV) that did not move by more than 0.4 mV.
 
 ## Figure changes
 

@@ -1,7 +1,7 @@
 # gosmatch
 
 CELLS ?=
-BENCHES := snm write read_snm compare offset vref kickback sense flop write_path
+BENCHES := snm write read_snm compare offset vref kickback sense flop write_path keeper keeper_hold
 DATASHEETS := gm_tcam_cell gm_bitcell8t
 
 # the virtual environment that every Python step runs from, made by PYTHON3 from pyproject.toml

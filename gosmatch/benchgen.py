@@ -2,6 +2,8 @@
 that the measurement reads back
 
     python -m gosmatch.benchgen write_path          print xschem/tb_write_path.sch
+    python -m gosmatch.benchgen keeper              print xschem/tb_keeper.sch
+    python -m gosmatch.benchgen keeper_hold         print xschem/tb_keeper_hold.sch
 """
 
 import argparse
@@ -9,7 +11,7 @@ import re
 import sys
 
 from . import measure
-from .blocks import bitline_drivers, clock_delay, core_array, wordline_decoder, write_registers
+from .blocks import bitline_drivers, clock_delay, core_array, keeper, keeper_bias, wordline_decoder, write_registers
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
@@ -126,7 +128,161 @@ def write_path_sheet():
             + _code("control", 900, -300, control))
 
 
-SHEETS = {"write_path": write_path_sheet}
+def _one_word(stored, lines, word_line="VSS", bit_lines=("VDD",) * 4):
+    """The netlist of one ML as the tile holds it: eight gm_tcam_cell on it with their latches set by
+    initial conditions, the extracted amplifier, the precharge device and keeper of the word, the bias,
+    and the precharge branch of the clock buffer loaded with the other seven words' precharge devices.
+
+    stored gives each bit's (D1, D0); lines gives each bit's SL and SLB source values; word_line and
+    bit_lines (BLX, BLBX, BLY, BLBY) are the nets of every cell's write port."""
+    bits = measure.KEEPER_BITS
+    netlist = [
+        ".param vdd=1.8 clk0=0 nokeep=0 force=0 mlforce=1 wlon=0",
+        ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        "* gmin stays far under a stack's leakage, which is about 0.05 pA at -40 C; the default 1 pS",
+        "* across each junction would pass 2 pA at 1.8 V and swamp the replica and the ML alike",
+        ".options klu gmin=1e-15",
+    ] + [f".include ../spice/{cell}.spice" for cell in ("gm_inv_x4", "gm_inv_x16", "gm_tcam_cell", "gm_sense_amp",
+                                                        keeper.NAME, keeper_bias.NAME)] + [
+        "VVDD VDD 0 {vdd}",
+        "VVSS VSS 0 0",
+        "* the clock buffer of the write-path bench, and its branch to the precharge devices",
+        f"VCLK CLK_SRC 0 {measure.keeper_clock()}",
+        "xck1 CLK_SRC CLKN VDD VSS gm_inv_x4",
+        "xck2 CLKN CLK VDD VSS gm_inv_x16",
+        "xck3 CLKN PCLK VDD VSS gm_inv_x4",
+        f"* PCLK's route from the clock buffer and along the column of eight words, a budget until the tile",
+        f"CPCLK PCLK 0 {measure.KEEPER_PCLK_WIRE * 1e15:g}f",
+        "* the word: eight cells on one ML",
+    ]
+    for bit in range(bits):
+        netlist.append(f"xc{bit} {word_line} {' '.join(bit_lines)} SL{bit} SLB{bit} ML VDD VSS gm_tcam_cell")
+    netlist += [
+        "* the amplifier in reset, SAE low, as a load on ML",
+        "VVREF VREF 0 {vdd/2}",
+        "xsa ML VREF VSS HIT MISS MATCH VDD VSS gm_sense_amp",
+        _instance("xk0", keeper, {"KEEP": "KEEP0"}),
+        "* the other seven words' precharge devices on PCLK, their MLs matched at VDD",
+    ] + [_instance(f"xk{w}", keeper, {"ML": "VDD", "KEEP": f"KEEP{w}"}) for w in range(1, measure.WRITE_WORDS)] + [
+        _instance("xb", keeper_bias, {f"KEEP[{k}]": f"KEEP{k}" for k in range(keeper_bias.KEEPERS)}),
+        "* without the keeper: KPR tied to VDD, so the same devices load ML and no current is mirrored",
+        ".model tie sw vt=0.5 vh=0.1 ron=1 roff=1e15",
+        "VNOKEEP NOKEEP 0 {nokeep}",
+        "SNOKEEP KPR VDD NOKEEP 0 tie",
+        "* ML held by a source for the DC currents, open otherwise",
+        "VFORCE FORCE 0 {force}",
+        "VMLF MLF 0 {mlforce*vdd}",
+        "SFORCE MLF ML FORCE 0 tie",
+        "* search lines",
+    ]
+    for bit in range(bits):
+        netlist.append(f"VSL{bit} SL{bit} 0 {lines[bit][0]}")
+        netlist.append(f"VSLB{bit} SLB{bit} 0 {lines[bit][1]}")
+    levels = []
+    for bit, (d1, d0) in enumerate(stored):
+        for node, level in (("d1", d1), ("d1b", 1 - d1), ("d0", d0), ("d0b", 1 - d0)):
+            levels.append(f"v(xc{bit}.{node})={{{level}*vdd}}")
+    netlist.append(".ic " + " ".join(levels))
+    return netlist
+
+
+def keeper_sheet():
+    high, low = "{vdd}", "0"
+    search = measure.keeper_search_line()
+    stored = [(1, 0)] + [(0, 0)] * (measure.KEEPER_BITS - 1)
+    lines = [(low, search)] + [(high, high)] * (measure.KEEPER_BITS - 1)
+    netlist = _one_word(stored, lines)
+    columns = " ".join(measure.KEEPER_COLUMNS[1:])
+    control = [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "* a one-bit miss and the precharge after it, with the keeper and then with KPR tied to VDD",
+        "alterparam nokeep = 0",
+        "reset",
+        f"tran 20p {measure.KEEPER_END * 1e9:g}n",
+        f"wrdata keeper_on.txt {columns}",
+        "alterparam nokeep = 1",
+        "reset",
+        f"tran 20p {measure.KEEPER_END * 1e9:g}n",
+        f"wrdata keeper_off.txt {columns}",
+        "rusage all > rusage.txt",
+        ".endc",
+    ]
+    return (HEADER
+            + _text("Matchline keeper and precharge on one ML of the tile: gm_keeper, gm_keeper_bias, eight "
+                    "gm_tcam_cell and gm_sense_amp", -360, -420, 0.5)
+            + _text("Generated by python -m gosmatch.benchgen keeper from the blocks' ports and the timing in "
+                    "gosmatch/measure.py; do not edit by hand.", -360, -380, 0.3)
+            + _text("Bit 0 stores 1 and its SLB rises 0.75 ns after the CLK source in the one evaluation, so the ML "
+                    "misses through a nominal stack; the other bits store X with SL and SLB high. The run is made "
+                    "with the keeper and with KPR tied to VDD.", -360, -355, 0.3)
+            + _code("netlist", -360, -300, netlist)
+            + _code("control", 900, -300, control))
+
+
+def keeper_hold_sheet():
+    high = "{vdd}"
+    stored = [(0, 0)] * measure.KEEPER_BITS
+    lines = [(high, high)] * measure.KEEPER_BITS
+    # an operating point does not keep the latches where .ic puts them, so the DC runs write X through
+    # the word line, which reaches no compare stack; the hold runs keep it low as between writes
+    netlist = _one_word(stored, lines, "WL", ("VSS", "VDD", "VSS", "VDD"))
+    netlist.insert(-2, "VWL WL 0 {wlon*vdd}")
+    operating = " ".join(measure.KEEPER_OP_COLUMNS)
+    columns = " ".join(measure.KEEPER_HOLD_COLUMNS[1:])
+    end = measure.KEEPER_HOLD_END
+    control = [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "* DC currents with CLK high: ML held at VDD, then at 0.9 VDD with and without the keeper",
+        "alterparam clk0 = 1",
+        "alterparam wlon = 1",
+        "alterparam force = 1",
+        "alterparam mlforce = 1",
+        "reset",
+        "op",
+        f"wrdata keeper_op_leak.txt {operating}",
+        f"alterparam mlforce = {measure.KEEPER_HELD}",
+        "reset",
+        "op",
+        f"wrdata keeper_op_keep.txt {operating}",
+        "alterparam nokeep = 1",
+        "reset",
+        "op",
+        f"wrdata keeper_op_free.txt {operating}",
+        "* a matched ML left to its leakage with the clock stopped high, with the keeper and without it;",
+        "* 20 us at a fine step would take hours, so the step may grow to 20 ns once CLK has risen",
+        "alterparam clk0 = 0",
+        "alterparam wlon = 0",
+        "alterparam force = 0",
+        "alterparam nokeep = 0",
+        "reset",
+        f"tran 20p {end * 1e9:g}n 0 20n",
+        f"wrdata keeper_hold_on.txt {columns}",
+        "alterparam nokeep = 1",
+        "reset",
+        f"tran 20p {end * 1e9:g}n 0 20n",
+        f"wrdata keeper_hold_off.txt {columns}",
+        "rusage all > rusage.txt",
+        ".endc",
+    ]
+    return (HEADER
+            + _text("Matchline keeper against leakage: one ML of the tile with every stack in its most leaking state",
+                    -360, -420, 0.5)
+            + _text("Generated by python -m gosmatch.benchgen keeper_hold from the blocks' ports and the timing in "
+                    "gosmatch/measure.py; do not edit by hand.", -360, -380, 0.3)
+            + _text("Every bit stores X with SL and SLB high. DC currents with ML held by a source, then 20 us of "
+                    "evaluation with the clock stopped high, with the keeper and with KPR tied to VDD.",
+                    -360, -355, 0.3)
+            + _code("netlist", -360, -300, netlist)
+            + _code("control", 900, -300, control))
+
+
+SHEETS = {"write_path": write_path_sheet, "keeper": keeper_sheet, "keeper_hold": keeper_hold_sheet}
 
 
 def main(argv=None):

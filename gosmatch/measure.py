@@ -1,4 +1,4 @@
-"""Butterfly, write-trip, compare, sense-amplifier, flip-flop and write-path measurements"""
+"""Butterfly, write-trip, compare, sense-amplifier, flip-flop, write-path and keeper measurements"""
 
 import argparse
 import bisect
@@ -858,6 +858,158 @@ def report_write_path(folder, data=None):
     return figures
 
 
+# keeper benches: one ML of the tile, its precharge device and keeper on the bias
+
+KEEPER_BITS = 8
+KEEPER_EDGE = 1e-9          # the CLK source starts to rise
+KEEPER_RAMP = 50e-12
+KEEPER_HIGH = 2.5e-9        # evaluation, then a precharge phase as long
+KEEPER_SL_DELAY = 0.75e-9   # SL after the CLK source, the plan's figure at ss_hot
+KEEPER_END = KEEPER_EDGE + 2 * KEEPER_HIGH + 0.5e-9
+KEEPER_PCLK_WIRE = 20e-15
+KEEPER_GATE_LEVEL = 0.9     # the precharge devices are off once PCLK is past this part of VDD
+KEEPER_FLOOR = 0.1          # a miss must take ML under this part of VDD before the precharge
+KEEPER_HELD = 0.9           # ML level, in parts of VDD, at which the keeper's current is taken
+KEEPER_HOLD = 20e-6
+KEEPER_HOLD_END = KEEPER_EDGE + KEEPER_HOLD + 1e-9
+KEEPER_COLUMNS = ["time", "v(vdd)", "v(clk_src)", "v(pclk)", "v(slb0)", "v(ml)", "v(kpr)"]
+KEEPER_HOLD_COLUMNS = ["time", "v(vdd)", "v(clk_src)", "v(ml)", "v(kpr)"]
+KEEPER_STATES = [f"v(xc{bit}.{node})" for bit in range(KEEPER_BITS) for node in ("d1", "d0")]
+KEEPER_OP_COLUMNS = ["v(vdd)", "v(ml)", "v(kpr)", "i(vmlf)"] + KEEPER_STATES
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{time * 1e9:g}n {level}" for time, level in points) + ")"
+
+
+def keeper_clock():
+    """The CLK source: low from the start (high when clk0 is 1, for the DC runs), one evaluation, one
+    precharge phase and the next rising edge; the hold bench's run ends before it falls."""
+    low, high = "{clk0*vdd}", "{vdd}"
+    fall = KEEPER_EDGE + KEEPER_HIGH
+    rise = fall + KEEPER_HIGH
+    return _pwl([(0, low), (KEEPER_EDGE, low), (KEEPER_EDGE + KEEPER_RAMP, high), (fall, high),
+                 (fall + KEEPER_RAMP, "0"), (rise, "0"), (rise + KEEPER_RAMP, high)])
+
+
+def keeper_search_line():
+    """SLB of the missing bit: high from SL's time after the rising edge to the same time after the falling one."""
+    start = KEEPER_EDGE + KEEPER_SL_DELAY
+    stop = start + KEEPER_HIGH
+    return _pwl([(0, "0"), (start, "0"), (start + KEEPER_RAMP, "{vdd}"), (stop, "{vdd}"),
+                 (stop + KEEPER_RAMP, "0")])
+
+
+def _crossing(times, values, level, start, stop, rising, what):
+    """The first pass of level in [start, stop], which must begin on the other side of it."""
+    if (value_at(times, values, start) >= level) == rising:
+        raise MeasureError(f"{what} is already {'above' if rising else 'below'} {level:.4f} V at "
+                           f"{start * 1e9:.4f} ns")
+    found = first_crossing(times, values, level, start, stop, rising)
+    if found is None:
+        raise MeasureError(f"{what} does not {'rise' if rising else 'fall'} through {level:.4f} V between "
+                           f"{start * 1e9:.4f} and {stop * 1e9:.4f} ns")
+    return found
+
+
+def _supply(table):
+    supply = table["v(vdd)"]
+    if max(supply) - min(supply) > 1e-3 * max(supply):
+        raise MeasureError("VDD moves during the run")
+    return supply[0]
+
+
+def keeper_miss(on, off):
+    """Precharge gate delay, precharge level after the miss and the miss's slowing by the keeper, from
+    the runs with and without it (tables of KEEPER_COLUMNS by name)."""
+    figures, times = {}, {}
+    for name, table in (("on", on), ("off", off)):
+        time = table["time"]
+        vdd = _supply(table)
+        clock, ml = table["v(clk_src)"], table["v(ml)"]
+        edge = _crossing(time, clock, vdd / 2, 0, KEEPER_EDGE + KEEPER_HIGH, True, "the CLK source")
+        line = _crossing(time, table["v(slb0)"], vdd / 2, edge, edge + KEEPER_HIGH, True, "SLB0")
+        times[name] = _crossing(time, ml, MISS_LEVEL * vdd, line, edge + KEEPER_HIGH, False, "ML") - line
+        fall = _crossing(time, clock, vdd / 2, edge, time[-1], False, "the CLK source")
+        if value_at(time, ml, fall) > KEEPER_FLOOR * vdd:
+            raise MeasureError(f"the miss leaves ML at {value_at(time, ml, fall):.4f} V when CLK falls, above "
+                               f"{KEEPER_FLOOR:g} VDD")
+        if name == "on":
+            gate = _crossing(time, table["v(pclk)"], KEEPER_GATE_LEVEL * vdd, edge, fall, True, "PCLK")
+            # look for the next rise once the fall's ramp is over, since a time point can fall on the
+            # crossing itself
+            rise = _crossing(time, clock, vdd / 2, fall + KEEPER_RAMP, time[-1], True, "the CLK source")
+            figures["precharge_delay_ns"] = f"{(gate - edge) * 1e9:.4f}"
+            figures["precharge_level_pct"] = f"{value_at(time, ml, rise) / vdd * 100:.3f}"
+            figures["kpr_v"] = f"{value_at(time, table['v(kpr)'], edge):.4f}"
+    figures["miss_on_ns"] = f"{times['on'] * 1e9:.4f}"
+    figures["miss_off_ns"] = f"{times['off'] * 1e9:.4f}"
+    figures["keeper_miss_pct"] = f"{(times['on'] / times['off'] - 1) * 100:.3f}"
+    return figures
+
+
+def report_keeper(folder, data=None):
+    folder = Path(folder)
+    runs = [read_named(folder / f"keeper_{name}.txt", KEEPER_COLUMNS) for name in ("on", "off")]
+    figures = keeper_miss(*runs)
+    _print(figures, data)
+    return figures
+
+
+def _operating_point(path):
+    table = read_named(path, KEEPER_OP_COLUMNS, least=1)
+    point = {name: table[name][-1] for name in KEEPER_OP_COLUMNS}
+    vdd = point["v(vdd)"]
+    high = [name for name in KEEPER_STATES if point[name] > 0.2 * vdd]
+    if high:
+        raise MeasureError(f"{path}: {', '.join(high)} not low, so the word does not hold X in every bit")
+    return point
+
+
+def keeper_hold(leak, keep, free, on, off):
+    """Keeper current against the ML's leakage from three operating points, and the lowest ML over the
+    stopped-clock hold with and without the keeper."""
+    vdd = leak["v(vdd)"]
+    if abs(leak["v(ml)"] - vdd) > 1e-3 * vdd:
+        raise MeasureError(f"ML is held at {leak['v(ml)']:.4f} V for the leakage, not at VDD")
+    for point in (keep, free):
+        if abs(point["v(ml)"] - KEEPER_HELD * vdd) > 1e-3 * vdd:
+            raise MeasureError(f"ML is held at {point['v(ml)']:.4f} V for the keeper's current, not at "
+                               f"{KEEPER_HELD:g} VDD")
+    # the source's current flows out of ML's side into the source; the ML's sinks draw it negative
+    leakage = leak["i(vmlf)"]
+    current = keep["i(vmlf)"] - free["i(vmlf)"]
+    if leakage >= 0:
+        raise MeasureError(f"ML draws no leakage from its source ({-leakage:.4e} A)")
+    if current <= 0:
+        raise MeasureError(f"the keeper gives no current at {KEEPER_HELD:g} VDD ({current:.4e} A)")
+    figures = {
+        "kpr_v": f"{leak['v(kpr)']:.4f}",
+        "leak_pa": f"{-leakage * 1e12:.4g}",
+        "keep_pa": f"{current * 1e12:.4g}",
+        "keeper_ratio": f"{current / -leakage:.3f}",
+    }
+    for name, table in (("on", on), ("off", off)):
+        time, ml = table["time"], table["v(ml)"]
+        vdd = _supply(table)
+        edge = _crossing(time, table["v(clk_src)"], vdd / 2, 0, time[-1], True, "the CLK source")
+        stop = edge + KEEPER_HOLD
+        if time[-1] < stop:
+            raise MeasureError(f"the hold run ends at {time[-1] * 1e6:.4f} us, before {stop * 1e6:.4f} us")
+        window = [level for t, level in zip(time, ml) if edge <= t <= stop] + [value_at(time, ml, stop)]
+        figures[f"hold_{name}_pct"] = f"{min(window) / vdd * 100:.3f}"
+    return figures
+
+
+def report_keeper_hold(folder, data=None):
+    folder = Path(folder)
+    points = [_operating_point(folder / f"keeper_op_{name}.txt") for name in ("leak", "keep", "free")]
+    runs = [read_named(folder / f"keeper_hold_{name}.txt", KEEPER_HOLD_COLUMNS) for name in ("on", "off")]
+    figures = keeper_hold(*points, *runs)
+    _print(figures, data)
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gosmatch.measure", description="Measure the data of a bench run.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -885,7 +1037,13 @@ def main(argv=None):
     writing = commands.add_parser("write_path", help="write errors, word-line glitch and setup, CLKD delays from "
                                                      "write_path*.txt")
     writing.add_argument("folder")
-    for command in (butterflies, writes, searches, offsets, references, kicks, senses, flops, writing):
+    keepers = commands.add_parser("keeper", help="precharge delay and level, and the keeper's slowing of a miss, "
+                                                 "from keeper_on.txt and keeper_off.txt")
+    keepers.add_argument("folder")
+    holds = commands.add_parser("keeper_hold", help="keeper current against ML leakage and the stopped-clock hold, "
+                                                    "from keeper_op_*.txt and keeper_hold_*.txt")
+    holds.add_argument("folder")
+    for command in (butterflies, writes, searches, offsets, references, kicks, senses, flops, writing, keepers, holds):
         command.add_argument("--data", help="also write the figures' values, in printed order, on one line of this file")
     options = parser.parse_args(argv)
     try:
@@ -905,6 +1063,10 @@ def main(argv=None):
             report_flop(options.folder, options.data)
         elif options.command == "write_path":
             report_write_path(options.folder, options.data)
+        elif options.command == "keeper":
+            report_keeper(options.folder, options.data)
+        elif options.command == "keeper_hold":
+            report_keeper_hold(options.folder, options.data)
         else:
             report_kickback(options.folder, options.expected, options.data)
     except MeasureError as error:

@@ -7,10 +7,14 @@ from .matched import Mirror, Pair
 # the differential pair is also the input pair of the sense amplifier
 SENSE_PAIR = Pair("gm_pair_nfet", "nfet_01v8", 5.0, 0.2, fingers=2, rows=1, drains="below")
 
+# the keepers' mirror: the leakage replica's diode and four fingers for each of the eight keepers
+KEEPER_MIRROR = Mirror("gm_mirror_pfet_keeper", "pfet_01v8", 1.0, 0.5, diode=1, outputs=(4,) * 8)
+
 PRIMITIVES = [
     SENSE_PAIR,
     Pair("gm_pair_nfet_cq", "nfet_01v8", 1.0, 0.5, fingers=2, rows=2),
     Mirror("gm_mirror_pfet_1x4", "pfet_01v8", 1.0, 0.5, diode=1, outputs=(4,)),
+    KEEPER_MIRROR,
 ]
 
 # name: (description, device list, layout)

@@ -36,6 +36,7 @@ make test     # runs the tests from .venv
 | `gm_pair_nfet` | differential pair, 2 fingers of 5.0/0.2 um a side in ABBA order, P+ guard ring, the sense amplifier's input pair | DA, DB, GA, GB, S, VSS |
 | `gm_pair_nfet_cq` | a pair of 1.0/0.5 um fingers as a cross-quad in two rows | DA, DB, GA, GB, S, VSS |
 | `gm_mirror_pfet_1x4` | 1:4 pfet current mirror, N+ guard ring in an n-well | IN, OUT, VDD |
+| `gm_mirror_pfet_keeper` | the keepers' mirror: one diode finger and four output fingers for each of eight keepers, in one common-centroid row | IN, OUT0 to OUT7, VDD |
 | `gm_sense_amp` | StrongARM matchline sense amplifier with kick compensation on both inputs and a NAND SR latch on MATCH, two word pitches tall | ML, VREF, SAE, HIT, MISS, MATCH, VDD, VSS |
 | `gm_vref` | VREF = VDD/2 from a switched divider of two poly resistors of about 200 kOhm, with MOS capacitance on VREF | EN, VREF, VDD, VSS |
 | `gm_inv_x1` | inverter, nfet 0.5/0.15 um and pfet 1.0/0.15 um | A, Y, VDD, VSS |
@@ -55,6 +56,13 @@ The write path is built of these cells in `gosmatch/blocks/`, one file a block (
 | `gm_wl_decoder` | decoder and word-line drivers, WL[w] = CLKD & WE & (WADDR == w), one row a word at the array's row pitch | the address literals, WE, CLKD, WL[0] to WL[7], VDD, VSS |
 | `gm_bl_driver8` | bit-line drivers, one column a bit at the array's column pitch, each line a NAND2 of WE and a literal buffered by an x4 inverter | D1, D1B, D0 and D0B of each column, WE, the bit lines, VDD, VSS |
 
+The matchline's precharge device and keeper are two more blocks (`doc/keeper.md`):
+
+| Block | Contents | Ports |
+|---|---|---|
+| `gm_keeper` | one word's precharge pfet on PCLK, and the keeper switch that passes its mirror current onto ML until ML falls, on the row template | ML, PCLK, KEEP, VDD, VSS |
+| `gm_keeper_bias` | sixteen compare stacks in their most leaking state on the diode of `gm_mirror_pfet_keeper`, which sets V_KPR (KPR), and MOS capacitance on KPR; never switched off | KEEP[0] to KEEP[7], KPR, VDD, VSS |
+
 The logic cells share one row template, so that they abut in a row with no gap and rows mirror onto a shared rail.
 
 | Template | Value |
@@ -68,11 +76,11 @@ The logic cells share one row template, so that they abut in a row with no gap a
 
 In `gm_tcam_cell`, key 1 drives SL high, key 0 drives SLB high and a masked bit leaves both low. BLX writes D1 and BLY writes D0. A stored 1 is D1 = 1 and D0 = 0, a stored 0 the reverse, and a stored X is D1 = D0 = 0, which no key can miss.
 
-`doc/cells.md` gives the devices, layout, sizes and areas of the cells, the primitives and the tiler that makes the arrays, `doc/logic.md` describes the logic cells, the flip-flop and its bench, `doc/sense_amp.md` describes the sense amplifier and the reference, and `doc/write_path.md` the blocks of the write path and their bench.
+`doc/cells.md` gives the devices, layout, sizes and areas of the cells, the primitives and the tiler that makes the arrays, `doc/logic.md` describes the logic cells, the flip-flop and its bench, `doc/sense_amp.md` describes the sense amplifier and the reference, `doc/write_path.md` the blocks of the write path and their bench, and `doc/keeper.md` the precharge, the keeper and their benches.
 
 ## Running a bench
 
-The testbenches are xschem schematics in `xschem/` (`snm`, `write`, `read_snm`, `compare`, `offset`, `vref`, `kickback`, `sense`, `flop` and `write_path`), which `make` netlists into ngspice decks at tt, 1.8 V and 27 C. Run a deck on the schematic cells and turn its output into figures with `gosmatch.measure`, or let signoff run it on the extracted cells at a corner of the specification:
+The testbenches are xschem schematics in `xschem/` (`snm`, `write`, `read_snm`, `compare`, `offset`, `vref`, `kickback`, `sense`, `flop`, `write_path`, `keeper` and `keeper_hold`), which `make` netlists into ngspice decks at tt, 1.8 V and 27 C. Run a deck on the schematic cells and turn its output into figures with `gosmatch.measure`, or let signoff run it on the extracted cells at a corner of the specification:
 
 ```
 source .venv/bin/activate

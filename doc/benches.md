@@ -14,8 +14,10 @@ The cells are characterised by xschem testbenches in `xschem/`, which `make` net
 | `sense` | `xschem/tb_sense.sch` | eight `gm_sense_amp` on one `gm_vref`, each ML floating on 22 fF | `decision_ns`, `decision_weak_ns`, `decision_errors`, `trip_mv` |
 | `flop` | `xschem/tb_flop.sch` | `gm_dff`, `gm_dff_replica`, `gm_inv_x1`, `gm_nand3`, every output on four `gm_inv_x1` | `clock_to_q_ns`, `setup_ns`, `hold_ns`, `stopped_errors`, `replica_error_pct`, `inv_fo4_ns`, `nand3_slowest_ns` and the figure of each edge |
 | `write_path` | `xschem/tb_write_path.sch`, generated | `gm_write_regs`, `gm_clkd`, `gm_wl_decoder` and `gm_bl_driver8` on `gm_tcam_array8x8` | `write_errors`, `wordline_glitch_pct`, `wordline_setup_ns`, `bitline_setup_ns`, `write_time_ns`, `write_slack_ns`, `clkd_rise_ns`, `clkd_fall_ns` |
+| `keeper` | `xschem/tb_keeper.sch`, generated | one ML of eight `gm_tcam_cell` with `gm_sense_amp`, `gm_keeper` and `gm_keeper_bias`, PCLK from the clock buffer | `precharge_delay_ns`, `precharge_level_pct`, `miss_on_ns`, `miss_off_ns`, `keeper_miss_pct`, `kpr_v` |
+| `keeper_hold` | `xschem/tb_keeper_hold.sch`, generated | the same ML with every stack in its most leaking state | `kpr_v`, `leak_pa`, `keep_pa`, `keeper_ratio`, `hold_on_pct`, `hold_off_pct` |
 
-`doc/sense_amp.md` describes the `offset`, `vref`, `kickback` and `sense` benches with their blocks, `doc/logic.md` the `flop` bench with the logic cells, and `doc/write_path.md` the `write_path` bench with the blocks of the write path.
+`doc/sense_amp.md` describes the `offset`, `vref`, `kickback` and `sense` benches with their blocks, `doc/logic.md` the `flop` bench with the logic cells, `doc/write_path.md` the `write_path` bench with the blocks of the write path, and `doc/keeper.md` the `keeper` and `keeper_hold` benches with the precharge and keeper blocks.
 
 ## Running a bench
 

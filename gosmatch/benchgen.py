@@ -137,7 +137,7 @@ def _one_word(stored, lines, word_line="VSS", bit_lines=("VDD",) * 4):
     bit_lines (BLX, BLBX, BLY, BLBY) are the nets of every cell's write port."""
     bits = measure.KEEPER_BITS
     netlist = [
-        ".param vdd=1.8 clk0=0 nokeep=0 force=0 mlforce=1 wlon=0",
+        ".param vdd=1.8 clk0=0 nokeep=0 force=0 mlforce=1 wlon=0 cut=0",
         ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
         "* gmin stays far under a stack's leakage, which is about 0.05 pA at -40 C; the default 1 pS",
         "* across each junction would pass 2 pA at 1.8 V and swamp the replica and the ML alike",
@@ -161,7 +161,12 @@ def _one_word(stored, lines, word_line="VSS", bit_lines=("VDD",) * 4):
         "* the amplifier in reset, SAE low, as a load on ML",
         "VVREF VREF 0 {vdd/2}",
         "xsa ML VREF VSS HIT MISS MATCH VDD VSS gm_sense_amp",
-        _instance("xk0", keeper, {"KEEP": "KEEP0"}),
+        _instance("xk0", keeper, {"KEEP": "KEEPW"}),
+        "* the KEEP line from the bias to the word, on its route's budget until the tile; cut it and the",
+        "* keeper's switch holds no more than its own node",
+        "VJOIN JOIN 0 {1-cut}",
+        "SJOIN KEEPW KEEP0 JOIN 0 tie",
+        f"CKEEP0 KEEP0 0 {measure.KEEPER_LINE_WIRE * 1e15:g}f",
         "* the other seven words' precharge devices on PCLK, their MLs matched at VDD",
     ] + [_instance(f"xk{w}", keeper, {"ML": "VDD", "KEEP": f"KEEP{w}"}) for w in range(1, measure.WRITE_WORDS)] + [
         _instance("xb", keeper_bias, {f"KEEP[{k}]": f"KEEP{k}" for k in range(keeper_bias.KEEPERS)}),
@@ -207,6 +212,12 @@ def keeper_sheet():
         "reset",
         f"tran 20p {measure.KEEPER_END * 1e9:g}n",
         f"wrdata keeper_off.txt {columns}",
+        "* the same miss with the KEEP line cut at the word",
+        "alterparam nokeep = 0",
+        "alterparam cut = 1",
+        "reset",
+        f"tran 20p {measure.KEEPER_END * 1e9:g}n",
+        f"wrdata keeper_cut.txt {columns}",
         "rusage all > rusage.txt",
         ".endc",
     ]
@@ -217,7 +228,7 @@ def keeper_sheet():
                     "gosmatch/measure.py; do not edit by hand.", -360, -380, 0.3)
             + _text("Bit 0 stores 1 and its SLB rises 0.75 ns after the CLK source in the one evaluation, so the ML "
                     "misses through a nominal stack; the other bits store X with SL and SLB high. The run is made "
-                    "with the keeper and with KPR tied to VDD.", -360, -355, 0.3)
+                    "with the keeper, with KPR tied to VDD, and with the KEEP line cut at the word.", -360, -355, 0.3)
             + _code("netlist", -360, -300, netlist)
             + _code("control", 900, -300, control))
 

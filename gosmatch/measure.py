@@ -867,6 +867,7 @@ KEEPER_HIGH = 2.5e-9        # evaluation, then a precharge phase as long
 KEEPER_SL_DELAY = 0.75e-9   # SL after the CLK source, the plan's figure at ss_hot
 KEEPER_END = KEEPER_EDGE + 2 * KEEPER_HIGH + 0.5e-9
 KEEPER_PCLK_WIRE = 20e-15
+KEEPER_LINE_WIRE = 20e-15   # route of one KEEP line from the bias to its word
 KEEPER_GATE_LEVEL = 0.9     # the precharge devices are off once PCLK is past this part of VDD
 KEEPER_FLOOR = 0.1          # a miss must take ML under this part of VDD before the precharge
 KEEPER_HELD = 0.9           # ML level, in parts of VDD, at which the keeper's current is taken
@@ -919,11 +920,11 @@ def _supply(table):
     return supply[0]
 
 
-def keeper_miss(on, off):
+def keeper_miss(on, off, cut):
     """Precharge gate delay, precharge level after the miss and the miss's slowing by the keeper, from
-    the runs with and without it (tables of KEEPER_COLUMNS by name)."""
+    the runs with it, without it and with its KEEP line cut (tables of KEEPER_COLUMNS by name)."""
     figures, times = {}, {}
-    for name, table in (("on", on), ("off", off)):
+    for name, table in (("on", on), ("off", off), ("cut", cut)):
         time = table["time"]
         vdd = _supply(table)
         clock, ml = table["v(clk_src)"], table["v(ml)"]
@@ -944,13 +945,15 @@ def keeper_miss(on, off):
             figures["kpr_v"] = f"{value_at(time, table['v(kpr)'], edge):.4f}"
     figures["miss_on_ns"] = f"{times['on'] * 1e9:.4f}"
     figures["miss_off_ns"] = f"{times['off'] * 1e9:.4f}"
+    figures["miss_cut_ns"] = f"{times['cut'] * 1e9:.4f}"
     figures["keeper_miss_pct"] = f"{(times['on'] / times['off'] - 1) * 100:.3f}"
+    figures["keeper_line_pct"] = f"{(times['on'] / times['cut'] - 1) * 100:.3f}"
     return figures
 
 
 def report_keeper(folder, data=None):
     folder = Path(folder)
-    runs = [read_named(folder / f"keeper_{name}.txt", KEEPER_COLUMNS) for name in ("on", "off")]
+    runs = [read_named(folder / f"keeper_{name}.txt", KEEPER_COLUMNS) for name in ("on", "off", "cut")]
     figures = keeper_miss(*runs)
     _print(figures, data)
     return figures
@@ -1038,7 +1041,7 @@ def main(argv=None):
                                                      "write_path*.txt")
     writing.add_argument("folder")
     keepers = commands.add_parser("keeper", help="precharge delay and level, and the keeper's slowing of a miss, "
-                                                 "from keeper_on.txt and keeper_off.txt")
+                                                 "from keeper_on.txt, keeper_off.txt and keeper_cut.txt")
     keepers.add_argument("folder")
     holds = commands.add_parser("keeper_hold", help="keeper current against ML leakage and the stopped-clock hold, "
                                                     "from keeper_op_*.txt and keeper_hold_*.txt")

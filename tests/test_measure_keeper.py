@@ -43,7 +43,7 @@ def miss_run(fall=0.25e-9, floor=0.0, pclk_top=VDD, level=0.98, ml_stop=None, st
 # at 5 ps a time point falls on every half-VDD crossing of the CLK source
 @pytest.mark.parametrize("step", [STEP, 5e-12])
 def test_miss_figures_match_the_waveforms(capsys, step):
-    figures = keeper_miss(miss_run(0.25e-9, step=step), miss_run(0.24e-9, step=step))
+    figures = keeper_miss(miss_run(0.25e-9, step=step), miss_run(0.24e-9, step=step), miss_run(0.23e-9, step=step))
     with capsys.disabled():
         print(f"\nkeeper miss on made-up runs: {figures}")
     assert float(figures["precharge_delay_ns"]) == pytest.approx(0.255, abs=1e-4)
@@ -52,37 +52,40 @@ def test_miss_figures_match_the_waveforms(capsys, step):
     assert float(figures["miss_off_ns"]) == pytest.approx(0.217, abs=1e-4)
     assert float(figures["keeper_miss_pct"]) == pytest.approx((0.225 / 0.217 - 1) * 100, abs=0.01)
     assert float(figures["kpr_v"]) == pytest.approx(1.4)
+    assert float(figures["miss_cut_ns"]) == pytest.approx(0.209, abs=1e-4)
+    assert float(figures["keeper_line_pct"]) == pytest.approx((0.225 / 0.209 - 1) * 100, abs=0.01)
 
 
 def test_a_faster_miss_with_the_keeper_gives_a_negative_slowing():
-    figures = keeper_miss(miss_run(0.24e-9), miss_run(0.25e-9))
+    figures = keeper_miss(miss_run(0.24e-9), miss_run(0.25e-9), miss_run(0.25e-9))
     assert float(figures["keeper_miss_pct"]) == pytest.approx((0.217 / 0.225 - 1) * 100, abs=0.01)
+    assert float(figures["keeper_line_pct"]) == pytest.approx((0.217 / 0.225 - 1) * 100, abs=0.01)
 
 
 def test_a_miss_that_stops_just_above_the_floor_fails():
     with pytest.raises(MeasureError, match="above 0.1 VDD"):
-        keeper_miss(miss_run(floor=0.11), miss_run())
+        keeper_miss(miss_run(floor=0.11), miss_run(), miss_run())
 
 
 def test_a_miss_that_stops_just_under_the_floor_passes():
-    keeper_miss(miss_run(floor=0.09), miss_run(floor=0.09))
+    keeper_miss(miss_run(floor=0.09), miss_run(floor=0.09), miss_run(floor=0.09))
 
 
 def test_a_miss_that_never_reaches_the_level_fails():
     with pytest.raises(MeasureError, match="ML does not fall"):
-        keeper_miss(miss_run(), miss_run(ml_stop=20e-9))
+        keeper_miss(miss_run(), miss_run(), miss_run(ml_stop=20e-9))
 
 
 def test_a_gate_that_stops_short_of_90_percent_fails():
     with pytest.raises(MeasureError, match="PCLK does not rise"):
-        keeper_miss(miss_run(pclk_top=0.89 * VDD), miss_run())
+        keeper_miss(miss_run(pclk_top=0.89 * VDD), miss_run(), miss_run())
 
 
 def test_a_moving_supply_fails():
     run = miss_run()
     run["v(vdd)"][100] = 1.7
     with pytest.raises(MeasureError, match="VDD moves"):
-        keeper_miss(run, miss_run())
+        keeper_miss(run, miss_run(), miss_run())
 
 
 # the hold bench
@@ -205,5 +208,6 @@ def test_a_miss_run_without_a_column_fails(tmp_path):
     names = [name for name in KEEPER_COLUMNS if name != "v(pclk)"]
     write_run(tmp_path / "keeper_on.txt", miss_run(), names)
     write_run(tmp_path / "keeper_off.txt", miss_run(), KEEPER_COLUMNS)
+    write_run(tmp_path / "keeper_cut.txt", miss_run(), KEEPER_COLUMNS)
     with pytest.raises(MeasureError, match=r"no column v\(pclk\)"):
         report_keeper(tmp_path)

@@ -34,7 +34,7 @@ A transient deck steps at 20 ps unless one of its figures moves by more than 1 %
 | `keeper` | | 20 ps | against 10 ps every time moved by at most 1.1 ps and every level by at most 0.003 % of VDD; the keeper's slowing of the miss, a difference of two times, moved by at most 0.006 of its percent |
 | `keeper_hold` | | 20 ps, at most 20 ns after the clock edge | the hold lasts 20 us; against a maximum step of 5 ns every figure stayed within 0.002 % of VDD, and the DC currents are operating points |
 
-The `keeper` and `keeper_hold` reasons come from `signoff sim` runs of 2026-12-24 on the extracted cells, with the step changed in the built deck only.
+The `keeper` and `keeper_hold` reasons come from `signoff sim` runs of 2026-12-24 on the extracted cells of the first drawing of `gm_keeper` (its switch 0.15 um long, and no run with the KEEP line cut), with the step changed in the built deck only.
 
 At 10 ps every figure of `compare`, `kickback` and `sense` stayed within the bound of its run at 5 ps or 2 ps. The `sense` trip at ff_cold is not settled in the step, though. It was -4.88 mV at 20 ps (20 ps study run), -1.37 mV at 10 ps (study run of d422d9d and CI run of cea5566) and -0.66 mV at 5 ps (`signoff sim` run of the sense bench), against a limit of 30 mV and a worst corner (sf_cold, 14.49 mV) that did not move by more than 0.4 mV.
 

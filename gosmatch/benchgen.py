@@ -39,6 +39,15 @@ def _instance(name, block, nets):
     return f"{name} {' '.join(nets.get(p, _flat(p)) for p in ports)} {block.NAME}"
 
 
+# the tile's clock buffer: the CLK source through an x4 and an x16 inverter
+CLOCK_BUFFER = ["xck1 CLK_SRC CLKN VDD VSS gm_inv_x4", "xck2 CLKN CLK VDD VSS gm_inv_x16"]
+
+
+def _points(points):
+    """A PWL source through (time in s, level) points."""
+    return "PWL(" + " ".join(f"{time * 1e9:g}n {level}" for time, level in points) + ")"
+
+
 def _pwl(values, vdd="vdd"):
     """A source held at values[0] from the start and moved to values[k] at the falling edge before cycle k."""
     points = [f"0 {{{values[0]}*{vdd}}}"]
@@ -73,8 +82,7 @@ def write_path_sheet():
         f"VCLK CLK_SRC 0 PULSE(0 {{vdd}} {measure.WRITE_FIRST_EDGE * 1e9:g}n 50p 50p "
         f"{measure.WRITE_HIGH * 1e9 - 0.05:g}n {measure.WRITE_PERIOD * 1e9:g}n)",
         "* the clock buffer that the tile will have",
-        "xck1 CLK_SRC CLKN VDD VSS gm_inv_x4",
-        "xck2 CLKN CLK VDD VSS gm_inv_x16",
+    ] + CLOCK_BUFFER + [
         "* inputs, each moved at a falling edge",
     ] + [f"V{name} {name} 0 {_pwl(values)}" for name, values in inputs.items()] + [
         "* the blocks of the write path on the core array",
@@ -139,19 +147,20 @@ def _one_word(stored, lines, word_line="VSS", bit_lines=("VDD",) * 4):
     netlist = [
         ".param vdd=1.8 clk0=0 nokeep=0 force=0 mlforce=1 wlon=0 cut=0",
         ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        "* gmin stays far under a stack's leakage, which is about 0.05 pA at -40 C; the default 1 pS",
-        "* across each junction would pass 2 pA at 1.8 V and swamp the replica and the ML alike",
-        ".options klu gmin=1e-15",
+        "* gmin and abstol stay far under a stack's leakage, which is about 0.05 pA at -40 C: the default",
+        "* 1 pS across each junction would pass 2 pA at 1.8 V and swamp the replica and the ML alike, and",
+        "* with the default 1 pA current tolerance the ML's leakage at tt moved by a tenth between two",
+        "* netlists of the same circuit",
+        ".options klu gmin=1e-15 abstol=1e-16",
     ] + [f".include ../spice/{cell}.spice" for cell in ("gm_inv_x4", "gm_inv_x16", "gm_tcam_cell", "gm_sense_amp",
                                                         keeper.NAME, keeper_bias.NAME)] + [
         "VVDD VDD 0 {vdd}",
         "VVSS VSS 0 0",
         "* the clock buffer of the write-path bench, and its branch to the precharge devices",
-        f"VCLK CLK_SRC 0 {measure.keeper_clock()}",
-        "xck1 CLK_SRC CLKN VDD VSS gm_inv_x4",
-        "xck2 CLKN CLK VDD VSS gm_inv_x16",
+        f"VCLK CLK_SRC 0 {_keeper_clock()}",
+    ] + CLOCK_BUFFER + [
         "xck3 CLKN PCLK VDD VSS gm_inv_x4",
-        f"* PCLK's route from the clock buffer and along the column of eight words, a budget until the tile",
+        "* PCLK's route from the clock buffer and along the column of eight words, a budget until the tile",
         f"CPCLK PCLK 0 {measure.KEEPER_PCLK_WIRE * 1e15:g}f",
         "* the word: eight cells on one ML",
     ]
@@ -164,6 +173,7 @@ def _one_word(stored, lines, word_line="VSS", bit_lines=("VDD",) * 4):
         _instance("xk0", keeper, {"KEEP": "KEEPW"}),
         "* the KEEP line from the bias to the word, on its route's budget until the tile; cut it and the",
         "* keeper's switch holds no more than its own node",
+        ".model tie sw vt=0.5 vh=0.1 ron=1 roff=1e15",
         "VJOIN JOIN 0 {1-cut}",
         "SJOIN KEEPW KEEP0 JOIN 0 tie",
         f"CKEEP0 KEEP0 0 {measure.KEEPER_LINE_WIRE * 1e15:g}f",
@@ -171,7 +181,6 @@ def _one_word(stored, lines, word_line="VSS", bit_lines=("VDD",) * 4):
     ] + [_instance(f"xk{w}", keeper, {"ML": "VDD", "KEEP": f"KEEP{w}"}) for w in range(1, measure.WRITE_WORDS)] + [
         _instance("xb", keeper_bias, {f"KEEP[{k}]": f"KEEP{k}" for k in range(keeper_bias.KEEPERS)}),
         "* without the keeper: KPR tied to VDD, so the same devices load ML and no current is mirrored",
-        ".model tie sw vt=0.5 vh=0.1 ron=1 roff=1e15",
         "VNOKEEP NOKEEP 0 {nokeep}",
         "SNOKEEP KPR VDD NOKEEP 0 tie",
         "* ML held by a source for the DC currents, open otherwise",
@@ -191,9 +200,28 @@ def _one_word(stored, lines, word_line="VSS", bit_lines=("VDD",) * 4):
     return netlist
 
 
+def _keeper_clock():
+    """The CLK source: low from the start (high when clk0 is 1, for the DC runs), one evaluation, one
+    precharge phase and the next rising edge; the hold bench's run ends before it falls."""
+    low, high = "{clk0*vdd}", "{vdd}"
+    edge, ramp = measure.KEEPER_EDGE, measure.KEEPER_RAMP
+    fall = edge + measure.KEEPER_HIGH
+    rise = fall + measure.KEEPER_HIGH
+    return _points([(0, low), (edge, low), (edge + ramp, high), (fall, high), (fall + ramp, "0"), (rise, "0"),
+                    (rise + ramp, high)])
+
+
+def _keeper_search_line():
+    """SLB of the missing bit: high from SL's time after the rising edge to the same time after the falling one."""
+    start = measure.KEEPER_EDGE + measure.KEEPER_SL_DELAY
+    stop = start + measure.KEEPER_HIGH
+    ramp = measure.KEEPER_RAMP
+    return _points([(0, "0"), (start, "0"), (start + ramp, "{vdd}"), (stop, "{vdd}"), (stop + ramp, "0")])
+
+
 def keeper_sheet():
     high, low = "{vdd}", "0"
-    search = measure.keeper_search_line()
+    search = _keeper_search_line()
     stored = [(1, 0)] + [(0, 0)] * (measure.KEEPER_BITS - 1)
     lines = [(low, search)] + [(high, high)] * (measure.KEEPER_BITS - 1)
     netlist = _one_word(stored, lines)

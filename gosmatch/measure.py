@@ -879,28 +879,6 @@ KEEPER_STATES = [f"v(xc{bit}.{node})" for bit in range(KEEPER_BITS) for node in 
 KEEPER_OP_COLUMNS = ["v(vdd)", "v(ml)", "v(kpr)", "i(vmlf)"] + KEEPER_STATES
 
 
-def _pwl(points):
-    return "PWL(" + " ".join(f"{time * 1e9:g}n {level}" for time, level in points) + ")"
-
-
-def keeper_clock():
-    """The CLK source: low from the start (high when clk0 is 1, for the DC runs), one evaluation, one
-    precharge phase and the next rising edge; the hold bench's run ends before it falls."""
-    low, high = "{clk0*vdd}", "{vdd}"
-    fall = KEEPER_EDGE + KEEPER_HIGH
-    rise = fall + KEEPER_HIGH
-    return _pwl([(0, low), (KEEPER_EDGE, low), (KEEPER_EDGE + KEEPER_RAMP, high), (fall, high),
-                 (fall + KEEPER_RAMP, "0"), (rise, "0"), (rise + KEEPER_RAMP, high)])
-
-
-def keeper_search_line():
-    """SLB of the missing bit: high from SL's time after the rising edge to the same time after the falling one."""
-    start = KEEPER_EDGE + KEEPER_SL_DELAY
-    stop = start + KEEPER_HIGH
-    return _pwl([(0, "0"), (start, "0"), (start + KEEPER_RAMP, "{vdd}"), (stop, "{vdd}"),
-                 (stop + KEEPER_RAMP, "0")])
-
-
 def _crossing(times, values, level, start, stop, rising, what):
     """The first pass of level in [start, stop], which must begin on the other side of it."""
     if (value_at(times, values, start) >= level) == rising:

@@ -156,6 +156,16 @@ def test_the_held_level_is_checked(level, fails):
         keeper_hold(*points, hold_run(5e-6, 0.97), hold_run(5e-6, 0.97))
 
 
+@pytest.mark.parametrize("level, fails", [(VDD - 0.0019, True), (VDD - 0.0017, False)])
+def test_the_leakage_level_is_checked(level, fails):
+    points = (point(level, -3e-12), *POINTS[1:])
+    if fails:
+        with pytest.raises(MeasureError, match="for the leakage, not at VDD"):
+            keeper_hold(*points, hold_run(5e-6, 0.97), hold_run(5e-6, 0.97))
+    else:
+        keeper_hold(*points, hold_run(5e-6, 0.97), hold_run(5e-6, 0.97))
+
+
 def write_point(path, values, names=KEEPER_OP_COLUMNS):
     header = "vdd " + " ".join(names)
     row = f"{VDD:.7e} " + " ".join(f"{values[name]:.7e}" for name in names)

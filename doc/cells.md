@@ -61,6 +61,7 @@ The analog blocks are built from matched primitives, each of which is a cell of 
 | `gm_pair_nfet` | differential pair, 2 fingers of 5.0/0.2 um a side in ABBA order, both drains and the source below the row, P+ guard ring | DA, DB, GA, GB, S, VSS | 7.71 x 10.47 | 80.724 |
 | `gm_pair_nfet_cq` | a pair of 1.0/0.5 um fingers as a cross-quad in two rows (A B over B A) | DA, DB, GA, GB, S, VSS | 10.17 x 11.83 | 120.31 |
 | `gm_mirror_pfet_1x4` | cascode-free 1:4 mirror of 1.0/0.5 um pfet fingers (O O D O O), N+ guard ring in an n-well | IN, OUT, VDD | 11.08 x 4.66 | 51.63 |
+| `gm_mirror_pfet_keeper` | the keepers' mirror: one diode finger and four output fingers for each of eight keepers, 1.0/0.5 um pfet fingers in one row, N+ guard ring | IN, OUT0 to OUT7, VDD | 48.88 x 9.14 (CI run of c0ab989) | 446.76 (CI run of c0ab989) |
 
 Every member is split into unit fingers of one size, and each finger has its own diffusion, so every finger sees the same diffusion edges. Each row ends in a dummy finger of the same size at both sides, with its gate, source and drain on the rail, whose three stubs are drawn as one block of met1. The right half of a row is drawn mirrored, so the two halves of each member are mirror images of each other. Drains, gates and the shared source run on met2 tracks above and below the row, which cross the ring so that a parent cell can reach them in met2. By default the drain tracks of A and B lie at the same distance from the row, one above it and one below. `gm_pair_nfet` takes both drains and the source below the row instead (DA next to the fingers, then DB and S) and both gates above it, so that the sense amplifier reaches all three from one side. Where a finger is too short for the usual gate pad to clear the source and drain columns beside it, the pad's met1 is drawn short in y so that it clears their ends.
 

@@ -121,3 +121,16 @@ Only `write_path` has more than a thousand devices, and its time splits as follo
 The transient, not the start-up, is most of a large deck's run here. At tt the run of cea5566 took 175.9 s, of which 7.6 s were start-up, 20.8 s the operating point and 147.3 s the 26 ns transient at 10 ps, about 5.7 s per simulated ns.
 
 The `snm` bench took 16 % longer in the CI run of cea5566 than in the run of d933082. Its 24 corner runs took 1.34 s each against 1.47 s, and its 160 mismatch samples 1.73 s against 1.44 s, nearly all of it in the DC sweeps. The cause was not looked into.
+
+## Run time with the keeper benches
+
+The precharge and keeper landing added the `keeper` and `keeper_hold` benches. The figures below come from two CI runs of 6295e50 on the same eight-core machine, each on a clean clone with an empty HOME, one after the other with nothing else running.
+
+| Figure | 6295e50 |
+|---|---|
+| Wall time, eight cores | 864 s |
+| CPU time, user and system | 2890 s |
+| Wall time held to two cores (`taskset -c 0,1`) | 1509 s |
+| CPU time held to two cores | 2691 s |
+| `keeper`, six runs, eight cores | 20.8 s |
+| `keeper_hold`, six runs, eight cores | 30.4 s |

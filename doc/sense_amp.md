@@ -105,7 +105,7 @@ The `vref` bench starts with VREF forced to 0 V and EN low, raises EN at 100 ns 
 
 The `kickback` bench fires SAE on eight amplifiers three times, every ML at VDD, every ML at 0.2 VDD, and half of each, with SAE high for 2 ns. The dip of each search is VREF at the start of the SAE edge less its lowest level until SAE falls through 0.9 VDD, and every decision is checked against the ML levels just before SAE falls. The slowest decision runs from SAE at half VDD to the output that should win at half VDD. At the start of the fall the kick devices, whose channels are still on, couple SAE into VREF, and the dip includes that.
 
-The `sense` bench floats each ML as the tile does, but SAE comes from an ideal source straight onto the eight amplifiers. Every ML is precharged through an ideal switch that opens at 0.3 ns and then floats on 22 fF, and SAE rises at 0.5 ns in 50 ps. ML1 to ML7 match at VDD. In the first run ML0 misses at 0.2 VDD, and in the second it sits 45 mV under the VREF of the operating point. Then a bisection inside the same session sets ML0 to VREF + dv from -160 to +160 mV, holds SAE high for 4.5 ns and reads HIT0 and MISS0 4.1 ns after SAE rises, 14 runs to a bracket of 0.078 mV. `python -m gosmatch.measure sense FOLDER` times amplifier 0 from SAE at half VDD to MISS0 at half VDD in each of the first two runs, counts every wrong decision of the eight amplifiers in them (a wrong or late one takes the whole SAE pulse as its time), prints ML0 - VREF just before the SAE edge, and replays the bisection as the offset measure does. The trip depends on the 50 ps SAE edge. MKA gives its charge back only once SAE has passed ML by a threshold, so with a slower edge the kick of the ML device's channel still stands when the latch decides, and the trip moves up. With SAE driven through `gm_inv_x4` and `gm_inv_x16` it was seen outside the bound of `floating_ml_trip` at several corners.
+The `sense` bench floats each ML as the tile does, but SAE comes from an ideal source straight onto the eight amplifiers. Every ML is precharged through an ideal switch that opens at 0.3 ns and then floats on 22 fF, and SAE rises at 0.5 ns in 50 ps. ML1 to ML7 match at VDD. In the first run ML0 misses at 0.2 VDD, and in the second it sits 45 mV under the VREF of the operating point. Then a bisection inside the same session sets ML0 to VREF + dv from -160 to +160 mV, holds SAE high for 4.5 ns and reads HIT0 and MISS0 4.1 ns after SAE rises, 14 runs to a bracket of 0.078 mV. `python -m gosmatch.measure sense FOLDER` times amplifier 0 from SAE at half VDD to MISS0 at half VDD in each of the first two runs, counts every wrong decision of the eight amplifiers in them (a wrong or late one takes the whole SAE pulse as its time), prints ML0 - VREF just before the SAE edge, and replays the bisection as the offset measure does. The trip depends on the 50 ps SAE edge. With a slower edge the latch decides before MKA has given back the kick, and the trip moves up. With SAE driven through `gm_inv_x4` and `gm_inv_x16` it was seen outside the bound of `floating_ml_trip` at several corners (plain ngspice runs of 2026-12-25 on the run folders of this bench, with only the SAE source edited).
 
 `tests/test_second_method_sense.py` compares these benches with second methods on the schematic cells at tt. It runs the offset bench's own bisection on an ideal comparator with offsets of +7 and -7 mV, and with one that never flips. It ramps ML slowly through the trip point of mismatch sample 3 with SAE clocked every 4 ns, in the same session as the bisection, and the two methods must agree within 1 mV. It compares the reference's capacitance, source resistance and wake-up with three single capacitors, half a leg and R C ln 100, and the kickback dip with the charge that the amplifiers draw from an ideal source until SAE falls through 0.9 VDD, divided by the reference's capacitance. The slowest decision is compared with ngspice's own `meas` of each output. For the `sense` bench it starts ngspice afresh with ML0 1 mV under and 1 mV over the trip that the bisection found, and the two must decide a miss and a hit, and it compares both decision times with `meas` within 5 ps.
 
@@ -128,7 +128,7 @@ The `sense` bench floats each ML as the tile does, but SAE comes from an ideal s
 | sense_decisions | sense.decision_errors | 0 | every corner |
 | floating_ml_trip | sense.trip_mv | -30 to +30 mV | every corner, SAE rising in 50 ps at the amplifiers |
 
-`sense_settle` takes each corner's process and supply to both ends of the temperature range, so the slow and cold crossing (ss, -40 C, 1.62 V), which no locked corner holds, is a row. The row is taken with nominal devices. In the tile SAE stays high only from its rise until CLK falls, about 1.3 ns at the slow corners. Under mismatch at ss, -40 C and 1.62 V the slowest decisions take nearly all of that window, and a shorter window was seen to leave MATCH wrong, so SAE must stay high at least that long there.
+`sense_settle` takes each corner's process and supply to both ends of the temperature range, so the slow and cold crossing (ss, -40 C, 1.62 V), which no locked corner holds, is a row. The row is taken with nominal devices. In the tile SAE stays high only from its rise until CLK falls, about 1.3 ns at the slow corners. Under mismatch at ss, -40 C and 1.62 V the slowest decisions take nearly all of that window, and a shorter window was seen to leave MATCH wrong (own runs with 40 mismatch samples, recorded in the work item), so SAE must stay high at least that long there.
 
 ## Figures at sign-off
 

@@ -21,7 +21,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
-.PHONY: all venv cells benches lock test check-matching signoff study datasheet clean
+.PHONY: all venv cells benches lock test check-matching check-implants signoff study datasheet clean
 
 all: cells benches
 
@@ -68,6 +68,13 @@ check-matching: cells
 	@failed=0; for cell in $(PRIMITIVES); do \
 	    $(PYTHON) -m gosmatch.check.matching build/gds/$$cell.gds build/spice/$$cell.spice || failed=1; \
 	done; exit $$failed
+
+# the kit's implant rules that the installed DRC decks leave out (doc/implants.md), on every cell
+LIBRARY = $(shell $(PYTHON) -c "from gosmatch.library import CELLS; print(*CELLS)")
+
+check-implants: cells
+	@test -n "$(LIBRARY)" || { echo "no cell to check" >&2; exit 1; }
+	$(PYTHON) -m gosmatch.check.implants $(foreach cell,$(LIBRARY),build/gds/$(cell).gds)
 
 signoff: all
 	signoff run signoff/tcam.toml

@@ -12,8 +12,8 @@ ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 SANDBOX_FILES = (".ci/run", ".ci/tools", "README.md", "signoff/pending")
 STUBS = ("python3.11", "magic", "netgen", "klayout", "ngspice", "xschem", "signoff", "make", "python")
-TREE_STEPS = ["make", "make check-matching", "make datasheet", "signoff run signoff/tcam.toml",
-              "python -m gosmatch.runtime build/signoff/tcam"]
+TREE_STEPS = ["make", "make check-matching", "make check-implants", "make datasheet",
+              "signoff run signoff/tcam.toml", "python -m gosmatch.runtime build/signoff/tcam"]
 FRESH_VARIABLES = {"PATH", "PDK_ROOT", "HOME"}
 SHELL_VARIABLES = {"PWD", "OLDPWD", "SHLVL", "_"}
 TIMES_LINE = re.compile(r"\d+m\d+\.\d+s \d+m\d+\.\d+s")

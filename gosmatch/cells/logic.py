@@ -30,6 +30,7 @@ N_IMPLANT = (N_BOTTOM - IMPLANT_ENCLOSURE, N_BOTTOM + ROW_DIFF + IMPLANT_ENCLOSU
 P_IMPLANT = (P_TOP - ROW_DIFF - IMPLANT_ENCLOSURE, P_TOP + IMPLANT_ENCLOSURE)
 WELL_TOP = HEIGHT + TAP // 2 + 180
 WELL_TAP_INSET = 180     # the well tap stops short of the cell's sides, where the well ends
+SUB_TAP_INSET = 135      # the substrate tap stops short of the cell's sides, inside its psdm (psd.5b)
 EDGE = 135               # diffusion to the cell's side, half the diffusion spacing
 LI1_SPACING = 170
 LI1_STRAP = 170
@@ -248,7 +249,7 @@ class _Drawing:
             rail = cell.rect("met1", box(0, y - RAIL // 2, width, y + RAIL // 2))
             self.fixed.append((rail, net))
             kind = "psdm" if net == "VSS" else "nsdm"
-            inset = WELL_TAP_INSET if net == "VDD" else 0
+            inset = WELL_TAP_INSET if net == "VDD" else SUB_TAP_INSET
             cell.rect("tap", box(inset, y - TAP // 2, width - inset, y + TAP // 2))
             cell.rect(kind, box(0, y - TAP // 2 - IMPLANT_ENCLOSURE, width, y + TAP // 2 + IMPLANT_ENCLOSURE))
             cell.rect("li1", box(0, y - TAP_LI1 // 2, width, y + TAP_LI1 // 2))

@@ -20,6 +20,7 @@ make test     # runs the tests from .venv
 | Target | What it does |
 |---|---|
 | `make check-matching` | checks the centroid, dummies and guard ring of every matched primitive (`doc/matching.md`) |
+| `make check-implants` | checks the kit's implant rules n/psd.5a, .5b, .7, .9, .10 and .11, which the installed DRC decks leave out, on every cell (`doc/implants.md`) |
 | `make datasheet` | runs the storage benches with CACE over every corner, temperature and supply (`cace/README.md`) |
 | `make study` | runs the read SNM study on the extracted cells and writes `doc/studies/read_snm.md` |
 | `make signoff` | builds everything and runs `signoff run signoff/tcam.toml` |

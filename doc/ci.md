@@ -9,6 +9,7 @@ CI runs `.ci/run` on a machine with the tools and the kit already installed. The
 | Tests | `make test` | fresh clone, empty HOME |
 | Build | `make` | tree, after `.venv` and `build` are removed |
 | Matching check | `make check-matching` | tree |
+| Implant check | `make check-implants` | tree |
 | Datasheets | `make datasheet` | tree |
 | Sign-off | `signoff run signoff/tcam.toml` | tree |
 | Simulation time by bench | `python -m gosmatch.runtime build/signoff/tcam` | tree |

@@ -17,7 +17,7 @@ Sizes are the bounding boxes that `make` printed and areas those that signoff's 
 
 ## Row template
 
-Every cell is 6.495 um tall, the word pitch of the core array, so that a decoder or word-line driver cell stands beside each word. VSS runs in met1 along the bottom edge and VDD along the top edge, each 0.48 um wide and centred on the edge, so that the next row, mirrored, shares the rail. Under each rail is a tap strip, P+ under VSS and N+ under VDD, with a licon and an mcon on every site boundary inside the cell. The N+ strip stops 0.18 um short of each side, because the n-well ends at the cell's side and must enclose it there. The n-well covers the whole width from 3.8 um up to 0.385 um past the top edge, where it merges with the next row's. The README's table of the template gives these values, and `logic.py` holds them once.
+Every cell is 6.495 um tall, the word pitch of the core array, so that a decoder or word-line driver cell stands beside each word. VSS runs in met1 along the bottom edge and VDD along the top edge, each 0.48 um wide and centred on the edge, so that the next row, mirrored, shares the rail. Under each rail is a tap strip, P+ under VSS and N+ under VDD, with a licon and an mcon on every site boundary inside the cell. The N+ strip stops 0.18 um short of each side, because the n-well ends at the cell's side and must enclose it there. The P+ strip stops 0.135 um short of each side, inside its psdm, which runs to the side: a tap must lie 0.125 um inside its implant except at a butting edge (psd.5b), and two abutting cells then leave 0.27 um between their strips, the diffusion spacing. `make check-implants` checks this rule (`doc/implants.md`). The n-well covers the whole width from 3.8 um up to 0.385 um past the top edge, where it merges with the next row's. The README's table of the template gives these values, and `logic.py` holds them once.
 
 The nfets stand on a line 1.0 um above the bottom edge with their gate pads on top, and the pfets hang from a line 5.4 um above it with their gate pads below, so each row takes fingers up to 1.0 um wide. A row-wide N+ implant covers the nfets and a P+ implant the pfets, so that the generators' own implants of neighbouring devices never leave a gap.
 

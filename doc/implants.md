@@ -55,4 +55,4 @@ A second DRC run, outside this project and on the same commit, was the report be
 
 That report names the tap rule psd.5a. The periphery rules name it psd.5b, and this check follows the periphery rules.
 
-The row template now stops the P+ tap strip 0.135 um short of each side of the cell (`doc/logic.md`). With this change, all 26 cells pass the check and signoff's `drc` and `lvs` (runs of 2026-12-25 on the working tree). No cell's outline or area changed.
+The row template now stops the P+ tap strip 0.135 um short of each side of the cell (`doc/logic.md`). With this change all 26 cells pass the check, and signoff's `drc`, `lvs` and `pex` pass them too (CI run of 15a58f6 on a clean clone, where `make check-implants` took 11 s). No cell's outline or area changed.

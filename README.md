@@ -71,7 +71,7 @@ The logic cells share one row template, so that they abut in a row with no gap a
 | Cell height | 6.495 um, the word pitch of the core array |
 | Cell width | a whole number of 0.5 um sites |
 | Rails | VSS and VDD in met1, 0.48 um wide, centred on the bottom and the top edge |
-| Taps | a P+ tap strip under VSS and an N+ tap strip under VDD, 0.41 um tall, with a licon and an mcon on every site boundary inside the cell; the N+ strip stops 0.18 um short of each side |
+| Taps | a P+ tap strip under VSS and an N+ tap strip under VDD, 0.41 um tall, with a licon and an mcon on every site boundary inside the cell; the N+ strip stops 0.18 um and the P+ strip 0.135 um short of each side |
 | N-well | from 3.8 um above the bottom edge to 0.385 um past the top edge, the whole width |
 | Devices | nfets stand on a line 1.0 um above the bottom edge and pfets hang from a line 5.4 um above it, each finger at most 1.0 um wide |
 

@@ -86,8 +86,8 @@ class Terminals:
         return Terminals(move(self.diff), sd_li1, sd_met1, pads, [move(b) for b in self.poly])
 
 
-def _read_generated(path, kind):
-    """The layout and single top cell of one generated GDS; a missing or unreadable file is an error."""
+def read_gds(path, kind):
+    """The layout and single top cell of one GDS; a missing or unreadable file is an error."""
     path = Path(path)
     if not path.is_file():
         raise LayoutError(f"{kind} GDS {path} is missing")
@@ -104,7 +104,7 @@ def _read_generated(path, kind):
 
 def read_device(path):
     """Read one device GDS and find its terminals; a missing or unreadable file is an error."""
-    layout, top = _read_generated(path, "device")
+    layout, top = read_gds(path, "device")
 
     def shapes(name):
         index = layout.find_layer(*LAYERS[name])
@@ -136,7 +136,7 @@ def read_device(path):
 
 def read_resistor(path):
     """Read one resistor GDS and find its two contact heads in li1."""
-    layout, top = _read_generated(path, "resistor")
+    layout, top = read_gds(path, "resistor")
     index = layout.find_layer(*LAYERS["li1"])
     heads = [] if index is None else sorted(
         (polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(index)).merged().each()),

@@ -7,7 +7,7 @@ neither sky130A_mr.drc nor Magic's drc(full) on this machine reports on the proj
     nsd.5b, psd.5b   enclosure of tap by nsdm (psdm), except for a butting edge: 0.125 um
     nsd.7, psd.7     spacing of nsdm (psdm) to diff or tap of the opposite implant, for
                      non-butting diff/tap edges: 0.130 um
-    nsd.9, psd.9     diff and tap must be enclosed by their implant layers
+    npsd.9           diff and tap must be enclosed by their implant layers (n/psd.9)
     nsd.10a          min area of nsdm: 0.265 um2
     psd.10b          min area of psdm: 0.255 um2
     nsd.11, psd.11   min area of an nsdm (psdm) hole: 0.265 um2
@@ -25,7 +25,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..layout import LAYERS
+from ..layout import LAYERS, LayoutError, read_gds
 
 ENCLOSURE = 125        # nm, n/psd.5a and n/psd.5b
 OPPOSITE_SPACING = 130  # nm, n/psd.7
@@ -56,18 +56,10 @@ class Finding:
 
 def read_layout(path):
     """The layout and its one top cell."""
-    path = Path(path)
-    if not path.is_file():
-        raise ImplantError(f"GDS {path} is missing")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ImplantError(f"GDS {path} is unreadable: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ImplantError(f"GDS {path} holds {len(tops)} top cells, not one")
-    return layout, tops[0]
+        return read_gds(path, "cell")
+    except LayoutError as error:
+        raise ImplantError(str(error)) from None
 
 
 def flat(layout, cell, name):

@@ -25,7 +25,7 @@ The check does not run these rules:
 
 ## Output
 
-Each cell gives one line. A clean cell prints `pass  CELL: no violation ...`. A failing rule prints `FAIL  CELL/RULE: N of 'text' at (x, y), ...`, with the middle of each failing edge, or of each failing shape, in um from the cell's origin. The first three places are listed, and the line ends with "and N more" when there are others. The command exits with 1 if any rule fails. It exits with 2 if a GDS is missing or unreadable, holds more than one top cell, or has no diffusion and no tap. It goes on to the next GDS in every case.
+Each cell gives one line. A clean cell prints `pass  CELL: no violation ...`. A failing rule prints `FAIL  CELL/RULE: N of 'text' at (x, y), ...`, with the middle of each failing edge, or of each failing shape, in um from the cell's origin. The first three places are listed, and the line ends with "and N more" when there are others. The command exits with 1 if any rule fails. It exits with 2 if a GDS is missing or unreadable, does not hold exactly one top cell, or has no diffusion and no tap. It goes on to the next GDS in every case.
 
 ## Tests
 
